@@ -1,0 +1,75 @@
+KIT ?= sky130
+BUILD := build/$(KIT)
+CELLS := powkeel_nmos_array powkeel_pmos_array
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder of the process kits)
+endif
+
+MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
+
+# xschem needs a ~/.xschem folder, and an undo store in memory when several
+# run at once.
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
+	--tcl "set undo_type memory; set lvs_netlist 1; set top_subckt 1; source $(BUILD)/sizes.tcl"
+
+LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
+
+.PHONY: all build sizes netlists layouts signoff fit test test-own test-signoff pictures clean
+
+all: signoff
+
+build: netlists layouts
+
+# SIZING
+sizes: $(BUILD)/sizes.tcl
+
+$(BUILD)/sizes.tcl: sizing/beta.tcl sizing/choices.tcl sizing/spice.tcl sizing/$(KIT).fit.tcl $(LIBRARY)
+	tclsh sizing/beta.tcl $(KIT)
+
+# The fit is committed; rerun it by hand after a model or choice change.
+fit:
+	tclsh sizing/fit.tcl $(KIT)
+
+# NETLISTS
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(BUILD)/sizes.tcl
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
+	rm -f $@
+	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# LAYOUTS
+layouts: $(CELLS:%=$(BUILD)/mag/%.mag)
+
+$(BUILD)/mag/%.mag: layout/%.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
+	rm -f $@
+	KIT=$(KIT) CELLS=$* $(MAGIC) layout/build.tcl </dev/null >$(BUILD)/layout_$*.log 2>&1 \
+		|| { tail -n 30 $(BUILD)/layout_$*.log >&2; exit 1; }
+	@test -s $@ || { tail -n 30 $(BUILD)/layout_$*.log >&2; echo "Magic wrote no $@" >&2; exit 1; }
+
+# PICTURES
+pictures: layouts
+	for cell in $(CELLS); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=$(BUILD)/$$cell.png || exit 1; \
+	done
+
+# SIGN-OFF
+signoff: build
+	signoff run signoff/bias_$(KIT).toml
+
+# TESTS
+test: test-own test-signoff
+
+test-own:
+	bash tests/run_all.sh
+
+test-signoff:
+	$(MAKE) KIT=sky130 signoff
+
+clean:
+	rm -rf build

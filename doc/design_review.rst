@@ -1,0 +1,131 @@
+Design review table
+===================
+
+This table follows each finding of the design review of the bias cell, and
+each case of the second review, to the part of the project that answers it
+and to the test or run that covers it. Where that part is not built yet, the
+row says so, and ``signoff/pending`` holds the open item that the part will
+close.
+
+Findings 1 to 9 come from the first review, which worked its cases by hand
+and with short schematic runs. Cases S1 and S2 come from the second review,
+which read the plan and ran nothing. Both of its cases held for the plan
+when we worked them by hand. Neither could be simulated here yet, because
+the bias cell and its benches are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 22 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Without any start-up branch the cell still starts in the models, so the
+       ``startup_open`` fault could fail no row.
+     - high
+     - The start-up benches hold the zero state with a leakage resistor from
+       VN to VSS. The ``startup_kick`` row reads the current the branch sinks
+       from VP in the zero state. VN is a port of the core.
+     - The two ``startup_open`` fault entries, against ``spec:startup_kick``
+       and ``spec:startup_100us``, and a run of the cell without its branch
+       at every corner under the leakage resistor.
+     - Not built. The core, ``benches/startup.sp``, ``benches/kick.sp`` and
+       the fault are open items.
+   * - 2
+     - The settle time read 0 us for a cell that never started, because the
+       current stayed above 90 % of its own final value.
+     - high
+     - The reference is the operating point of the same deck. The measure
+       fails without an upward crossing of 90 % of it, or when the last point
+       differs from it by more than 2 %.
+     - Tests of the measure on a deck with a known delayed step and on a
+       deck whose output never rises.
+     - Not built. The start-up rows are open items.
+   * - 3
+     - Line regulation of 4.0 % on SKY130 and 8.0 % on SG13G2 at the plan's
+       sizes, against 3 %.
+     - high
+     - Long NMOS units on SKY130, cascodes in the self-biased form on
+       SG13G2, a cascode array primitive, and a budget of
+       (lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD in the sizing report.
+     - The ``line_regulation`` row at every corner and temperature, and the
+       report's budget against the simulated figure at one crossing.
+     - Started. ``sizing/choices.tcl`` sets 2 um NMOS units for SKY130. The
+       dc bench, the budget, the length study and the cascode array are open.
+   * - 4
+     - One square-root correction of R left Iout at 21.9 to 22.2 uA on
+       SG13G2, or 17.5 to 18.2 uA from a low start.
+     - medium
+     - A secant iteration in log I against log R to within 1 % of the
+       target, then strip quantisation and one more run, all in the report.
+     - A sizing test that starts 40 % off and converges within 1 %.
+     - Not built. ``sizing/beta.tcl`` gives R from the hand equation only.
+   * - 5
+     - An inject device left half on draws current from VP through P1, and
+       the pull-up's supply cannot see it.
+     - medium
+     - Sense and inject sources on their own core net VSSSU, where the
+       branch current is read.
+     - A bench case with the inject device forced half on, which must fail
+       the 1 uA row.
+     - Not built. The start-up branch and its bench are open items.
+   * - 6
+     - Iout at the high extreme had about 4 % margin, and narrow resistor
+       strips would push it past 40 uA.
+     - medium
+     - Strips of 1.41 um or wider, R's corner spread from the model for the
+       drawn strips, and a target chosen for the best smallest margin.
+     - The ``iout_all`` row, and the report's predicted extremes against the
+       simulated ones.
+     - Not built. The strip array and the sizing report are open items.
+   * - 7
+     - A loop probe where abs(T) never reaches 1, or a wrapped phase, gave a
+       default or a margin off by 360 degrees.
+     - medium
+     - The break is at the VPD to VP strap, the phase is unwrapped, and the
+       measure fails when T(0) is not positive or has no unity crossing.
+     - The measure on a two-pole loop against a hand calculation, and on a
+       loop with no unity crossing, which must fail.
+     - Not built. The loop bench is an open item.
+   * - 8
+     - Simple mirrors reach about 4 Mohm on SKY130 against 5 Mohm, and the
+       PMOS gate area alone nears the 2500 um2 area row.
+     - low
+     - None needed. The binding rows set the channel lengths, and the
+       stretch rows are printed as measured.
+     - The stretch rows as printed by ``signoff run``.
+     - Area is printed for the two arrays. Output resistance waits for the
+       dc bench.
+   * - 9
+     - The CI estimate left out a rebuild for each planted fault.
+     - low
+     - The first CI run is timed and its figure recorded.
+     - The wall time of ``.ci/run`` recorded in the README.
+     - Recorded for the array stage. The faults are not written yet.
+   * - S1
+     - The only mismatch row compares two copies, which cancels every error
+       of N1, N2, P1 and P2. One copy's own error is 2 p2 - 3 p1 + p3, about
+       3.7 device sigmas, or 4.5 to 5.6 % at three sigma on SKY130, against
+       margins of 4 to 5 %.
+     - high
+     - Two rows of our own judge each copy's Iout over 30 mismatch samples,
+       mean plus and minus 3 sigma, within 18 to 22 uA at the typical corner
+       and within 10 to 40 uA at the two extreme corners. The sizing target
+       must leave room for them.
+     - The rows ``iout_mismatch_typ`` and ``iout_mismatch_extremes`` in
+       ``signoff/bias_sky130.toml``.
+     - Rows written. The dc bench and the bias cell are open items.
+   * - S2
+     - Under the leakage resistor the zero state is a DC solution, so the
+       reference ``.op`` of the start-up bench may land on it, and a cell that
+       never starts reads 0 us.
+     - high
+     - The reference ``.op`` starts from a nodeset near the live state, and
+       the measure fails when any copy's reference current is below 10 uA.
+     - The settle measure on a deck whose output never rises, run with a
+       reference that has two solutions.
+     - Not built. The rule stands in the pending rows of the start-up bench.

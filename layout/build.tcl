@@ -1,0 +1,36 @@
+# Run inside Magic with KIT and CELLS in the environment; writes each cell
+# to build/KIT/mag/CELL.mag and build/KIT/gds/CELL.gds.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+if {[catch {package require powkeel} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+
+set kit_name $::env(KIT)
+powkeel::use_kit $kit_name
+source [file join $root build $kit_name sizes.tcl]
+
+set mag_folder [file join $root build $kit_name mag]
+set gds_folder [file join $root build $kit_name gds]
+file mkdir $mag_folder $gds_folder
+
+snap internal
+foreach cell $::env(CELLS) {
+    set status [catch {
+        source [file join $root layout $cell.tcl]
+        load $cell -silent
+        build_$cell
+        select top cell
+        cellname filepath $cell $mag_folder
+        save [file join $mag_folder $cell]
+        gds write [file join $gds_folder $cell.gds]
+    } message]
+    if {$status} {
+        puts stderr "layout: $cell: $::errorInfo"
+        exit 1
+    }
+    puts "layout: wrote $cell"
+}
+quit -noprompt

@@ -1,0 +1,1 @@
+package ifneeded powkeel 0.1 [list source [file join $dir powkeel.tcl]]

@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh sizing/beta.tcl KIT
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib powkeel powkeel.tcl]
+source [file join $root sizing choices.tcl]
+source [file join $root sizing spice.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh sizing/beta.tcl KIT"
+    exit 2
+}
+set name [lindex $argv 0]
+powkeel::use_kit $name
+set kit $::powkeel::kit
+if {![info exists choices($name)]} {
+    puts stderr "sizing: no design choices for kit $name"
+    exit 2
+}
+set choice $choices($name)
+set fit_path [file join $root sizing $name.fit.tcl]
+if {![file exists $fit_path]} {
+    puts stderr "sizing: $fit_path is missing, run tclsh sizing/fit.tcl $name"
+    exit 2
+}
+source $fit_path
+foreach key {un_cox aspect length current} {
+    if {![info exists fit($key)] || ![string is double -strict $fit($key)] || $fit($key) <= 0} {
+        puts stderr "sizing: $fit_path gives no positive $key"
+        exit 2
+    }
+}
+if {$fit(length) != [dict get $choice nmos_length] || $fit(current) != [dict get $choice current]} {
+    puts stderr "sizing: $fit_path was fitted for other choices, run tclsh sizing/fit.tcl $name"
+    exit 2
+}
+
+# Round a total width to the width step, so that each finger stays on the
+# kit grid.
+proc quantise {width} {
+    global choice kit
+    set step [dict get $choice width_step]
+    set fingers [dict get $choice fingers]
+    set value [expr {round($width / $step) * $step}]
+    set grid_um [expr {[dict get $kit grid] / 1000.0}]
+    set per_finger [expr {$value / $fingers / $grid_um}]
+    if {abs($per_finger - round($per_finger)) > 1e-6} {
+        error "sizing: width $value um does not split into $fingers fingers on the grid"
+    }
+    return [format %.6g $value]
+}
+
+# UNIT SIZES
+set ratio [dict get $choice ratio]
+set current [dict get $choice current]
+set nmos_l [dict get $choice nmos_length]
+set nmos_w [quantise [expr {$fit(aspect) * $nmos_l}]]
+set pmos_l [dict get $choice pmos_length]
+set pmos_w [quantise [expr {[dict get $choice pmos_aspect] * $pmos_l}]]
+
+# Square-law beta multiplier, I = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L)1 R^2).
+set aspect [expr {$nmos_w / $nmos_l}]
+set factor [expr {(1.0 - 1.0 / sqrt($ratio)) ** 2}]
+set resistance [expr {sqrt(2.0 * $factor / ($fit(un_cox) * $aspect * $current))}]
+
+# SIZES FILE
+set folder [file join $root build $name]
+file mkdir $folder
+set handle [open [file join $folder sizes.tcl] w]
+puts $handle "# Written by sizing/beta.tcl from sizing/choices.tcl and sizing/$name.fit.tcl."
+foreach {key value} [list \
+    kit $name ratio $ratio fingers [dict get $choice fingers] current $current \
+    nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_w pmos_l $pmos_l \
+    r_ohm [format %.1f $resistance] \
+    nmos_w_spice [spice_length $kit $nmos_w] nmos_l_spice [spice_length $kit $nmos_l] \
+    pmos_w_spice [spice_length $kit $pmos_w] pmos_l_spice [spice_length $kit $pmos_l]] {
+    puts $handle [list set sizes($key) $value]
+}
+close $handle
+puts "sizing: NMOS $nmos_w/$nmos_l um, PMOS $pmos_w/$pmos_l um, R [format %.0f $resistance] ohm for $name"

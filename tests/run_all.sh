@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# Runs the own test suites and prints one closing line of counts.  A suite
+# that crashes or prints no tcltest total fails the run.
+set -u
+cd "$(dirname "$0")/.."
+out=build/tests
+mkdir -p "$out"
+: "${PDK_ROOT:?PDK_ROOT must name the folder of the process kits}"
+
+passed=0
+failed=0
+broken=0
+
+# SUITES
+run_suite() {
+    local name=$1
+    shift
+    "$@" >"$out/$name.out" 2>&1 </dev/null
+    local status=$?
+    local total
+    total=$(grep -E '^[^ ]+:\s+Total\s+[0-9]+\s+Passed\s+[0-9]+\s+Skipped\s+[0-9]+\s+Failed\s+[0-9]+' "$out/$name.out" | tail -n 1)
+    if [ -z "$total" ]; then
+        echo "$name: no tcltest total (exit $status)"
+        tail -n 20 "$out/$name.out"
+        broken=$((broken + 1))
+        return
+    fi
+    read -r _ _ _ _ p _ _ _ f <<<"$(echo "$total" | tr -s ' \t' ' ')"
+    passed=$((passed + p))
+    failed=$((failed + f))
+    echo "$name: $p passed, $f failed"
+    if [ "$f" -gt 0 ]; then
+        grep -E '^==== .* FAILED$' "$out/$name.out" | sort -u
+    fi
+    if [ "$status" -ne 0 ] && [ "$f" -eq 0 ]; then
+        echo "$name: exit $status"
+        broken=$((broken + 1))
+    fi
+}
+
+run_suite centroid tclsh tests/centroid.test
+run_suite docs tclsh tests/docs.test
+run_suite layout magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" tests/run_magic.tcl
+
+echo "tests: $passed passed, $((failed + broken)) failed"
+[ "$failed" -eq 0 ] && [ "$broken" -eq 0 ]
