@@ -1,29 +1,46 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh sizing/beta.tcl KIT
+# Usage: tclsh sizing/beta.tcl KIT ?-fit FILE? ?-out FILE?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib powkeel powkeel.tcl]
 source [file join $root sizing choices.tcl]
 source [file join $root sizing spice.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh sizing/beta.tcl KIT"
+proc usage {} {
+    puts stderr "usage: tclsh sizing/beta.tcl KIT ?-fit FILE? ?-out FILE?"
     exit 2
 }
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
+    usage
+}
 set name [lindex $argv 0]
-powkeel::use_kit $name
+set fit_path [file join $root sizing $name.fit.tcl]
+set out_path [file join $root build $name sizes.tcl]
+foreach {key value} [lrange $argv 1 end] {
+    switch -- $key {
+        -fit {set fit_path $value}
+        -out {set out_path $value}
+        default usage
+    }
+}
+if {[catch {powkeel::use_kit $name} message]} {
+    puts stderr "sizing: $message"
+    exit 2
+}
 set kit $::powkeel::kit
 if {![info exists choices($name)]} {
     puts stderr "sizing: no design choices for kit $name"
     exit 2
 }
 set choice $choices($name)
-set fit_path [file join $root sizing $name.fit.tcl]
 if {![file exists $fit_path]} {
     puts stderr "sizing: $fit_path is missing, run tclsh sizing/fit.tcl $name"
     exit 2
 }
-source $fit_path
+if {[catch {source $fit_path} message]} {
+    puts stderr "sizing: $fit_path cannot be read: $message"
+    exit 2
+}
 foreach key {un_cox aspect length current} {
     if {![info exists fit($key)] || ![string is double -strict $fit($key)] || $fit($key) <= 0} {
         puts stderr "sizing: $fit_path gives no positive $key"
@@ -64,10 +81,9 @@ set factor [expr {(1.0 - 1.0 / sqrt($ratio)) ** 2}]
 set resistance [expr {sqrt(2.0 * $factor / ($fit(un_cox) * $aspect * $current))}]
 
 # SIZES FILE
-set folder [file join $root build $name]
-file mkdir $folder
-set handle [open [file join $folder sizes.tcl] w]
-puts $handle "# Written by sizing/beta.tcl from sizing/choices.tcl and sizing/$name.fit.tcl."
+file mkdir [file dirname $out_path]
+set handle [open $out_path w]
+puts $handle "# Written by sizing/beta.tcl from sizing/choices.tcl and [file tail $fit_path]."
 foreach {key value} [list \
     kit $name ratio $ratio fingers [dict get $choice fingers] current $current \
     nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_w pmos_l $pmos_l \

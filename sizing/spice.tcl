@@ -18,7 +18,7 @@ proc spice_length {kit um} {
 # "name = number", as a dict.  A run that fails or prints an expected name
 # nowhere is an error.
 proc spice_run {folder deck expected} {
-    global kit
+    set kit $::powkeel::kit
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"

@@ -191,9 +191,9 @@ proc ::powkeel::guard_ring {type x1 y1 x2 y2} {
 # ARRAY
 
 proc ::powkeel::array_options {arguments} {
-    set options [dict create -fingers 2 -dummies 1 -ring 1 -ports {}]
+    set options [dict create -fingers 2 -ports {}]
     foreach {key value} $arguments {
-        if {$key ni {-type -w -l -fingers -rows -nets -gate -rail -dummies -ring -ports}} {
+        if {$key ni {-type -w -l -fingers -rows -nets -gate -rail -ports}} {
             error "mos_array: unknown option \"$key\""
         }
         dict set options $key $value
@@ -245,14 +245,7 @@ proc ::powkeel::mos_array {args} {
     set column [dict get $shape column]
 
     # ITEMS IN ORDER
-    set items {}
-    for {set i 0} {$i < ${-dummies}} {incr i} {
-        lappend items D
-    }
-    lappend items {*}[split $row ""]
-    for {set i 0} {$i < ${-dummies}} {incr i} {
-        lappend items D
-    }
+    set items [list D {*}[split $row ""] D]
 
     # PLACEMENT
     set x 0
@@ -397,28 +390,17 @@ proc ::powkeel::mos_array {args} {
     set clearance [rule ring_clearance]
     set hole [list [expr {-$clearance}] [expr {$track_bottom - $clearance}] \
         [expr {$right + $clearance}] [expr {$track_top + $clearance}]]
-    if {${-ring}} {
-        set outer [guard_ring $type {*}$hole]
-    } else {
-        set outer $hole
-        set well [dict get [device $type] well]
-        if {$well ne ""} {
-            set grow [rule well_enclose_diffusion]
-            draw $well [expr {-$grow}] [expr {-$grow}] [expr {$right + $grow}] [expr {$finger + $grow}]
-        }
-    }
+    set outer [guard_ring $type {*}$hole]
     lassign $outer ox1 oy1 ox2 oy2
 
     # TRACKS ACROSS THE RING
     foreach {net y} $track_y {
         draw [layer metal2] $ox1 [expr {$y - $half}] $ox2 [expr {$y + $half}]
     }
-    if {${-ring}} {
-        set ring_centre [expr {[rule ring_width] / 2}]
-        set y [dict get $track_y $rail]
-        via1_at [expr {$ox1 + $ring_centre}] $y
-        via1_at [expr {$ox2 - $ring_centre}] $y
-    }
+    set ring_centre [expr {[rule ring_width] / 2}]
+    set y [dict get $track_y $rail]
+    via1_at [expr {$ox1 + $ring_centre}] $y
+    via1_at [expr {$ox2 - $ring_centre}] $y
 
     # PORTS
     set index 1

@@ -9,19 +9,17 @@ namespace eval ::powkeel::kit {
     dict set sky130 name sky130
     dict set sky130 grid 5
     dict set sky130 internal_nm 5
-    dict set sky130 techname sky130A
-    dict set sky130 length_unit um
 
     # DEVICES
     dict set sky130 device nfet {
         transistor ntransistor diffusion ndiffusion contact ndcontact
         tap psubstratepdiff tap_contact psubstratepcontact
-        well {} model sky130_fd_pr__nfet_01v8 rail VSS
+        well {} rail VSS
     }
     dict set sky130 device pfet {
         transistor ptransistor diffusion pdiffusion contact pdcontact
         tap nsubstratendiff tap_contact nsubstratencontact
-        well nwell model sky130_fd_pr__pfet_01v8 rail VDD
+        well nwell rail VDD
     }
 
     # ROUTING LAYERS
@@ -34,14 +32,11 @@ namespace eval ::powkeel::kit {
     dict set sky130 layer metal2 metal2
 
     # DIFFUSION AND GATE
-    dict set sky130 rule gate_length_min 150
     dict set sky130 rule gate_width_min 420
     dict set sky130 rule contact 170
     dict set sky130 rule diffusion_enclose_contact 60
     dict set sky130 rule contact_to_gate 60
-    dict set sky130 rule diffusion_space 270
     dict set sky130 rule poly_endcap 130
-    dict set sky130 rule poly_space 210
 
     # Poly contacts sit 250 nm above the diffusion, more than the 190 nm
     # minimum, so that the gate bus clears the drain and source local
@@ -50,24 +45,15 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule poly_enclose_poly_contact 80
 
     # LOCAL INTERCONNECT AND METAL
-    dict set sky130 rule local_width 170
-    dict set sky130 rule local_space 170
     dict set sky130 rule local_enclose_contact 80
     dict set sky130 rule metal1_enclose_local_via 30
     dict set sky130 rule metal1_end_enclose_local_via 60
-    dict set sky130 rule metal1_width 140
-    dict set sky130 rule metal1_space 140
     dict set sky130 rule via1 260
-    dict set sky130 rule via1_space 60
     dict set sky130 rule metal_enclose_via1 30
-    dict set sky130 rule metal2_width 140
-    dict set sky130 rule metal2_space 140
 
     # TAPS AND WELLS
     dict set sky130 rule tap_enclose_contact 120
-    dict set sky130 rule well_enclose_diffusion 180
     dict set sky130 rule well_enclose_tap 180
-    dict set sky130 rule well_width 840
 
     # PLACEMENT CHOICES
     dict set sky130 rule track_width 320
@@ -83,8 +69,5 @@ namespace eval ::powkeel::kit {
     dict set sky130 spice typical tt
     dict set sky130 spice length_scale 1
     dict set sky130 spice nmos sky130_fd_pr__nfet_01v8
-    dict set sky130 spice pmos sky130_fd_pr__pfet_01v8
     dict set sky130 spice init {set ngbehavior=hsa}
-    dict set sky130 supply 1.8
-    dict set sky130 supply_low 1.62
 }

@@ -1,0 +1,96 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases sizing]
+set work [file join $root build tests sizing]
+file delete -force $work
+file mkdir $work
+
+source [file join $root lib powkeel powkeel.tcl]
+source [file join $root sizing spice.tcl]
+
+# Runs the sizing script and returns its exit code and its message, or the
+# sizes it wrote.
+proc size {kit fit} {
+    global root work
+    set out [file join $work [file rootname [file tail $fit]].sizes.tcl]
+    file delete $out
+    if {[catch {exec tclsh [file join $root sizing beta.tcl] $kit -fit $fit -out $out 2>@1} message options]} {
+        return [list [lindex [dict get $options -errorcode] end] $message]
+    }
+    set sizes() {}
+    source $out
+    return [list 0 [array get sizes]]
+}
+
+# HAND CALCULATION
+# With un Cox = 250 uA/V2, W/L = 8/2 and 20 uA, the square law gives
+# R = sqrt(2 (1 - 1/2)^2 / (250e-6 * 4 * 20e-6)) = sqrt(2.5e7) = 5000 ohm.
+test hand-resistance "R from the hand equation matches a hand calculation" -body {
+    lassign [size sky130 [file join $cases fit_hand.tcl]] code values
+    list $code [dict get $values nmos_w] [dict get $values nmos_l] [dict get $values r_ohm]
+} -result {0 8 2 5000.0}
+
+test hand-pmos "PMOS units take the chosen aspect of 20 at 2 um" -body {
+    lassign [size sky130 [file join $cases fit_hand.tcl]] code values
+    list [dict get $values pmos_w] [dict get $values pmos_l]
+} -result {40 2}
+
+# BAD FITS
+test garbled-fit "a fit whose un Cox is no number fails" -body {
+    size sky130 [file join $cases fit_garbled.tcl]
+} -match glob -result {2 {*gives no positive un_cox*}}
+
+test negative-fit "a fit with a negative un Cox fails" -body {
+    size sky130 [file join $cases fit_negative.tcl]
+} -match glob -result {2 {*gives no positive un_cox*}}
+
+test other-length "a fit made for another NMOS length fails" -body {
+    size sky130 [file join $cases fit_other_length.tcl]
+} -match glob -result {2 {*fitted for other choices*}}
+
+test broken-fit "a fit file that Tcl cannot read fails" -body {
+    size sky130 [file join $cases fit_broken.tcl]
+} -match glob -result {2 {*cannot be read*}}
+
+test missing-fit "a missing fit fails" -body {
+    size sky130 [file join $cases no_such_fit.tcl]
+} -match glob -result {2 {*is missing*}}
+
+test unknown-kit "a kit with no table fails" -body {
+    size nokit [file join $cases fit_hand.tcl]
+} -match glob -result {2 {*no kit table for "nokit"*}}
+
+# SECOND SIMULATION
+# The fit takes un Cox from the slope of sqrt(I) against VGS.  Here it is
+# taken from gm at the same point, un Cox = gm^2 / (2 (W/L) I), and the two
+# must agree within 15 %.
+test fit-against-gm "the committed fit agrees with un Cox from gm" -body {
+    unset -nocomplain fit
+    source [file join $root sizing sky130.fit.tcl]
+    powkeel::use_kit sky130
+    set kit $::powkeel::kit
+    set width [expr {$fit(aspect) * $fit(length)}]
+    set deck "un Cox from gm\n[spice_library $kit tt]\n"
+    append deck "XM1 d d 0 0 [dict get $kit spice nmos] W=$width L=$fit(length)\n"
+    append deck "I1 0 d $fit(current)\n.control\nop\n"
+    append deck "let gm = @m.xm1.m[dict get $kit spice nmos]\[gm\]\nprint gm\n.endc\n.end\n"
+    set values [spice_run [file join $::work gm] $deck gm]
+    set gm [dict get $values gm]
+    set un_cox [expr {$gm * $gm / (2.0 * $fit(aspect) * $fit(current))}]
+    set ratio [expr {$un_cox / $fit(un_cox)}]
+    expr {$ratio > 0.85 && $ratio < 1.15 ? "agree" : "ratio $ratio"}
+} -result agree
+
+test spice-failure "a deck that ngspice rejects fails" -body {
+    spice_run [file join $::work bad] "bad deck\nXM1 a b\n.end\n" gm
+} -returnCodes error -match glob -result "*ngspice failed*"
+
+test spice-no-figure "a run that prints no expected figure fails" -body {
+    powkeel::use_kit sky130
+    set deck "no figure\n[spice_library $::powkeel::kit tt]\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    spice_run [file join $::work no_figure] $deck gm
+} -returnCodes error -match glob -result "*printed no gm*"
+
+cleanupTests
