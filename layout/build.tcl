@@ -1,6 +1,3 @@
-# Run inside Magic with KIT and CELLS in the environment; writes each cell
-# to build/KIT/mag/CELL.mag and build/KIT/gds/CELL.gds.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 if {[catch {package require powkeel} message]} {
@@ -8,6 +5,7 @@ if {[catch {package require powkeel} message]} {
     exit 1
 }
 
+# KIT and CELLS come from the environment
 set kit_name $::env(KIT)
 powkeel::use_kit $kit_name
 source [file join $root build $kit_name sizes.tcl]

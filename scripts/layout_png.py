@@ -1,12 +1,9 @@
-# Run as: klayout -zz -r scripts/layout_png.py -rd gds=FILE -rd png=FILE
-import sys
-
-import klayout.db as db
 import klayout.lay as lay
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+# gds and png are given with klayout -rd
 view.load_layout(gds, 0)
 view.max_hier()
 view.add_missing_layers()

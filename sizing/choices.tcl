@@ -1,6 +1,4 @@
-# Design choices per kit that the sizing code turns into sizes.  Lengths
-# in um, currents in A.
-
+# Lengths in um, currents in A
 set choices(sky130) {
     current 20e-6
     ratio 4

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh sizing/fit.tcl KIT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib powkeel powkeel.tcl]

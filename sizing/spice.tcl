@@ -1,6 +1,3 @@
-# ngspice runs for the sizing code.  Each run gets its own folder under
-# build/KIT/sizing and one thread.
-
 proc spice_library {kit corner} {
     set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [dict get $kit spice library]]
     if {![file exists $path]} {

@@ -64,7 +64,7 @@ proc review_problems {path} {
 
 proc write_case {name text} {
     global root
-    set path [file join $root build tests $name.rst]
+    set path [file join $root build tests docs $name.rst]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle $text
@@ -104,7 +104,7 @@ test review-garbled "a line the table reader cannot place fails" -body {
 } -returnCodes error -match glob -result "*unread line*stray*"
 
 test review-no-file "a missing table fails" -body {
-    table_rows [file join $root build tests no_such_table.rst]
+    table_rows [file join $root build tests docs no_such_table.rst]
 } -returnCodes error -match glob -result "*no such file*"
 
 cleanupTests

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs the own test suites and prints one closing line of counts.  A suite
-# that crashes or prints no tcltest total fails the run.
 set -u
 cd "$(dirname "$0")/.."
 out=build/tests
@@ -12,6 +10,7 @@ failed=0
 broken=0
 
 # SUITES
+# A suite that crashes or prints no tcltest total counts as failed.
 run_suite() {
     local name=$1
     shift

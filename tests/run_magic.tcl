@@ -1,5 +1,5 @@
-# Magic reads only .tcl files as scripts, so its test files are sourced here.
 set status [catch {
+    # Magic reads only .tcl files as scripts, so its test files are sourced here.
     foreach file [lsort [glob -directory [file dirname [file normalize [info script]]] *.magic.test]] {
         source $file
     }

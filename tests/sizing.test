@@ -24,6 +24,22 @@ proc size {kit fit} {
     return [list 0 [array get sizes]]
 }
 
+# Writes a copy of the hand fit with one line changed.
+proc fit_variant {name from to} {
+    global cases work
+    set handle [open [file join $cases fit_hand.tcl]]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        error "fit_variant: \"$from\" is not in fit_hand.tcl"
+    }
+    set path [file join $work $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
 # HAND CALCULATION
 # With un Cox = 250 uA/V2, W/L = 8/2 and 20 uA, the square law gives
 # R = sqrt(2 (1 - 1/2)^2 / (250e-6 * 4 * 20e-6)) = sqrt(2.5e7) = 5000 ohm.
@@ -39,19 +55,19 @@ test hand-pmos "PMOS units take the chosen aspect of 20 at 2 um" -body {
 
 # BAD FITS
 test garbled-fit "a fit whose un Cox is no number fails" -body {
-    size sky130 [file join $cases fit_garbled.tcl]
+    size sky130 [fit_variant fit_garbled "un_cox) 250e-6" "un_cox) lots"]
 } -match glob -result {2 {*gives no positive un_cox*}}
 
 test negative-fit "a fit with a negative un Cox fails" -body {
-    size sky130 [file join $cases fit_negative.tcl]
+    size sky130 [fit_variant fit_negative "un_cox) 250e-6" "un_cox) -250e-6"]
 } -match glob -result {2 {*gives no positive un_cox*}}
 
 test other-length "a fit made for another NMOS length fails" -body {
-    size sky130 [file join $cases fit_other_length.tcl]
+    size sky130 [fit_variant fit_other_length "length) 2" "length) 4"]
 } -match glob -result {2 {*fitted for other choices*}}
 
 test broken-fit "a fit file that Tcl cannot read fails" -body {
-    size sky130 [file join $cases fit_broken.tcl]
+    size sky130 [fit_variant fit_broken "vgs) 0.75" "vgs) \{0.75"]
 } -match glob -result {2 {*cannot be read*}}
 
 test missing-fit "a missing fit fails" -body {

@@ -1,11 +1,8 @@
-# Magic layer names and drawn rules of sky130A, in nm.  Contacts are drawn
-# at their cut size (mcon) or with their metal enclosure included (via1), as
-# the sky130A Magic technology expects.
-
 namespace eval ::powkeel::kit {
     variable sky130
 
     # GRID AND UNITS
+    # Rules are in nm.
     dict set sky130 name sky130
     dict set sky130 grid 5
     dict set sky130 internal_nm 5
@@ -23,6 +20,8 @@ namespace eval ::powkeel::kit {
     }
 
     # ROUTING LAYERS
+    # The local via (mcon) is drawn at its cut size and via1 with its metal
+    # enclosure included, as the sky130A Magic technology expects.
     dict set sky130 layer poly polysilicon
     dict set sky130 layer poly_contact pcontact
     dict set sky130 layer local locali

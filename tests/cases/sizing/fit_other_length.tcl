@@ -1,7 +1,0 @@
-set fit(kit) sky130
-set fit(length) 4
-set fit(aspect) 4
-set fit(current) 20e-6
-set fit(un_cox) 250e-6
-set fit(slope_factor) 1.4
-set fit(vgs) 0.75

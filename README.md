@@ -17,8 +17,9 @@ make          # sizes, netlists and layouts for KIT=sky130, then signoff run
 make test     # the own tests, then the build and sign-off of SKY130
 ```
 
-`make test` ends with a line of counts of the own tests. `.ci/run` installs
-what is missing, calls `make test` and prints the open items.
+`make test` prints a line of counts of the own tests before the sign-off run.
+`.ci/run` installs what is missing, calls `make test`, prints the open items
+and repeats that line last.
 
 ## Tools
 
