@@ -136,6 +136,12 @@ test unknown-letter "a pattern letter with no nets fails" -body {
         -nets {B {drain Y source S}}
 } -returnCodes error -match glob -result "*unknown device \"C\" in pattern \"BCB\"*"
 
+test dummy-letter "a pattern that names D as a device fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 4 -l 1 -rows {BDB} -gate G \
+        -nets {B {drain Y source S} D {drain X source S}}
+} -returnCodes error -match glob -result "*D in pattern \"BDB\" is kept for the end dummies*"
+
 test missing-option "an array without a gate net fails" -body {
     load case_garbled -silent
     powkeel::mos_array -type nfet -w 4 -l 1 -rows {B} -nets {B {drain Y source S}}

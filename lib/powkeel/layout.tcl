@@ -231,6 +231,9 @@ proc ::powkeel::mos_array {args} {
         error "mos_array: units need an even finger count, got ${-fingers}"
     }
     foreach letter [split $row ""] {
+        if {$letter eq "D"} {
+            error "mos_array: D in pattern \"$row\" is kept for the end dummies"
+        }
         if {![dict exists $nets $letter]} {
             error "mos_array: unknown device \"$letter\" in pattern \"$row\""
         }
