@@ -81,6 +81,6 @@ square-law equation alone.
 
 `.ci/run` on a clean clone of commit c449742, with an empty HOME and
 `CI=true`, took 15 s of wall time on the 8-core machine of this session, of
-which `make test` took 14 s. That run drew and signed off the two array cells
-and ran 66 own tests. It did not yet simulate any bench, so the figure will
+which `make test` took 14 s. That run drew the two array cells, ran 66 own
+tests and ended `signoff run` with SIGNOFF OPEN. It did not yet simulate any bench, so the figure will
 grow with the benches and the planted faults.
