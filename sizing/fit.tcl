@@ -25,10 +25,7 @@ proc diode_vgs {aspect currents folder} {
     global kit choice name
     set length [dict get $choice nmos_length]
     set width [expr {$aspect * $length}]
-    set deck "sizing fit of one $name NMOS unit\n"
-    append deck "[spice_library $kit [dict get $kit spice typical]]\n"
-    append deck "XM1 d d 0 0 [dict get $kit spice nmos] W=[spice_length $kit $width] L=[spice_length $kit $length]\n"
-    append deck "I1 0 d [lindex $currents 0]\n"
+    set deck [diode_deck $kit "sizing fit of one $name NMOS unit" $width $length [lindex $currents 0]]
     append deck ".control\n"
     set names {}
     set i 0

@@ -11,6 +11,15 @@ proc spice_length {kit um} {
     return [format %.6g [expr {$um * [dict get $kit spice length_scale]}]]
 }
 
+# Title, models and one diode-connected NMOS unit fed by I1 at the typical
+# corner.  Widths and lengths in um.
+proc diode_deck {kit title width length current} {
+    set deck "$title\n[spice_library $kit [dict get $kit spice typical]]\n"
+    append deck "XM1 d d 0 0 [dict get $kit spice nmos] W=[spice_length $kit $width] L=[spice_length $kit $length]\n"
+    append deck "I1 0 d $current\n"
+    return $deck
+}
+
 # Runs a deck in its own folder and returns the values it printed as
 # "name = number", as a dict.  A run that fails or prints an expected name
 # nowhere is an error.

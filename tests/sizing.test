@@ -88,9 +88,8 @@ test fit-against-gm "the committed fit agrees with un Cox from gm" -body {
     powkeel::use_kit sky130
     set kit $::powkeel::kit
     set width [expr {$fit(aspect) * $fit(length)}]
-    set deck "un Cox from gm\n[spice_library $kit tt]\n"
-    append deck "XM1 d d 0 0 [dict get $kit spice nmos] W=$width L=$fit(length)\n"
-    append deck "I1 0 d $fit(current)\n.control\nop\n"
+    set deck [diode_deck $kit "un Cox from gm" $width $fit(length) $fit(current)]
+    append deck ".control\nop\n"
     append deck "let gm = @m.xm1.m[dict get $kit spice nmos]\[gm\]\nprint gm\n.endc\n.end\n"
     set values [spice_run [file join $::work gm] $deck gm]
     set gm [dict get $values gm]
