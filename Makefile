@@ -1,6 +1,8 @@
 KIT ?= sky130
 BUILD := build/$(KIT)
 CELLS := powkeel_nmos_array powkeel_pmos_array
+CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
+CASE_BUILD := $(BUILD)/cases
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder of the process kits)
@@ -18,7 +20,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes netlists layouts signoff fit test test-own test-signoff pictures clean
+.PHONY: all build sizes netlists layouts cases signoff signoff-cases fit test test-own test-signoff pictures clean
 
 all: signoff
 
@@ -52,6 +54,19 @@ $(BUILD)/mag/%.mag: layout/%.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
 		|| { tail -n 30 $(BUILD)/layout_$*.log >&2; exit 1; }
 	@test -s $@ || { tail -n 30 $(BUILD)/layout_$*.log >&2; echo "Magic wrote no $@" >&2; exit 1; }
 
+# LIBRARY CASES
+cases: $(CASES:%=$(CASE_BUILD)/mag/%.mag) $(CASES:%=$(CASE_BUILD)/netlist/%.spice)
+
+$(CASE_BUILD)/mag/%.mag: tests/cases/library.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
+	@mkdir -p $(CASE_BUILD)
+	rm -f $@
+	KIT=$(KIT) CELLS=$* SOURCE=tests/cases/library.tcl OUT=$(CASE_BUILD) $(MAGIC) layout/build.tcl </dev/null >$(CASE_BUILD)/layout_$*.log 2>&1 \
+		|| { tail -n 30 $(CASE_BUILD)/layout_$*.log >&2; exit 1; }
+	@test -s $@ || { tail -n 30 $(CASE_BUILD)/layout_$*.log >&2; echo "Magic wrote no $@" >&2; exit 1; }
+
+$(CASES:%=$(CASE_BUILD)/netlist/%.spice) &: tests/cases/netlist.tcl tests/cases/library.tcl sizing/spice.tcl $(LIBRARY)
+	tclsh tests/cases/netlist.tcl $(KIT) $(CASE_BUILD)/netlist
+
 # PICTURES
 pictures: layouts
 	for cell in $(CELLS); do \
@@ -62,6 +77,9 @@ pictures: layouts
 signoff: build
 	signoff run signoff/bias_$(KIT).toml
 
+signoff-cases: cases
+	signoff run signoff/cases_$(KIT).toml
+
 # TESTS
 test: test-own test-signoff
 
@@ -70,6 +88,7 @@ test-own:
 
 test-signoff:
 	$(MAKE) KIT=sky130 signoff
+	$(MAKE) KIT=sky130 signoff-cases
 
 clean:
 	rm -rf build

@@ -7,11 +7,13 @@ and to the test or run that covers it. Where that part is not built yet, the
 row says so, and ``signoff/pending`` holds the open item that the part will
 close.
 
-Findings 1 to 9 come from the first review, which worked its cases by hand
-and with short schematic runs. Cases S1 and S2 come from the second review,
-which read the plan and ran nothing. Both of its cases held for the plan
-when we worked them by hand. Neither could be simulated here yet, because
-the bias cell and its benches are not built.
+Findings 1 to 9 come from the first round of the design review, which
+worked its cases by hand and with short schematic runs. Findings 10 to 14
+come from its second round, whose reviewer simulated the SG13G2 direction
+and the library cases at schematic level. Cases S1 and S2 come from a
+separate review of the plan, which read the plan and ran nothing. Both of
+its cases held for the plan when we worked them by hand. Neither could be
+simulated here yet, because the bias cell and its benches are not built.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +108,68 @@ the bias cell and its benches are not built.
      - The first CI run is timed and its figure recorded.
      - The wall time of ``.ci/run`` recorded in the README.
      - Recorded for the array stage. The faults are not written yet.
+   * - 10
+     - The SG13G2 loop with N2 cascoded and its gate 2 kOhm above VN read
+       5.8 % (tt) and 9.8 % (ss) at 125 C, and 12.8 % at ss with low R, as
+       the cascode fell into triode with 16 mV across it.
+     - high
+     - The worst crossing on SG13G2 is slow, low R and hot. Every study
+       runs all 21 crossings with the resistor's own corners. Wide units
+       (N 16/4, P 120/4, cascode 4 x 40/1, 5 kOhm) reached 2.0 % in a trial.
+     - The topology study's table over all 21 crossings, then the
+       ``line_regulation`` row on the extracted SG13G2 cell.
+     - Not built. The SG13G2 kit table, the topology study and the SG13G2
+       cell are open items.
+   * - 11
+     - No fixed cascode bias resistor kept every device 50 mV into
+       saturation at 1.08 V. In the 2.0 % trial 20 of 21 crossings missed
+       it, and seven trials never met it.
+     - medium
+     - The study selects on simulated line regulation of 2.25 % or less at
+       all 21 crossings. The headroom table gives the model's VDSAT and
+       names every device below saturation.
+     - The study's report, and tests of its selection code just above and
+       just below 2.25 %.
+     - Not built. The SG13G2 topology study is an open item.
+   * - 12
+     - With rppd's corners a typical of 18.05 uA spans 10.35 to 36.6 uA, so
+       the SG13G2 typical may lie only between 18.0 and 19.7 uA.
+     - medium
+     - The sizing computes the window from all 63 conditions with the
+       resistor's corners before it chooses the inversion level, and sets
+       the target and the own mismatch rows inside it.
+     - The sizing report's window and extremes against the simulated
+       figures at one crossing, the ``iout_all`` row and the own mismatch
+       rows.
+     - Not built. The SG13G2 sizing is an open item.
+   * - 13
+     - A 0.42/10 pull-up draws 1.92 uA on SKY130 (ff, -40 C, 1.98 V), and
+       a 1/1 sense device on SG13G2 let SU rise to 0.46 V, so the inject
+       device drew 3.5 uA and Iout read 19.1 uA in place of 11.4 uA.
+     - medium
+     - A pull-up about 20 um long on SKY130 (stacked where the model bins
+       end) and 12 um on SG13G2, read at VSSSU, and a sense device sized
+       at the cold, high-supply crossing (4/1 cured the trial).
+     - The ``startup_branch_current`` row at every condition, and the
+       half-on inject case of finding 5.
+     - Not built. The start-up branch and ``benches/startup.sp`` are open
+       items.
+   * - 14
+     - With capacitance-only extraction the library ratio row read
+       -2e-11 %, so it passed an array with no dummies, centroid or ring.
+       The CI estimate also counted 220 runs a kit, where signoff needs 311.
+     - medium
+     - The library cases are extracted with wire resistance and the 1:8
+       case runs at 20 uA a unit, so its rail carries 180 uA. The matching
+       check judges dummies, rings and placement. The CI budget counts 311
+       runs a kit plus the faults, and each landing records the CI time.
+     - The ``ratio_error`` row of ``signoff/cases_sky130.toml`` with
+       ``parasitics = "rc"``, the planted ``rail_narrow`` case, and the
+       timed CI run in the README.
+     - Built for SKY130. With wire resistance the first arrays read up to
+       0.66 % and the row failed, which led to unshared source columns and
+       a wider rail. The planted rail case reads below 0.5 % and stands as
+       a listed miss. The matching check and the SG13G2 cases are open.
    * - S1
      - The only mismatch row compares two copies, which cancels every error
        of N1, N2, P1 and P2. One copy's own error is 2 p2 - 3 p1 + p3, about

@@ -5,19 +5,30 @@ if {[catch {package require powkeel} message]} {
     exit 1
 }
 
-# KIT and CELLS come from the environment
+# KIT and CELLS come from the environment.  SOURCE names one file that
+# defines build_CELL for every cell, in place of layout/CELL.tcl, and OUT
+# the folder that takes mag/ and gds/.
 set kit_name $::env(KIT)
 powkeel::use_kit $kit_name
 source [file join $root build $kit_name sizes.tcl]
 
-set mag_folder [file join $root build $kit_name mag]
-set gds_folder [file join $root build $kit_name gds]
+set out [file join $root build $kit_name]
+if {[info exists ::env(OUT)]} {
+    set out [file join $root $::env(OUT)]
+}
+set mag_folder [file join $out mag]
+set gds_folder [file join $out gds]
 file mkdir $mag_folder $gds_folder
+if {[info exists ::env(SOURCE)]} {
+    source [file join $root $::env(SOURCE)]
+}
 
 snap internal
 foreach cell $::env(CELLS) {
     set status [catch {
-        source [file join $root layout $cell.tcl]
+        if {![info exists ::env(SOURCE)]} {
+            source [file join $root layout $cell.tcl]
+        }
         load $cell -silent
         build_$cell
         select top cell

@@ -64,19 +64,6 @@ proc tally {devices} {
     return $result
 }
 
-proc drc_count {cell} {
-    load $cell -silent
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-    }
-    return $count
-}
-
 # NMOS ARRAY
 
 test nmos-units "the written NMOS array holds N1, four N2 units and two dummies" -body {
@@ -85,10 +72,6 @@ test nmos-units "the written NMOS array holds N1, four N2 units and two dummies"
     {VN VN VSENSE VSS sky130_fd_pr__nfet_01v8 3.95 2 2} \
     {VPD VN VRES VSS sky130_fd_pr__nfet_01v8 3.95 2 8} \
     {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 3.95 2 2}]
-
-test nmos-drc "the NMOS array is clean in Magic's full rules" -body {
-    drc_count case_nmos_array
-} -result 0
 
 # PMOS ARRAY
 
@@ -102,10 +85,6 @@ test pmos-units "the written PMOS array holds six devices of two units and two d
     {VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 10 1 2} \
     {VDD VP VN VDD sky130_fd_pr__pfet_01v8 10 1 4} \
     {VDD VP VPD VDD sky130_fd_pr__pfet_01v8 10 1 4}]
-
-test pmos-drc "the PMOS array is clean in Magic's full rules" -body {
-    drc_count case_pmos_array
-} -result 0
 
 # GARBLED REQUESTS
 
@@ -146,6 +125,19 @@ test missing-option "an array without a gate net fails" -body {
     load case_garbled -silent
     powkeel::mos_array -type nfet -w 4 -l 1 -rows {B} -nets {B {drain Y source S}}
 } -returnCodes error -match glob -result "*option -gate is required*"
+
+# The gate riser needs 0.48 um of gate between the columns on sky130.
+test riser-short "a gate just short of room for its riser fails with the shortest length" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 1 -l 0.475 -rows {BAB} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}
+} -returnCodes error -match glob -result "*gate length 0.475 um leaves no room for the gate riser, the shortest is 0.48 um*"
+
+test riser-fits "a gate of the shortest length for its riser is drawn" -body {
+    load case_riser -silent
+    dict size [powkeel::mos_array -type nfet -w 1 -l 0.48 -rows {BAB} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}]
+} -result 4
 
 test two-rows "two rows are not drawn yet and say so" -body {
     load case_garbled -silent

@@ -55,12 +55,14 @@ proc ::powkeel::contact_column {contact cx y1 y2 {metal 1}} {
     }
 }
 
-# A via1 landing at (cx, cy) with its metal1 and metal2 pads.
+# A via1 landing at (cx, cy).  The extra metal1 enclosure runs along y and
+# the metal2 enclosure along x, the directions of columns and tracks, so
+# the pad is no wider than the via beside a neighbouring column.
 proc ::powkeel::via1_at {cx cy} {
     set half [expr {[rule via1] / 2}]
     set pad [expr {$half + [rule metal_enclose_via1]}]
-    draw [layer metal1] [expr {$cx - $pad}] [expr {$cy - $half}] [expr {$cx + $pad}] [expr {$cy + $half}]
-    draw [layer metal2] [expr {$cx - $half}] [expr {$cy - $pad}] [expr {$cx + $half}] [expr {$cy + $pad}]
+    draw [layer metal1] [expr {$cx - $half}] [expr {$cy - $pad}] [expr {$cx + $half}] [expr {$cy + $pad}]
+    draw [layer metal2] [expr {$cx - $pad}] [expr {$cy - $half}] [expr {$cx + $pad}] [expr {$cy + $half}]
     draw [layer via1] [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
 }
 
@@ -210,11 +212,15 @@ proc ::powkeel::array_options {arguments} {
 }
 
 # Units in a pattern of device letters, each unit with an even finger
-# count so that both its outer columns are sources.  Neighbours whose outer
-# columns carry the same net share that diffusion column.  Drain nets and
-# the gate net run on metal2 tracks above the row, source nets and the rail
-# below it.  A one-finger dummy closes each end with gate, source and drain
-# on the rail.  Returns the places of tracks, ring and units in nm.
+# count so that both its outer columns are sources.  Drain nets and the gate
+# net run on metal2 tracks above the row, source nets and the rail below it.
+# A one-finger dummy closes each end with gate, source and drain on the
+# rail.  Returns the places of tracks, ring and units in nm.
+#
+# Every unit is its own diffusion island, one island space from the next.
+# A source column shared by two units carries twice the current of an end
+# column, and its contact drop set the ratio error of the library cases, so
+# no column is shared.
 proc ::powkeel::mos_array {args} {
     set options [array_options $args]
     dict with options {}
@@ -245,7 +251,15 @@ proc ::powkeel::mos_array {args} {
     }
     lassign [check_unit $type ${-w} ${-l} ${-fingers}] finger length
     set shape [unit_shape $finger $length ${-fingers}]
-    set column [dict get $shape column]
+
+    # The gate riser runs up between a source and a drain column, beside the
+    # drain's via1 pad.
+    set reach [expr {$length / 2.0 + [rule contact_to_gate] + [rule contact] / 2}]
+    set gap [expr {$reach - [rule via1] / 2 - [rule contact] / 2 - [rule metal1_enclose_local_via]}]
+    if {$gap < [rule metal1_space]} {
+        set shortest [expr {$length + 2 * ([rule metal1_space] - $gap)}]
+        error "mos_array: gate length ${-l} um leaves no room for the gate riser, the shortest is [format %g [expr {$shortest / 1000.0}]] um"
+    }
 
     # ITEMS IN ORDER
     set items [list D {*}[split $row ""] D]
@@ -253,31 +267,16 @@ proc ::powkeel::mos_array {args} {
     # PLACEMENT
     set x 0
     set placed {}
-    set previous ""
     foreach item $items {
         if {$item eq "D"} {
-            set fingers 1
-            set unit_w [expr {$finger / 1000.0}]
-            set outer $rail
+            set unit [mos_unit $type $x 0 [expr {$finger / 1000.0}] ${-l} 1]
         } else {
-            set fingers ${-fingers}
-            set unit_w ${-w}
-            set outer [dict get $nets $item source]
+            set unit [mos_unit $type $x 0 ${-w} ${-l} ${-fingers}]
         }
-        if {$previous ne ""} {
-            lassign $previous last_x last_width last_outer
-            if {$last_outer eq $outer} {
-                set x [expr {$last_x + $last_width - $column}]
-            } else {
-                set x [expr {$last_x + $last_width + [rule island_space]}]
-            }
-        }
-        set unit [mos_unit $type $x 0 $unit_w ${-l} $fingers]
-        set width [dict get $unit shape width]
         lappend placed [dict create item $item x $x unit $unit]
-        set previous [list $x $width $outer]
+        set right [expr {$x + [dict get $unit shape width]}]
+        set x [expr {$right + [rule island_space]}]
     }
-    set right [expr {$x + $width}]
 
     # COLUMN NETS
     set column_net [dict create]
@@ -298,11 +297,7 @@ proc ::powkeel::mos_array {args} {
             set i 0
             foreach centre $centres {
                 set role [expr {$i % 2 ? "drain" : "source"}]
-                set net [dict get $nets $item $role]
-                if {[dict exists $column_net $centre] && [dict get $column_net $centre] ne $net} {
-                    error "mos_array: column at $centre nm is wanted by [dict get $column_net $centre] and $net"
-                }
-                dict set column_net $centre $net
+                dict set column_net $centre [dict get $nets $item $role]
                 incr i
             }
             lappend active_gates {*}[dict get $unit gates]
@@ -329,20 +324,24 @@ proc ::powkeel::mos_array {args} {
     if {$rail ni $above && $rail ni $below} {
         lappend below $rail
     }
-    set pitch [rule track_pitch]
-    set half [expr {[rule track_width] / 2}]
-    set first_above [expr {[dict get $shape poly_top] + [rule ring_clearance] / 2 + $half}]
-    set first_below [expr {[dict get $shape poly_bottom] - [rule ring_clearance] / 2 - $half}]
-    set track_y [dict create]
-    set k 0
-    foreach net $above {
-        dict set track_y $net [expr {$first_above + $k * $pitch}]
-        incr k
+    # The rail carries the current of every unit, so it is drawn wider.
+    set space [expr {[rule track_pitch] - [rule track_width]}]
+    set track_half [dict create]
+    foreach net [concat $above $below] {
+        dict set track_half $net [expr {($net eq $rail ? [rule rail_width] : [rule track_width]) / 2}]
     }
-    set k 0
+    set track_y [dict create]
+    set edge [expr {[dict get $shape poly_top] + [rule ring_clearance] / 2}]
+    foreach net $above {
+        set half [dict get $track_half $net]
+        dict set track_y $net [expr {$edge + $half}]
+        set edge [expr {$edge + 2 * $half + $space}]
+    }
+    set edge [expr {[dict get $shape poly_bottom] - [rule ring_clearance] / 2}]
     foreach net $below {
-        dict set track_y $net [expr {$first_below - $k * $pitch}]
-        incr k
+        set half [dict get $track_half $net]
+        dict set track_y $net [expr {$edge - $half}]
+        set edge [expr {$edge - 2 * $half - $space}]
     }
 
     # COLUMNS TO TRACKS
@@ -388,8 +387,8 @@ proc ::powkeel::mos_array {args} {
     }
 
     # GUARD RING
-    set track_top [expr {[dict get $track_y [lindex $above end]] + $half}]
-    set track_bottom [expr {[dict get $track_y [lindex $below end]] - $half}]
+    set track_top [expr {[dict get $track_y [lindex $above end]] + [dict get $track_half [lindex $above end]]}]
+    set track_bottom [expr {[dict get $track_y [lindex $below end]] - [dict get $track_half [lindex $below end]]}]
     set clearance [rule ring_clearance]
     set hole [list [expr {-$clearance}] [expr {$track_bottom - $clearance}] \
         [expr {$right + $clearance}] [expr {$track_top + $clearance}]]
@@ -398,12 +397,20 @@ proc ::powkeel::mos_array {args} {
 
     # TRACKS ACROSS THE RING
     foreach {net y} $track_y {
+        set half [dict get $track_half $net]
         draw [layer metal2] $ox1 [expr {$y - $half}] $ox2 [expr {$y + $half}]
     }
+
+    # RAIL TO RING
+    # One via area at each side spans the rail, and Magic cuts it into an
+    # array of vias.
     set ring_centre [expr {[rule ring_width] / 2}]
+    set via_half [expr {[rule via1] / 2}]
     set y [dict get $track_y $rail]
-    via1_at [expr {$ox1 + $ring_centre}] $y
-    via1_at [expr {$ox2 - $ring_centre}] $y
+    set reach [expr {[dict get $track_half $rail] - [rule metal_enclose_via1]}]
+    foreach centre [list [expr {$ox1 + $ring_centre}] [expr {$ox2 - $ring_centre}]] {
+        draw [layer via1] [expr {$centre - $via_half}] [expr {$y - $reach}] [expr {$centre + $via_half}] [expr {$y + $reach}]
+    }
 
     # PORTS
     set index 1
@@ -412,6 +419,7 @@ proc ::powkeel::mos_array {args} {
             error "mos_array: port $net has no track"
         }
         set y [dict get $track_y $net]
+        set half [dict get $track_half $net]
         mark_port $net $index [layer metal2] $ox1 [expr {$y - $half}] [expr {$ox1 + [rule ring_width]}] [expr {$y + $half}]
         incr index
     }

@@ -47,6 +47,7 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule local_enclose_contact 80
     dict set sky130 rule metal1_enclose_local_via 30
     dict set sky130 rule metal1_end_enclose_local_via 60
+    dict set sky130 rule metal1_space 140
     dict set sky130 rule via1 260
     dict set sky130 rule metal_enclose_via1 30
 
@@ -57,6 +58,7 @@ namespace eval ::powkeel::kit {
     # PLACEMENT CHOICES
     dict set sky130 rule track_width 320
     dict set sky130 rule track_pitch 500
+    dict set sky130 rule rail_width 960
     dict set sky130 rule ring_width 410
     dict set sky130 rule ring_clearance 600
     dict set sky130 rule island_space 400
@@ -68,5 +70,6 @@ namespace eval ::powkeel::kit {
     dict set sky130 spice typical tt
     dict set sky130 spice length_scale 1
     dict set sky130 spice nmos sky130_fd_pr__nfet_01v8
+    dict set sky130 spice pmos sky130_fd_pr__pfet_01v8
     dict set sky130 spice init {set ngbehavior=hsa}
 }
