@@ -107,7 +107,8 @@ simulated here yet, because the bias cell and its benches are not built.
      - low
      - The first CI run is timed and its figure recorded.
      - The wall time of ``.ci/run`` recorded in the README.
-     - Recorded for the array stage. The faults are not written yet.
+     - Recorded for the library cases, with their one planted fault. The
+       bias cell's faults are not written yet.
    * - 10
      - The SG13G2 loop with N2 cascoded and its gate 2 kOhm above VN read
        5.8 % (tt) and 9.8 % (ss) at 125 C, and 12.8 % at ss with low R, as

@@ -14,10 +14,12 @@ Two commands do all the set-up.
 
 ```sh
 make          # sizes, netlists and layouts for KIT=sky130, then signoff run
-make test     # the own tests, then the build and sign-off of SKY130
+make test     # the own tests, then the sign-off of SKY130 and its library cases
 ```
 
-`make test` prints a line of counts of the own tests before the sign-off run.
+`make test` prints a line of counts of the own tests before the sign-off
+runs. It signs off `signoff/bias_sky130.toml` first and
+`signoff/cases_sky130.toml` after it, and fails when either run fails.
 `.ci/run` installs what is missing, calls `make test`, prints the open items
 and repeats that line last.
 
@@ -49,10 +51,69 @@ the run ends `SIGNOFF OPEN`, and every item that fails stands in
 
 VRES is the top of the source resistor under N2, and VSENSE is the Kelvin
 sense line at its ground end, which joins the source of N1. Every unit has
-two fingers with the drain in the middle, so neighbours whose sources share
-a net share that diffusion. Drain nets and the gate net run on metal2 tracks
-above each row, sources and the rail below it. The ports are labelled on
-those tracks at the left edge of each cell.
+two fingers with the drain in the middle and is a diffusion island of its
+own, one island space from the next, so every source column carries the
+current of one finger. Drain nets and the gate net run on metal2 tracks
+above each row, sources and the rail below it. The rail is three tracks
+wide (0.96 um) and joins the ring at both sides through a via array. The
+ports are labelled on those tracks at the left edge of each cell. The gate
+riser of each unit runs between two columns, so an array takes gates of
+0.48 um or longer on SKY130 and refuses shorter ones.
+
+## Library cases
+
+The library is proved apart from the bias cell on four mirrors of its own
+sizes and ratios. `tests/cases/library.tcl` draws them and
+`tests/cases/netlist.tcl` types out their netlists, both into
+`build/sky130/cases/` (`make cases`). `signoff/cases_sky130.toml` signs them
+off with wire resistance in the extraction, at the tt, ss and ff corners,
+each at -40, 27 and 125 C.
+
+The bench `benches/ratio.sp` wires each case as a mirror. The diode A takes
+20 uA a unit, every other drain is held at the diode's voltage, and each
+device prints its ratio error, (I / (units / units of A) / I(A) - 1) in
+percent. The row `ratio_error` holds every device within 0.5 %, and one
+stretch row for each case gives the sigma of one device's error over 30
+mismatch samples at tt and 27 C.
+
+| Cell | Units and pattern | Unit W/L (um) | Rail current | Worst ratio error | Mismatch sigma |
+|---|---|---|---|---|---|
+| `case_nmos_1_1` | A 2, B 2 as `BAAB` | 4/1 | 80 uA | 0.012 % | 2.17 % |
+| `case_nmos_1_4` | A 1, B 4 as `BBABB` | 8/4 | 100 uA | 0.029 % | 0.46 % |
+| `case_nmos_1_8` | A 1, B 8 as `BBBBABBBB` | 1/0.48 | 180 uA | 0.016 % | 7.96 % |
+| `case_pmos_six` | A, B, C, E, F and G, two units each, as `GFECBAABCEFG` | 10/1 | 240 uA | 0.147 % (G) | 1.18 % (B) |
+
+The figures come from `.ci/run` on a clean clone of commit 3afa0bf. The
+worst ratio error of every case lies at ff and -40 C, and every error is
+positive. The centre of a rail fed from both ends sits furthest from its
+supply, and the diode A sits at the centre, so the outer devices run fast.
+
+On the first extraction the row failed at 0.66 % (PMOS device G, ff,
+-40 C). Those arrays shared a source column between neighbours and drew the
+rail one track wide. A shared column carries two fingers through its
+contacts and the column beside an end dummy carries one, so the end units
+had less source drop than the rest. With each unit its own island the
+worst figure fell to 0.44 %, and with the wider rail to 0.147 %. The 0.66 %
+and 0.44 % come from `signoff run signoff/cases_sky130.toml` in the working
+tree before commit 3afa0bf. The islands and the rail cost area, and the
+PMOS array of the bias cell grew from 1687 um2 at commit 9371d94 to
+1977 um2 at 3afa0bf (`signoff run signoff/bias_sky130.toml`).
+
+The planted case `tests/faults/rail_narrow.patch` draws the rail of the 1:8
+case at the metal2 minimum of 0.14 um and joins it to the ring at the
+port's side only. It moved the worst 1:8 error from 0.016 % to 0.115 %,
+which the 0.5 % row does not catch, so it stands as a listed miss in
+`signoff/pending`. The common centroid cancels the linear part of the drop
+along the rail, and only its curvature reaches the ratio. By hand, a unit
+pitch of 2.23 um gives 1.99 ohm of narrow rail a pitch, and 180 uA along it
+puts the mean source of B 0.15 mV above that of A. With gm/I of 6.4 /V for
+the unit at 20 uA (an ngspice operating point, tt, 27 C) that is 0.096 %,
+against 0.092 % simulated at tt and 27 C.
+
+The ratio measure itself is tested in `tests/ratio.test` on the schematic
+netlists. There every device reads under 0.5 %, the 1:4 case with one
+output unit left out reads -25 %, and a run without a case or without a
+diode fails.
 
 ## Sizing
 
@@ -71,16 +132,19 @@ square-law equation alone.
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, design choices and the committed fit |
-| `signoff/` | the locked limits, the sign-off configuration and the open items |
-| `tests/` | tcltest suites, and in `tests/cases/` the layouts they draw |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | the locked limits, the sign-off configurations and the open items |
+| `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
 | `doc/` | the design review table |
 
 `make pictures` writes PNG views of the array layouts into `build/KIT/`.
 
 ## CI figures
 
-`.ci/run` on a clean clone of commit c449742, with an empty HOME and
-`CI=true`, took 15 s of wall time on the 8-core machine of this session, of
-which `make test` took 14 s. That run drew the two array cells, ran 66 own
-tests and ended `signoff run` with SIGNOFF OPEN. It did not yet simulate any bench, so the figure will
-grow with the benches and the planted faults.
+`.ci/run` on a clean clone of commit 3afa0bf, with an empty HOME and
+`CI=true`, took 34 s of wall time on the 8-core machine of this session, of
+which `make test` took 34 s. That run drew the two array cells and the four
+library cases, ran 70 own tests, and ended both sign-off runs with SIGNOFF
+OPEN. Its only simulations were the 39 runs of the ratio bench and 9 more
+under the planted fault, so the figure will grow with the bias cell's
+benches and faults.
