@@ -324,11 +324,17 @@ proc ::powkeel::mos_array {args} {
     if {$rail ni $above && $rail ni $below} {
         lappend below $rail
     }
-    # The rail carries the current of every unit, so it is drawn wider.
+    # A source track carries the current of all its units, and its drop
+    # along the row is what the array's ratio error is made of, so source
+    # tracks are drawn wider.
+    set sources {}
+    foreach letter [split $row ""] {
+        lappend sources [dict get $nets $letter source]
+    }
     set space [expr {[rule track_pitch] - [rule track_width]}]
     set track_half [dict create]
     foreach net [concat $above $below] {
-        dict set track_half $net [expr {($net eq $rail ? [rule rail_width] : [rule track_width]) / 2}]
+        dict set track_half $net [expr {($net in $sources ? [rule source_track_width] : [rule track_width]) / 2}]
     }
     set track_y [dict create]
     set edge [expr {[dict get $shape poly_top] + [rule ring_clearance] / 2}]

@@ -58,7 +58,7 @@ namespace eval ::powkeel::kit {
     # PLACEMENT CHOICES
     dict set sky130 rule track_width 320
     dict set sky130 rule track_pitch 500
-    dict set sky130 rule rail_width 960
+    dict set sky130 rule source_track_width 960
     dict set sky130 rule ring_width 410
     dict set sky130 rule ring_clearance 600
     dict set sky130 rule island_space 400

@@ -54,8 +54,9 @@ sense line at its ground end, which joins the source of N1. Every unit has
 two fingers with the drain in the middle and is a diffusion island of its
 own, one island space from the next, so every source column carries the
 current of one finger. Drain nets and the gate net run on metal2 tracks
-above each row, sources and the rail below it. The rail is three tracks
-wide (0.96 um) and joins the ring at both sides through a via array. The
+above each row, sources and the rail below it. Source tracks are three
+tracks wide (0.96 um), and the rail joins the ring at both sides through a
+via array. The
 ports are labelled on those tracks at the left edge of each cell. The gate
 riser of each unit runs between two columns, so an array takes gates of
 0.48 um or longer on SKY130 and refuses shorter ones.
