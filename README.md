@@ -56,9 +56,8 @@ own, one island space from the next, so every source column carries the
 current of one finger. Drain nets and the gate net run on metal2 tracks
 above each row, sources and the rail below it. Source tracks are three
 tracks wide (0.96 um), and the rail joins the ring at both sides through a
-via array. The
-ports are labelled on those tracks at the left edge of each cell. The gate
-riser of each unit runs between two columns, so an array takes gates of
+via array. The ports are labelled on those tracks at the left edge of each
+cell. The gate riser of each unit runs between two columns, so an array takes gates of
 0.48 um or longer on SKY130 and refuses shorter ones.
 
 ## Library cases
@@ -84,7 +83,7 @@ mismatch samples at tt and 27 C.
 | `case_nmos_1_8` | A 1, B 8 as `BBBBABBBB` | 1/0.48 | 180 uA | 0.016 % | 7.96 % |
 | `case_pmos_six` | A, B, C, E, F and G, two units each, as `GFECBAABCEFG` | 10/1 | 240 uA | 0.147 % (G) | 1.18 % (B) |
 
-The figures come from `.ci/run` on a clean clone of commit 3afa0bf. The
+The figures come from `.ci/run` on a clean clone of commit 2bdfef5. The
 worst ratio error of every case lies at ff and -40 C, and every error is
 positive. The centre of a rail fed from both ends sits furthest from its
 supply, and the diode A sits at the centre, so the outer devices run fast.
@@ -94,9 +93,10 @@ On the first extraction the row failed at 0.66 % (PMOS device G, ff,
 rail one track wide. A shared column carries two fingers through its
 contacts and the column beside an end dummy carries one, so the end units
 had less source drop than the rest. With each unit its own island the
-worst figure fell to 0.44 %, and with the wider rail to 0.147 %. The 0.66 %
-and 0.44 % come from `signoff run signoff/cases_sky130.toml` in the working
-tree before commit 3afa0bf. The islands and the rail cost area, and the
+worst figure fell to 0.44 %, and with source tracks three tracks wide to
+0.147 %. The 0.66 % and 0.44 % come from `signoff run
+signoff/cases_sky130.toml` in the working tree before commit 3afa0bf. The
+islands and the wide tracks cost area, and the
 PMOS array of the bias cell grew from 1687 um2 at commit 9371d94 to
 1977 um2 at 3afa0bf (`signoff run signoff/bias_sky130.toml`).
 
@@ -107,7 +107,7 @@ which the 0.5 % row does not catch, so it stands as a listed miss in
 `signoff/pending`. The common centroid cancels the linear part of the drop
 along the rail, and only its curvature reaches the ratio. By hand, a unit
 pitch of 2.23 um gives 1.99 ohm of narrow rail a pitch, and 180 uA along it
-puts the mean source of B 0.15 mV above that of A. With gm/I of 6.4 /V for
+puts the source of A 0.15 mV above the mean source of B. With gm/I of 6.4 /V for
 the unit at 20 uA (an ngspice operating point, tt, 27 C) that is 0.096 %,
 against 0.092 % simulated at tt and 27 C.
 
@@ -142,9 +142,9 @@ square-law equation alone.
 
 ## CI figures
 
-`.ci/run` on a clean clone of commit 3afa0bf, with an empty HOME and
-`CI=true`, took 34 s of wall time on the 8-core machine of this session, of
-which `make test` took 34 s. That run drew the two array cells and the four
+`.ci/run` on a clean clone of commit 2bdfef5, with an empty HOME and
+`CI=true`, took 37 s of wall time on the 8-core machine of this session,
+nearly all of it in `make test`. That run drew the two array cells and the four
 library cases, ran 70 own tests, and ended both sign-off runs with SIGNOFF
 OPEN. Its only simulations were the 39 runs of the ratio bench and 9 more
 under the planted fault, so the figure will grow with the bias cell's
