@@ -169,7 +169,7 @@ simulated here yet, because the bias cell and its benches are not built.
        timed CI run in the README.
      - Built for SKY130. With wire resistance the first arrays read up to
        0.66 % and the row failed, which led to unshared source columns and
-       a wider rail. The planted rail case reads below 0.5 % and stands as
+       wide source tracks. The planted rail case reads below 0.5 % and stands as
        a listed miss. The matching check and the SG13G2 cases are open.
    * - S1
      - The only mismatch row compares two copies, which cancels every error
