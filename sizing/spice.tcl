@@ -45,6 +45,13 @@ proc spice_run {folder deck expected} {
     if {$status} {
         error "sizing: ngspice failed in $folder: $message"
     }
+
+    # ngspice reports a failed let or measure and still exits 0.
+    foreach line [split $text \n] {
+        if {[string match *Error:* $line]} {
+            error "sizing: ngspice in $folder reported \"[string trim $line]\""
+        }
+    }
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_()]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {

@@ -37,8 +37,8 @@ proc without_units {cell units} {
 }
 
 # Runs benches/ratio.sp at the typical corner on the given netlists and
-# returns every printed figure as a list of its values.  An ngspice error,
-# or a figure line that holds no number, is an error.
+# returns every printed figure as a list of its values.  A figure line that
+# holds no number is an error, and spice_run fails on ngspice's errors.
 proc ratio_bench {name netlists} {
     global root work
     set handle [open [file join $root benches ratio.sp]]
@@ -57,9 +57,6 @@ proc ratio_bench {name netlists} {
     close $handle
     set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp {Error:} $line]} {
-            error "ratio_bench: ngspice in $folder: $line"
-        }
         if {[regexp {^\s*(\w+_pct)\s*=(.*)$} $line -> figure value]} {
             if {![string is double -strict [string trim $value]]} {
                 error "ratio_bench: $figure has no value in $folder: \"$line\""
