@@ -1,6 +1,7 @@
 KIT ?= sky130
 BUILD := build/$(KIT)
-CELLS := powkeel_nmos_array powkeel_pmos_array
+CELLS := powkeel_nmos_array powkeel_pmos_array powkeel_bias_core powkeel_bias
+BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos
 CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
 CASE_BUILD := $(BUILD)/cases
 
@@ -15,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 # xschem needs a ~/.xschem folder, and an undo store in memory when several
 # run at once.
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
+XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
 	--tcl "set undo_type memory; set lvs_netlist 1; set top_subckt 1; source $(BUILD)/sizes.tcl"
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
@@ -39,7 +40,7 @@ fit:
 # NETLISTS
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(BUILD)/sizes.tcl
+$(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym) $(BUILD)/sizes.tcl
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
 	rm -f $@
 	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
@@ -47,6 +48,12 @@ $(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(BUILD)/sizes.tcl
 
 # LAYOUTS
 layouts: $(CELLS:%=$(BUILD)/mag/%.mag)
+
+# The core places the arrays and blocks as they were written, and the top
+# cell places the core.
+$(BUILD)/mag/powkeel_bias_core.mag: $(BLOCKS:%=$(BUILD)/mag/%.mag) \
+	$(BUILD)/mag/powkeel_nmos_array.mag $(BUILD)/mag/powkeel_pmos_array.mag
+$(BUILD)/mag/powkeel_bias.mag: $(BUILD)/mag/powkeel_bias_core.mag
 
 $(BUILD)/mag/%.mag: layout/%.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
 	rm -f $@

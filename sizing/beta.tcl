@@ -46,7 +46,14 @@ foreach key {un_cox aspect length current} {
         exit 2
     }
 }
-if {$fit(length) != [dict get $choice nmos_length] || $fit(current) != [dict get $choice current]} {
+foreach key {resistor_width resistor_sheet resistor_heads} {
+    if {![info exists fit($key)] || ![string is double -strict $fit($key)] || $fit($key) <= 0} {
+        puts stderr "sizing: $fit_path gives no positive $key"
+        exit 2
+    }
+}
+if {$fit(length) != [dict get $choice nmos_length] || $fit(current) != [dict get $choice current]
+    || $fit(resistor_width) != [dict get $choice resistor_width]} {
     puts stderr "sizing: $fit_path was fitted for other choices, run tclsh sizing/fit.tcl $name"
     exit 2
 }
@@ -79,6 +86,18 @@ set aspect [expr {$nmos_w / $nmos_l}]
 set factor [expr {(1.0 - 1.0 / sqrt($ratio)) ** 2}]
 set resistance [expr {sqrt(2.0 * $factor / ($fit(un_cox) * $aspect * $current))}]
 
+# RESISTOR STRIPS
+# R is split into equal strips, each with its two heads, and each strip
+# length is rounded to 10 nm.
+set strips [dict get $choice resistor_strips]
+set strip_width [dict get $choice resistor_width]
+set strip_ohm [expr {$resistance / $strips}]
+set strip_length [format %.2f [expr {($strip_ohm - $fit(resistor_heads)) * $strip_width / $fit(resistor_sheet)}]]
+if {$strip_length * 1000.0 <= [dict get $kit resistor length_added]} {
+    puts stderr "sizing: R of [format %.0f $resistance] ohm leaves no body in $strips strips of $strip_width um"
+    exit 2
+}
+
 # SIZES FILE
 file mkdir [file dirname $out_path]
 set handle [open $out_path w]
@@ -87,9 +106,18 @@ foreach {key value} [list \
     kit $name ratio $ratio fingers [dict get $choice fingers] current $current \
     nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_w pmos_l $pmos_l \
     r_ohm [format %.1f $resistance] \
+    resistor_w $strip_width resistor_l $strip_length resistor_strips $strips \
+    pullup_w [dict get $choice pullup_width] pullup_l [dict get $choice pullup_length] \
+    pullup_series [dict get $choice pullup_series] \
+    startup_w [dict get $choice startup_width] startup_l [dict get $choice startup_length] \
     nmos_w_spice [spice_length $kit $nmos_w] nmos_l_spice [spice_length $kit $nmos_l] \
-    pmos_w_spice [spice_length $kit $pmos_w] pmos_l_spice [spice_length $kit $pmos_l]] {
+    pmos_w_spice [spice_length $kit $pmos_w] pmos_l_spice [spice_length $kit $pmos_l] \
+    resistor_l_spice [spice_length $kit $strip_length] \
+    pullup_w_spice [spice_length $kit [dict get $choice pullup_width]] \
+    pullup_l_spice [spice_length $kit [dict get $choice pullup_length]] \
+    startup_w_spice [spice_length $kit [dict get $choice startup_width]] \
+    startup_l_spice [spice_length $kit [dict get $choice startup_length]]] {
     puts $handle [list set sizes($key) $value]
 }
 close $handle
-puts "sizing: NMOS $nmos_w/$nmos_l um, PMOS $pmos_w/$pmos_l um, R [format %.0f $resistance] ohm for $name"
+puts "sizing: NMOS $nmos_w/$nmos_l um, PMOS $pmos_w/$pmos_l um, R [format %.0f $resistance] ohm as $strips strips of $strip_width/$strip_length um for $name"

@@ -8,4 +8,11 @@ set choices(sky130) {
     pmos_aspect 20
     fingers 2
     width_step 0.1
+    resistor_width 1.41
+    resistor_strips 2
+    pullup_width 0.42
+    pullup_length 15
+    pullup_series 2
+    startup_width 2
+    startup_length 1
 }

@@ -58,18 +58,38 @@ proc fit_at {aspect folder} {
     return [list $un_cox $n [expr {($v1 + $v2) / 2.0}]]
 }
 
+# RESISTOR STRIP
+# Sheet resistance and the two heads of one strip, from strips of two
+# lengths at the typical corner.
+proc strip_fit {} {
+    global kit choice name
+    set width [dict get $choice resistor_width]
+    set model [dict get $kit resistor spice_prefix][string map {. p} [format %.2f $width]]
+    set deck "sizing fit of one $name resistor strip\n[spice_library $kit [dict get $kit spice typical]]\n"
+    append deck "XR1 a 0 0 $model L=5\nXR2 b 0 0 $model L=10\n"
+    append deck "I1 0 a 10u\nI2 0 b 10u\n.control\nop\n"
+    append deck "let short = v(a) / 10u\nlet long = v(b) / 10u\nprint short\nprint long\n.endc\n.end\n"
+    set values [spice_run [file join $::root build $name sizing strip] $deck {short long}]
+    set short [dict get $values short]
+    set long [dict get $values long]
+    set sheet [expr {($long - $short) / 5.0 * $width}]
+    set head [expr {$short - $sheet * 5.0 / $width}]
+    return [list $sheet $head]
+}
+
 # TWO PASSES
 
 lassign [fit_at 4.0 first] un_cox n vgs
 set specific [expr {2.0 * $n * $un_cox * $thermal * $thermal}]
 set aspect [expr {[dict get $choice current] / ([dict get $choice inversion] * $specific)}]
 lassign [fit_at $aspect second] un_cox n vgs
+lassign [strip_fit] sheet head
 
 set path [file join $root sizing $name.fit.tcl]
 set handle [open $path w]
 puts $handle "# Written by sizing/fit.tcl from ngspice operating points of one diode-connected"
-puts $handle "# NMOS unit at the typical corner and 27 C.  Rerun it after a change of models"
-puts $handle "# or of sizing/choices.tcl."
+puts $handle "# NMOS unit and of two resistor strips at the typical corner and 27 C.  Rerun it"
+puts $handle "# after a change of models or of sizing/choices.tcl."
 puts $handle "set fit(kit) $name"
 puts $handle "set fit(length) [dict get $choice nmos_length]"
 puts $handle "set fit(aspect) [format %.4g $aspect]"
@@ -77,5 +97,8 @@ puts $handle "set fit(current) [dict get $choice current]"
 puts $handle "set fit(un_cox) [format %.4g $un_cox]"
 puts $handle "set fit(slope_factor) [format %.4g $n]"
 puts $handle "set fit(vgs) [format %.4g $vgs]"
+puts $handle "set fit(resistor_width) [dict get $choice resistor_width]"
+puts $handle "set fit(resistor_sheet) [format %.5g $sheet]"
+puts $handle "set fit(resistor_heads) [format %.5g $head]"
 close $handle
-puts "fit: un_cox = [format %.4g $un_cox] A/V2, n = [format %.3f $n], W/L = [format %.3f $aspect] for $name"
+puts "fit: un_cox = [format %.4g $un_cox] A/V2, n = [format %.3f $n], W/L = [format %.3f $aspect], strip [format %.1f $sheet] ohm/sq and [format %.1f $head] ohm of heads for $name"

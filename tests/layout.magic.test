@@ -6,6 +6,7 @@ lappend auto_path [file join $root lib]
 package require powkeel
 powkeel::use_kit sky130
 source [file join $root tests cases arrays.tcl]
+source [file join $root tests cases strips.tcl]
 
 set work [file join $root build tests layout]
 file delete -force $work
@@ -13,9 +14,9 @@ file mkdir $work
 snap internal
 
 # Draws a case into its own cell, writes it, reads the written file back
-# into a fresh cell, and returns the extracted devices as lists of drain,
-# gate, source, bulk, model, W and L.
-proc written_devices {cell script} {
+# into a fresh cell and extracts it.  Returns the written layout, the
+# extraction and its SPICE netlist as text.
+proc written_views {cell script} {
     global work
     load $cell -silent
     uplevel #0 $script
@@ -34,9 +35,19 @@ proc written_devices {cell script} {
     ext2spice -o $copy.spice
     cd $here
 
-    set handle [open [file join $work $copy.spice]]
-    set text [read $handle]
-    close $handle
+    set views {}
+    foreach file [list $cell.mag $copy.ext $copy.spice] {
+        set handle [open [file join $work $file]]
+        lappend views [read $handle]
+        close $handle
+    }
+    return $views
+}
+
+# The extracted transistors of a written case as lists of drain, gate,
+# source, bulk, model, W and L.
+proc written_devices {cell script} {
+    lassign [written_views $cell $script] layout extraction text
     set devices {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> d g s b model rest]} {
@@ -46,6 +57,12 @@ proc written_devices {cell script} {
         }
     }
     return $devices
+}
+
+# Net names that extraction makes up for unlabelled nodes become
+# "internal".
+proc plain {net} {
+    return [expr {[string match a_* $net] ? "internal" : $net}]
 }
 
 # Counts devices by their terminal nets, with W and L, sorted.  Drain and
@@ -86,6 +103,99 @@ test pmos-units "the written PMOS array holds six devices of two units and two d
     {VDD VP VN VDD sky130_fd_pr__pfet_01v8 10 1 4} \
     {VDD VP VPD VDD sky130_fd_pr__pfet_01v8 10 1 4}]
 
+# OWN GATES AND SERIES GATES
+
+test own-gates "each device of a row takes the gate its nets name" -body {
+    tally [written_devices case_own_gates draw_case_own_gates]
+} -result [list \
+    {SU VN VSSSU VSS sky130_fd_pr__nfet_01v8 1 1 2} \
+    {VP SU VSSSU VSS sky130_fd_pr__nfet_01v8 1 1 2} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 1 1 2}]
+
+test series-gates "a unit of three gates in series is three devices in a chain, with no dummies" -body {
+    set devices {}
+    foreach device [written_devices case_series draw_case_series] {
+        lappend devices [lmap net $device {plain $net}]
+    }
+    tally $devices
+} -result [list \
+    {SU VSS internal VDD sky130_fd_pr__pfet_01v8 0.42 4 1} \
+    {VDD VSS internal VDD sky130_fd_pr__pfet_01v8 0.42 4 1} \
+    {internal VSS internal VDD sky130_fd_pr__pfet_01v8 0.42 4 1}]
+
+# RESISTOR STRIPS
+
+# The strips of a written case.  Nets of end a read "a", those of end b
+# read "b", and joints between strips read "internal".  Returns the strips
+# as sorted pairs of end nets with model and length, and the number of
+# dummies, whose ends and body all lie on the rail.
+proc written_strips {cell script} {
+    lassign [written_views $cell $script] layout extraction text
+    set strips {}
+    set dummies 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res\S+)\s+l=(\S+)} $line -> one two body model l]} {
+            if {$one eq "VSS" && $two eq "VSS" && $body eq "VSS"} {
+                incr dummies
+                continue
+            }
+            set ends {}
+            foreach net [list $one $two] {
+                lappend ends [string map {FA a SA a FB b SB b} [plain $net]]
+            }
+            lappend strips [list [lsort $ends] $model $l]
+        }
+    }
+    return [list [lsort $strips] $dummies]
+}
+
+test strips-two "two strips lie in series from end a to end b between two dummies" -body {
+    written_strips case_strips_two {draw_case_strips 1.41 6 2}
+} -result {{{{a internal} sky130_fd_pr__res_high_po_1p41 6} {{b internal} sky130_fd_pr__res_high_po_1p41 6}} 2}
+
+test strips-three "three strips chain from end a to end b, which is a top head" -body {
+    written_strips case_strips_three {draw_case_strips 2.85 4.5 3}
+} -result {{{{a internal} sky130_fd_pr__res_high_po_2p85 4.5} {{b internal} sky130_fd_pr__res_high_po_2p85 4.5} {{internal internal} sky130_fd_pr__res_high_po_2p85 4.5}} 2}
+
+# Each tap is a port on a metal2 track of its own, and extraction finds the
+# force and sense taps of one end on one node, the head.
+test strips-taps "the four taps have tracks of their own and meet in pairs at the heads" -body {
+    lassign [written_views case_strips_taps {draw_case_strips 1.41 6 2}] layout extraction
+    set tracks {}
+    foreach line [split $layout \n] {
+        if {[regexp {^rlabel metal2 \S+ (\S+) \S+ (\S+) \S+ (FA|SA|FB|SB)$} $line -> y1 y2 net]} {
+            lappend tracks [list $y1 $y2]
+        }
+    }
+    set pairs {}
+    foreach line [split $extraction \n] {
+        if {[regexp {^equiv "(\S+)" "(\S+)"$} $line -> one two]} {
+            lappend pairs [lsort [list $one $two]]
+        }
+    }
+    list [llength $tracks] [llength [lsort -unique $tracks]] [lsort -unique $pairs]
+} -result {4 4 {{FA SA} {FB SB}}}
+
+test strips-none "zero strips fail" -body {
+    load case_garbled -silent
+    draw_case_strips 1.41 6 0
+} -returnCodes error -match glob -result "*strip count must be a whole number of at least 1, got \"0\"*"
+
+test strips-width "a width the kit does not offer fails and names the widths it has" -body {
+    load case_garbled -silent
+    draw_case_strips 1.4 6 2
+} -returnCodes error -match glob -result "*offers no strip 1.4 um wide, only 0.35, 0.69, 1.41, 2.85, 5.73 um*"
+
+test strips-narrow "a strip too narrow for two taps fails" -body {
+    load case_garbled -silent
+    draw_case_strips 0.35 6 2
+} -returnCodes error -match glob -result "*0.35 um wide has no room for a force and a sense tap*"
+
+test strips-short "a strip no longer than its heads' allowance fails" -body {
+    load case_garbled -silent
+    draw_case_strips 1.41 0.16 2
+} -returnCodes error -match glob -result "*0.16 um leaves no body between its heads*"
+
 # GARBLED REQUESTS
 
 test negative-width "a negative width fails before anything is drawn" -body {
@@ -121,10 +231,10 @@ test dummy-letter "a pattern that names D as a device fails" -body {
         -nets {B {drain Y source S} D {drain X source S}}
 } -returnCodes error -match glob -result "*D in pattern \"BDB\" is kept for the end dummies*"
 
-test missing-option "an array without a gate net fails" -body {
+test missing-option "an array without nets fails" -body {
     load case_garbled -silent
-    powkeel::mos_array -type nfet -w 4 -l 1 -rows {B} -nets {B {drain Y source S}}
-} -returnCodes error -match glob -result "*option -gate is required*"
+    powkeel::mos_array -type nfet -w 4 -l 1 -rows {B} -gate G
+} -returnCodes error -match glob -result "*option -nets is required*"
 
 # The gate riser needs 0.48 um of gate between the columns on sky130.
 test riser-short "a gate just short of room for its riser fails with the shortest length" -body {
@@ -144,5 +254,23 @@ test two-rows "two rows are not drawn yet and say so" -body {
     powkeel::mos_array -type nfet -w 4 -l 1 -rows {AB BA} -gate G \
         -nets {A {drain X source S} B {drain Y source S}}
 } -returnCodes error -match glob -result "*only one row is drawn, got 2 rows*"
+
+test series-fingers "a unit of gates in series with two fingers fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type pfet -w 1 -l 4 -fingers 2 -series 2 -rows {U} \
+        -nets {U {drain SU source VDD gate VSS}}
+} -returnCodes error -match glob -result "*units of gates in series take one finger, got 2*"
+
+test dummies-garbled "a dummy count other than 0 or 1 fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 4 -l 1 -dummies 2 -rows {AB} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}
+} -returnCodes error -match glob -result "*-dummies takes 0 or 1, got \"2\"*"
+
+test no-gate "a device with no gate net and no -gate fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 4 -l 1 -rows {AB} \
+        -nets {A {drain X source S gate G} B {drain Y source S}}
+} -returnCodes error -match glob -result "*device B has no gate net and no -gate is given*"
 
 cleanupTests

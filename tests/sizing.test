@@ -53,6 +53,13 @@ test hand-pmos "PMOS units take the chosen aspect of 20 at 2 um" -body {
     list [dict get $values pmos_w] [dict get $values pmos_l]
 } -result {40 2}
 
+# With 320 ohm/sq, 250 ohm of heads a strip and 1.41 um strips, each of the
+# two strips of 5000 ohm is (2500 - 250) * 1.41 / 320 = 9.914 um long.
+test hand-strips "strip length from the hand fit matches a hand calculation" -body {
+    lassign [size sky130 [file join $cases fit_hand.tcl]] code values
+    list [dict get $values resistor_strips] [dict get $values resistor_w] [dict get $values resistor_l]
+} -result {2 1.41 9.91}
+
 # BAD FITS
 test garbled-fit "a fit whose un Cox is no number fails" -body {
     size sky130 [fit_variant fit_garbled "un_cox) 250e-6" "un_cox) lots"]
@@ -61,6 +68,26 @@ test garbled-fit "a fit whose un Cox is no number fails" -body {
 test negative-fit "a fit with a negative un Cox fails" -body {
     size sky130 [fit_variant fit_negative "un_cox) 250e-6" "un_cox) -250e-6"]
 } -match glob -result {2 {*gives no positive un_cox*}}
+
+test no-strip-fit "a fit without the resistor sheet fails" -body {
+    size sky130 [fit_variant fit_no_sheet "set fit(resistor_sheet) 320" ""]
+} -match glob -result {2 {*gives no positive resistor_sheet*}}
+
+test other-strip-width "a fit made for another strip width fails" -body {
+    size sky130 [fit_variant fit_other_width "resistor_width) 1.41" "resistor_width) 2.85"]
+} -match glob -result {2 {*fitted for other choices*}}
+
+# Extraction adds 0.16 um to the body, so a strip must be longer than that.
+# Heads of 2470 ohm leave (2500 - 2470) * 1.41 / 320 = 0.13 um, and heads of
+# 2455 ohm leave 0.20 um.
+test heads-too-long "heads that leave a strip of 0.16 um or less fail" -body {
+    size sky130 [fit_variant fit_long_heads "resistor_heads) 250" "resistor_heads) 2470"]
+} -match glob -result {2 {*leaves no body in 2 strips*}}
+
+test heads-just-fit "heads that leave a strip just over 0.16 um pass" -body {
+    lassign [size sky130 [fit_variant fit_fitting_heads "resistor_heads) 250" "resistor_heads) 2455"]] code values
+    list $code [dict get $values resistor_l]
+} -result {0 0.20}
 
 test other-length "a fit made for another NMOS length fails" -body {
     size sky130 [fit_variant fit_other_length "length) 2" "length) 4"]

@@ -1,5 +1,5 @@
 namespace eval ::powkeel {
-    namespace export mos_unit mos_array guard_ring draw mark_port
+    namespace export mos_unit mos_array res_strips guard_ring draw mark_port via2_at
 }
 
 # DRAWING
@@ -66,20 +66,31 @@ proc ::powkeel::via1_at {cx cy} {
     draw [layer via1] [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
 }
 
+# A via2 landing at (cx, cy), with the longer metal2 enclosure along x.
+proc ::powkeel::via2_at {cx cy} {
+    set half [expr {[rule via2] / 2}]
+    set long [expr {$half + [rule metal2_enclose_via2]}]
+    set pad [expr {$half + [rule metal3_enclose_via2]}]
+    draw [layer metal2] [expr {$cx - $long}] [expr {$cy - $half}] [expr {$cx + $long}] [expr {$cy + $half}]
+    draw [layer metal3] [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]
+    draw [layer via2] [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+}
+
 # UNIT GEOMETRY
 
 proc ::powkeel::column_width {} {
     return [expr {[rule diffusion_enclose_contact] + [rule contact] + [rule contact_to_gate]}]
 }
 
-# Lengths in nm of a unit with the given finger width, gate length and
-# finger count, without drawing anything.
-proc ::powkeel::unit_shape {finger length fingers} {
+# Lengths in nm of a unit with the given finger width, gate length, finger
+# count and gates in series per finger, without drawing anything.
+proc ::powkeel::unit_shape {finger length fingers {series 1}} {
     set column [column_width]
-    set pitch [expr {$column + $length}]
+    set stack [expr {$series * $length + ($series - 1) * [rule stack_gap]}]
+    set pitch [expr {$column + $stack}]
     set pad_bottom [expr {$finger + [rule poly_contact_to_diffusion]}]
     set pad_top [expr {$pad_bottom + [rule contact]}]
-    return [dict create column $column pitch $pitch \
+    return [dict create column $column pitch $pitch stack $stack \
         width [expr {$fingers * $pitch + $column}] \
         pad_bottom $pad_bottom pad_top $pad_top \
         poly_top [expr {$pad_top + [rule poly_enclose_poly_contact]}] \
@@ -109,12 +120,17 @@ proc ::powkeel::check_unit {type w l fingers} {
 }
 
 # One transistor unit with its left diffusion edge at x and its diffusion
-# bottom at y.  Columns alternate source and drain from the left.  Returns
-# the column centres and the gate spans in nm.
-proc ::powkeel::mos_unit {type x y w l {fingers 2}} {
+# bottom at y.  Columns alternate source and drain from the left.  With
+# series above 1 each finger is that many gates in series on one diffusion,
+# contacted only at its ends.  Returns the column centres and the gate spans
+# in nm.
+proc ::powkeel::mos_unit {type x y w l {fingers 2} {series 1}} {
     lassign [check_unit $type $w $l $fingers] finger length
+    if {![string is integer -strict $series] || $series < 1} {
+        error "mos_unit: series must be a whole number of at least 1, got \"$series\""
+    }
     set spec [device $type]
-    set shape [unit_shape $finger $length $fingers]
+    set shape [unit_shape $finger $length $fingers $series]
     set column [dict get $shape column]
     set pitch [dict get $shape pitch]
     set width [dict get $shape width]
@@ -123,16 +139,18 @@ proc ::powkeel::mos_unit {type x y w l {fingers 2}} {
 
     set gates {}
     for {set i 0} {$i < $fingers} {incr i} {
-        set left [expr {$x + $column + $i * $pitch}]
-        set right [expr {$left + $length}]
-        draw [dict get $spec transistor] $left $y $right [expr {$y + $finger}]
-        draw [layer poly] $left [expr {$y + [dict get $shape poly_bottom]}] $right $y
-        draw [layer poly] $left [expr {$y + $finger}] $right [expr {$y + [dict get $shape poly_top]}]
-        set inset [rule poly_enclose_poly_contact]
-        draw [layer poly_contact] [expr {$left + $inset}] [expr {$y + [dict get $shape pad_bottom]}] \
-            [expr {$right - $inset}] [expr {$y + [dict get $shape pad_top]}]
-        draw [layer local] $left [expr {$y + [dict get $shape pad_bottom]}] $right [expr {$y + [dict get $shape pad_top]}]
-        lappend gates [list $left $right]
+        for {set j 0} {$j < $series} {incr j} {
+            set left [expr {$x + $column + $i * $pitch + $j * ($length + [rule stack_gap])}]
+            set right [expr {$left + $length}]
+            draw [dict get $spec transistor] $left $y $right [expr {$y + $finger}]
+            draw [layer poly] $left [expr {$y + [dict get $shape poly_bottom]}] $right $y
+            draw [layer poly] $left [expr {$y + $finger}] $right [expr {$y + [dict get $shape poly_top]}]
+            set inset [rule poly_enclose_poly_contact]
+            draw [layer poly_contact] [expr {$left + $inset}] [expr {$y + [dict get $shape pad_bottom]}] \
+                [expr {$right - $inset}] [expr {$y + [dict get $shape pad_top]}]
+            draw [layer local] $left [expr {$y + [dict get $shape pad_bottom]}] $right [expr {$y + [dict get $shape pad_top]}]
+            lappend gates [list $left $right]
+        }
     }
 
     set columns {}
@@ -190,214 +208,55 @@ proc ::powkeel::guard_ring {type x1 y1 x2 y2} {
     return $outer
 }
 
-# ARRAY
+# TRACKS AND FRAME
 
-proc ::powkeel::array_options {arguments} {
-    set options [dict create -fingers 2 -ports {}]
-    foreach {key value} $arguments {
-        if {$key ni {-type -w -l -fingers -rows -nets -gate -rail -ports}} {
-            error "mos_array: unknown option \"$key\""
-        }
-        dict set options $key $value
-    }
-    foreach key {-type -w -l -rows -nets -gate} {
-        if {![dict exists $options $key]} {
-            error "mos_array: option $key is required"
-        }
-    }
-    if {![dict exists $options -rail]} {
-        dict set options -rail [dict get [device [dict get $options -type]] rail]
-    }
-    return $options
-}
-
-# Units in a pattern of device letters, each unit with an even finger
-# count so that both its outer columns are sources.  Drain nets and the gate
-# net run on metal2 tracks above the row, source nets and the rail below it.
-# A one-finger dummy closes each end with gate, source and drain on the
-# rail.  Returns the places of tracks, ring and units in nm.
-#
-# Every unit is its own diffusion island, one island space from the next.
-# A source column shared by two units carries twice the current of an end
-# column, and its contact drop set the ratio error of the library cases, so
-# no column is shared.
-proc ::powkeel::mos_array {args} {
-    set options [array_options $args]
-    dict with options {}
-    set type ${-type}
-    set rail ${-rail}
-    set rows ${-rows}
-    set nets ${-nets}
-
-    if {[llength $rows] != 1} {
-        error "mos_array: only one row is drawn, got [llength $rows] rows"
-    }
-    set row [lindex $rows 0]
-    if {${-fingers} % 2} {
-        error "mos_array: units need an even finger count, got ${-fingers}"
-    }
-    foreach letter [split $row ""] {
-        if {$letter eq "D"} {
-            error "mos_array: D in pattern \"$row\" is kept for the end dummies"
-        }
-        if {![dict exists $nets $letter]} {
-            error "mos_array: unknown device \"$letter\" in pattern \"$row\""
-        }
-        foreach key {drain source} {
-            if {![dict exists $nets $letter $key]} {
-                error "mos_array: device $letter has no $key net"
-            }
-        }
-    }
-    lassign [check_unit $type ${-w} ${-l} ${-fingers}] finger length
-    set shape [unit_shape $finger $length ${-fingers}]
-
-    # The gate riser runs up between a source and a drain column, beside the
-    # drain's via1 pad.
-    set reach [expr {$length / 2.0 + [rule contact_to_gate] + [rule contact] / 2}]
-    set gap [expr {$reach - [rule via1] / 2 - [rule contact] / 2 - [rule metal1_enclose_local_via]}]
-    if {$gap < [rule metal1_space]} {
-        set shortest [expr {$length + 2 * ([rule metal1_space] - $gap)}]
-        error "mos_array: gate length ${-l} um leaves no room for the gate riser, the shortest is [format %g [expr {$shortest / 1000.0}]] um"
-    }
-
-    # ITEMS IN ORDER
-    set items [list D {*}[split $row ""] D]
-
-    # PLACEMENT
-    set x 0
-    set placed {}
-    foreach item $items {
-        if {$item eq "D"} {
-            set unit [mos_unit $type $x 0 [expr {$finger / 1000.0}] ${-l} 1]
-        } else {
-            set unit [mos_unit $type $x 0 ${-w} ${-l} ${-fingers}]
-        }
-        lappend placed [dict create item $item x $x unit $unit]
-        set right [expr {$x + [dict get $unit shape width]}]
-        set x [expr {$right + [rule island_space]}]
-    }
-
-    # COLUMN NETS
-    set column_net [dict create]
-    set active_gates {}
-    set dummy_ties {}
-    set index 0
-    foreach entry $placed {
-        set item [dict get $entry item]
-        set unit [dict get $entry unit]
-        set centres [dict get $unit columns]
-        if {$item eq "D"} {
-            foreach centre $centres {
-                dict set column_net $centre $rail
-            }
-            set tie [expr {$index == 0 ? [lindex $centres 0] : [lindex $centres end]}]
-            lappend dummy_ties [list $tie [lindex [dict get $unit gates] 0]]
-        } else {
-            set i 0
-            foreach centre $centres {
-                set role [expr {$i % 2 ? "drain" : "source"}]
-                dict set column_net $centre [dict get $nets $item $role]
-                incr i
-            }
-            lappend active_gates {*}[dict get $unit gates]
-        }
-        incr index
-    }
-
-    # TRACKS
-    set above {}
-    set below {}
-    foreach letter [split $row ""] {
-        set drain [dict get $nets $letter drain]
-        set source [dict get $nets $letter source]
-        if {$drain ni $above} {
-            lappend above $drain
-        }
-        if {$source ni $below && $source ni $above} {
-            lappend below $source
-        }
-    }
-    if {${-gate} ni $above && ${-gate} ni $below} {
-        lappend above ${-gate}
-    }
-    if {$rail ni $above && $rail ni $below} {
-        lappend below $rail
-    }
-    # A source track carries the current of all its units, and its drop
-    # along the row is what the array's ratio error is made of, so source
-    # tracks are drawn wider.
-    set sources {}
-    foreach letter [split $row ""] {
-        lappend sources [dict get $nets $letter source]
-    }
+# Places metal2 tracks above top and below bottom, in list order outwards.
+# Returns the centre of every track and its half width.
+proc ::powkeel::place_tracks {above below widths top bottom} {
     set space [expr {[rule track_pitch] - [rule track_width]}]
     set track_half [dict create]
     foreach net [concat $above $below] {
-        dict set track_half $net [expr {($net in $sources ? [rule source_track_width] : [rule track_width]) / 2}]
+        set width [rule track_width]
+        if {[dict exists $widths $net]} {
+            set width [dict get $widths $net]
+        }
+        dict set track_half $net [expr {$width / 2}]
     }
     set track_y [dict create]
-    set edge [expr {[dict get $shape poly_top] + [rule ring_clearance] / 2}]
+    set edge [expr {$top + [rule ring_clearance] / 2}]
     foreach net $above {
         set half [dict get $track_half $net]
         dict set track_y $net [expr {$edge + $half}]
         set edge [expr {$edge + 2 * $half + $space}]
     }
-    set edge [expr {[dict get $shape poly_bottom] - [rule ring_clearance] / 2}]
+    set edge [expr {$bottom - [rule ring_clearance] / 2}]
     foreach net $below {
         set half [dict get $track_half $net]
         dict set track_y $net [expr {$edge - $half}]
         set edge [expr {$edge - 2 * $half - $space}]
     }
+    return [dict create y $track_y half $track_half above $above below $below]
+}
 
-    # COLUMNS TO TRACKS
-    set metal_half [expr {[rule contact] / 2 + [rule metal1_enclose_local_via]}]
-    foreach {centre net} $column_net {
-        set y [dict get $track_y $net]
-        if {$y > 0} {
-            draw [layer metal1] [expr {$centre - $metal_half}] 0 [expr {$centre + $metal_half}] $y
-        } else {
-            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] $finger
-        }
-        via1_at $centre $y
-    }
-
-    # GATE BUS
-    set pad_bottom [dict get $shape pad_bottom]
-    set pad_top [dict get $shape pad_top]
-    if {[llength $active_gates] > 0} {
-        set bus_left [lindex $active_gates 0 0]
-        set bus_right [lindex $active_gates end 1]
-        draw [layer local] $bus_left $pad_bottom $bus_right $pad_top
-        set gate_y [dict get $track_y ${-gate}]
-        set contact_half [expr {[rule contact] / 2}]
-        set end [rule metal1_end_enclose_local_via]
-        for {set i 0} {$i < [llength $active_gates]} {incr i ${-fingers}} {
-            lassign [lindex $active_gates $i] left right
-            set centre [expr {($left + $right) / 2}]
-            set centre [expr {$centre - $centre % 5}]
-            draw [layer local_via] [expr {$centre - $contact_half}] $pad_bottom [expr {$centre + $contact_half}] $pad_top
-            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$pad_bottom - $end}] [expr {$centre + $metal_half}] $gate_y
-            via1_at $centre $gate_y
-        }
-    }
-
-    # DUMMY GATES TO THE RAIL
-    set contact_half [expr {[rule contact] / 2}]
-    foreach tie $dummy_ties {
-        lassign $tie centre gate
-        lassign $gate left right
-        set top_of_column [expr {$finger - [rule diffusion_enclose_contact] + [rule local_enclose_contact]}]
-        draw [layer local] [expr {$centre - $contact_half}] $top_of_column [expr {$centre + $contact_half}] $pad_top
-        draw [layer local] [expr {min($centre - $contact_half, $left)}] $pad_bottom [expr {max($centre + $contact_half, $right)}] $pad_top
-    }
-
-    # GUARD RING
-    set track_top [expr {[dict get $track_y [lindex $above end]] + [dict get $track_half [lindex $above end]]}]
-    set track_bottom [expr {[dict get $track_y [lindex $below end]] - [dict get $track_half [lindex $below end]]}]
+# The ring around everything from left to right and between the outermost
+# tracks, the tracks across it, the rail joined to the ring and the port
+# labels at the left edge.  Returns the ring's outer edge and its hole.
+proc ::powkeel::frame {type tracks left right top bottom rail ports} {
+    set track_y [dict get $tracks y]
+    set track_half [dict get $tracks half]
+    set above [dict get $tracks above]
+    set below [dict get $tracks below]
     set clearance [rule ring_clearance]
-    set hole [list [expr {-$clearance}] [expr {$track_bottom - $clearance}] \
-        [expr {$right + $clearance}] [expr {$track_top + $clearance}]]
+    if {[llength $above]} {
+        set last [lindex $above end]
+        set top [expr {[dict get $track_y $last] + [dict get $track_half $last]}]
+    }
+    if {[llength $below]} {
+        set last [lindex $below end]
+        set bottom [expr {[dict get $track_y $last] - [dict get $track_half $last]}]
+    }
+    set hole [list [expr {$left - $clearance}] [expr {$bottom - $clearance}] \
+        [expr {$right + $clearance}] [expr {$top + $clearance}]]
     set outer [guard_ring $type {*}$hole]
     lassign $outer ox1 oy1 ox2 oy2
 
@@ -420,15 +279,387 @@ proc ::powkeel::mos_array {args} {
 
     # PORTS
     set index 1
-    foreach net ${-ports} {
+    foreach net $ports {
         if {![dict exists $track_y $net]} {
-            error "mos_array: port $net has no track"
+            error "powkeel: port $net has no track"
         }
         set y [dict get $track_y $net]
         set half [dict get $track_half $net]
         mark_port $net $index [layer metal2] $ox1 [expr {$y - $half}] [expr {$ox1 + [rule ring_width]}] [expr {$y + $half}]
         incr index
     }
+    return [dict create outer $outer hole $hole]
+}
 
-    return [dict create tracks $track_y outer $outer hole $hole items $placed]
+# ARRAY
+
+proc ::powkeel::array_options {arguments} {
+    set options [dict create -fingers 2 -series 1 -dummies 1 -ports {}]
+    foreach {key value} $arguments {
+        if {$key ni {-type -w -l -fingers -series -dummies -rows -nets -gate -rail -ports}} {
+            error "mos_array: unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    foreach key {-type -w -l -rows -nets} {
+        if {![dict exists $options $key]} {
+            error "mos_array: option $key is required"
+        }
+    }
+    if {![dict exists $options -rail]} {
+        dict set options -rail [dict get [device [dict get $options -type]] rail]
+    }
+    return $options
+}
+
+# Units in a pattern of device letters.  A unit has an even finger count,
+# so that both its outer columns are sources, or one finger of several
+# gates in series with its source on the left.  Drain nets and gate nets
+# run on metal2 tracks above the row, source nets and the rail below it.
+# Each device takes the gate of -gate unless its nets name one.  A
+# one-finger dummy closes each end with gate, source and drain on the rail,
+# unless -dummies is 0.  Returns the places of tracks, ring and units in nm.
+#
+# Every unit is its own diffusion island, one island space from the next.
+# A source column shared by two units carries twice the current of an end
+# column, and its contact drop set the ratio error of the library cases, so
+# no column is shared.
+proc ::powkeel::mos_array {args} {
+    set options [array_options $args]
+    dict with options {}
+    set type ${-type}
+    set rail ${-rail}
+    set rows ${-rows}
+    set nets ${-nets}
+    set series ${-series}
+
+    if {[llength $rows] != 1} {
+        error "mos_array: only one row is drawn, got [llength $rows] rows"
+    }
+    set row [lindex $rows 0]
+    if {![string is integer -strict $series] || $series < 1} {
+        error "mos_array: series must be a whole number of at least 1, got \"$series\""
+    }
+    if {$series > 1 && ${-fingers} != 1} {
+        error "mos_array: units of gates in series take one finger, got ${-fingers}"
+    }
+    if {$series == 1 && ${-fingers} % 2} {
+        error "mos_array: units need an even finger count, got ${-fingers}"
+    }
+    if {${-dummies} ni {0 1}} {
+        error "mos_array: -dummies takes 0 or 1, got \"${-dummies}\""
+    }
+    foreach letter [split $row ""] {
+        if {$letter eq "D"} {
+            error "mos_array: D in pattern \"$row\" is kept for the end dummies"
+        }
+        if {![dict exists $nets $letter]} {
+            error "mos_array: unknown device \"$letter\" in pattern \"$row\""
+        }
+        foreach key {drain source} {
+            if {![dict exists $nets $letter $key]} {
+                error "mos_array: device $letter has no $key net"
+            }
+        }
+        if {![dict exists $nets $letter gate]} {
+            if {![info exists -gate]} {
+                error "mos_array: device $letter has no gate net and no -gate is given"
+            }
+            dict set nets $letter gate ${-gate}
+        }
+    }
+    lassign [check_unit $type ${-w} ${-l} ${-fingers}] finger length
+    set shape [unit_shape $finger $length ${-fingers} $series]
+
+    # The gate riser runs up between a source and a drain column, beside the
+    # drain's via1 pad.
+    set reach [expr {$length / 2.0 + [rule contact_to_gate] + [rule contact] / 2}]
+    set gap [expr {$reach - [rule via1] / 2 - [rule contact] / 2 - [rule metal1_enclose_local_via]}]
+    if {$gap < [rule metal1_space]} {
+        set shortest [expr {$length + 2 * ([rule metal1_space] - $gap)}]
+        error "mos_array: gate length ${-l} um leaves no room for the gate riser, the shortest is [format %g [expr {$shortest / 1000.0}]] um"
+    }
+
+    # ITEMS IN ORDER
+    set items [split $row ""]
+    if {${-dummies}} {
+        set items [list D {*}$items D]
+    }
+
+    # PLACEMENT
+    set x 0
+    set placed {}
+    foreach item $items {
+        if {$item eq "D"} {
+            set unit [mos_unit $type $x 0 [expr {$finger / 1000.0}] ${-l} 1]
+        } else {
+            set unit [mos_unit $type $x 0 ${-w} ${-l} ${-fingers} $series]
+        }
+        lappend placed [dict create item $item x $x unit $unit]
+        set right [expr {$x + [dict get $unit shape width]}]
+        set x [expr {$right + [rule island_space]}]
+    }
+
+    # COLUMN NETS
+    set column_net [dict create]
+    set dummy_ties {}
+    set index 0
+    foreach entry $placed {
+        set item [dict get $entry item]
+        set unit [dict get $entry unit]
+        set centres [dict get $unit columns]
+        if {$item eq "D"} {
+            foreach centre $centres {
+                dict set column_net $centre $rail
+            }
+            set tie [expr {$index == 0 ? [lindex $centres 0] : [lindex $centres end]}]
+            lappend dummy_ties [list $tie [lindex [dict get $unit gates] 0]]
+        } else {
+            set i 0
+            foreach centre $centres {
+                set role [expr {$i % 2 ? "drain" : "source"}]
+                dict set column_net $centre [dict get $nets $item $role]
+                incr i
+            }
+        }
+        incr index
+    }
+
+    # TRACKS
+    set above {}
+    set below {}
+    foreach letter [split $row ""] {
+        set drain [dict get $nets $letter drain]
+        set source [dict get $nets $letter source]
+        if {$drain ni $above} {
+            lappend above $drain
+        }
+        if {$source ni $below && $source ni $above} {
+            lappend below $source
+        }
+    }
+    foreach letter [split $row ""] {
+        set gate [dict get $nets $letter gate]
+        if {$gate ni $above && $gate ni $below} {
+            lappend above $gate
+        }
+    }
+    if {$rail ni $above && $rail ni $below} {
+        lappend below $rail
+    }
+    # A source track carries the current of all its units, and its drop
+    # along the row is what the array's ratio error is made of, so source
+    # tracks are drawn wider.
+    set widths [dict create]
+    foreach letter [split $row ""] {
+        dict set widths [dict get $nets $letter source] [rule source_track_width]
+    }
+    set tracks [place_tracks $above $below $widths [dict get $shape poly_top] [dict get $shape poly_bottom]]
+    set track_y [dict get $tracks y]
+
+    # COLUMNS TO TRACKS
+    set metal_half [expr {[rule contact] / 2 + [rule metal1_enclose_local_via]}]
+    foreach {centre net} $column_net {
+        set y [dict get $track_y $net]
+        if {$y > 0} {
+            draw [layer metal1] [expr {$centre - $metal_half}] 0 [expr {$centre + $metal_half}] $y
+        } else {
+            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] $finger
+        }
+        via1_at $centre $y
+    }
+
+    # GATE BUS
+    # Neighbouring units on one gate net share a bus of local interconnect
+    # at the height of the poly contacts, and each unit has one riser.
+    set pad_bottom [dict get $shape pad_bottom]
+    set pad_top [dict get $shape pad_top]
+    set contact_half [expr {[rule contact] / 2}]
+    set end [rule metal1_end_enclose_local_via]
+    set groups {}
+    set previous ""
+    foreach entry $placed {
+        set item [dict get $entry item]
+        if {$item eq "D"} {
+            set previous ""
+            continue
+        }
+        set gates [dict get $entry unit gates]
+        set net [dict get $nets $item gate]
+        if {$net eq $previous} {
+            lset groups end 2 [lindex $gates end 1]
+        } else {
+            lappend groups [list $net [lindex $gates 0 0] [lindex $gates end 1]]
+        }
+        set previous $net
+
+        lassign [lindex $gates 0] left right
+        set centre [expr {($left + $right) / 2}]
+        set centre [expr {$centre - $centre % 5}]
+        set gate_y [dict get $track_y $net]
+        draw [layer local_via] [expr {$centre - $contact_half}] $pad_bottom [expr {$centre + $contact_half}] $pad_top
+        draw [layer metal1] [expr {$centre - $metal_half}] [expr {$pad_bottom - $end}] [expr {$centre + $metal_half}] $gate_y
+        via1_at $centre $gate_y
+    }
+    foreach group $groups {
+        lassign $group net left right
+        draw [layer local] $left $pad_bottom $right $pad_top
+    }
+
+    # DUMMY GATES TO THE RAIL
+    foreach tie $dummy_ties {
+        lassign $tie centre gate
+        lassign $gate left right
+        set top_of_column [expr {$finger - [rule diffusion_enclose_contact] + [rule local_enclose_contact]}]
+        draw [layer local] [expr {$centre - $contact_half}] $top_of_column [expr {$centre + $contact_half}] $pad_top
+        draw [layer local] [expr {min($centre - $contact_half, $left)}] $pad_bottom [expr {max($centre + $contact_half, $right)}] $pad_top
+    }
+
+    # RING, TRACKS AND PORTS
+    set frame [frame $type $tracks 0 $right [dict get $shape poly_top] [dict get $shape poly_bottom] $rail ${-ports}]
+    return [dict create tracks $track_y outer [dict get $frame outer] hole [dict get $frame hole] items $placed]
+}
+
+# RESISTOR STRIPS
+
+proc ::powkeel::strip_options {arguments} {
+    set options [dict create -ports {}]
+    foreach {key value} $arguments {
+        if {$key ni {-w -l -count -nets -rail -ports}} {
+            error "res_strips: unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    foreach key {-w -l -count -nets} {
+        if {![dict exists $options $key]} {
+            error "res_strips: option $key is required"
+        }
+    }
+    if {![dict exists $options -rail]} {
+        dict set options -rail [dict get [device nfet] rail]
+    }
+    foreach key {a_force a_sense b_force b_sense} {
+        if {![dict exists [dict get $options -nets] $key]} {
+            error "res_strips: -nets has no $key net"
+        }
+    }
+    return $options
+}
+
+# Equal resistor strips side by side, joined in series at alternate ends,
+# with a dummy strip at each side whose heads are tied to the ring.  End a
+# of the chain is the bottom head of the first strip and end b the free
+# head of the last.  Each end has a force and a sense tap, each its own
+# metal1 riser to its own metal2 track.  Tracks for bottom heads run below
+# the strips and those for top heads above.  Lengths are in um, and -l is
+# the model length of one strip.
+proc ::powkeel::res_strips {args} {
+    variable kit
+    set options [strip_options $args]
+    dict with options {}
+    set nets ${-nets}
+    set rail ${-rail}
+
+    if {![dict exists $kit resistor]} {
+        error "res_strips: kit [dict get $kit name] has no resistor facts"
+    }
+    set count ${-count}
+    if {![string is integer -strict $count] || $count < 1} {
+        error "res_strips: the strip count must be a whole number of at least 1, got \"$count\""
+    }
+    set width [nm ${-w} width]
+    set offered [dict get $kit resistor widths]
+    if {$width ni $offered} {
+        set list {}
+        foreach value $offered {
+            lappend list [format %g [expr {$value / 1000.0}]]
+        }
+        error "res_strips: the kit offers no strip ${-w} um wide, only [join $list {, }] um"
+    }
+    set body [expr {[nm ${-l} length] - [dict get $kit resistor length_added]}]
+    if {$body <= 0} {
+        error "res_strips: a strip of ${-l} um leaves no body between its heads"
+    }
+    set metal_half [expr {[rule contact] / 2 + [rule metal1_enclose_local_via]}]
+    if {$width < 4 * $metal_half + [rule metal1_space]} {
+        error "res_strips: a strip ${-w} um wide has no room for a force and a sense tap"
+    }
+    set head [rule resistor_head]
+    set pitch [expr {$width + [rule resistor_space]}]
+
+    # STRIPS AND HEADS
+    set heads [dict create bottom [list [expr {-$head}] 0] top [list $body [expr {$body + $head}]]]
+    for {set k 0} {$k <= $count + 1} {incr k} {
+        set x [expr {$k * $pitch}]
+        draw [layer resistor] $x 0 [expr {$x + $width}] $body
+        foreach {end span} $heads {
+            lassign $span y1 y2
+            draw [layer resistor_head] $x $y1 [expr {$x + $width}] $y2
+            draw [layer local] $x $y1 [expr {$x + $width}] $y2
+        }
+    }
+    set right [expr {($count + 1) * $pitch + $width}]
+
+    # SERIES JOINTS
+    for {set k 1} {$k < $count} {incr k} {
+        set end [expr {$k % 2 ? "top" : "bottom"}]
+        lassign [dict get $heads $end] y1 y2
+        set x [expr {$k * $pitch}]
+        draw [layer local] $x $y1 [expr {$x + $pitch + $width}] $y2
+    }
+
+    # TAPS
+    set b_end [expr {$count % 2 ? "top" : "bottom"}]
+    set taps [list \
+        a_force [list 1 bottom 3] a_sense [list 1 bottom 1] \
+        b_force [list $count $b_end 3] b_sense [list $count $b_end 1]]
+    set above {}
+    set below {}
+    foreach {tap place} $taps {
+        set net [dict get $nets $tap]
+        if {[lindex $place 1] eq "top"} {
+            if {$net ni $above} {
+                lappend above $net
+            }
+        } elseif {$net ni $below} {
+            lappend below $net
+        }
+    }
+    if {$rail ni $above && $rail ni $below} {
+        lappend below $rail
+    }
+    set tracks [place_tracks $above $below {} [expr {$body + $head}] [expr {-$head}]]
+    set track_y [dict get $tracks y]
+
+    set inset [expr {$head / 10}]
+    set inset [expr {$inset - $inset % 5}]
+    set end [rule metal1_end_enclose_local_via]
+    set contact_half [expr {[rule contact] / 2}]
+    foreach {tap place} $taps {
+        lassign $place k end_name quarter
+        lassign [dict get $heads $end_name] y1 y2
+        set centre [expr {$k * $pitch + $quarter * $width / 4}]
+        set centre [expr {$centre - $centre % 5}]
+        set y [dict get $track_y [dict get $nets $tap]]
+        draw [layer local_via] [expr {$centre - $contact_half}] [expr {$y1 + $inset}] [expr {$centre + $contact_half}] [expr {$y2 - $inset}]
+        if {$end_name eq "bottom"} {
+            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] [expr {$y2 - $inset + $end}]
+        } else {
+            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$y1 + $inset - $end}] [expr {$centre + $metal_half}] $y
+        }
+        via1_at $centre $y
+    }
+
+    # DUMMY HEADS TO THE RING
+    set ring_middle [expr {[rule ring_clearance] + [rule ring_width] / 2}]
+    foreach {end span} $heads {
+        lassign $span y1 y2
+        draw [layer local] [expr {-$ring_middle}] $y1 $width $y2
+        draw [layer local] [expr {$right - $width}] $y1 [expr {$right + $ring_middle}] $y2
+    }
+
+    # RING, TRACKS AND PORTS
+    set frame [frame nfet $tracks 0 $right [expr {$body + $head}] [expr {-$head}] $rail ${-ports}]
+    return [dict create tracks $track_y outer [dict get $frame outer] hole [dict get $frame hole] \
+        pitch $pitch body $body]
 }

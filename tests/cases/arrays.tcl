@@ -18,3 +18,17 @@ proc draw_case_pmos_array {w l} {
         } \
         -ports {VDD VP VPD VN IOUT1 IOUT2 IOUT3 IOUT4}
 }
+
+# A start-up row: two devices with gates of their own, and dummies.
+proc draw_case_own_gates {} {
+    powkeel::mos_array -type nfet -w 2 -l 1 -fingers 2 -rows {SI} -rail VSS \
+        -nets {S {drain SU source VSSSU gate VN} I {drain VP source VSSSU gate SU}} \
+        -ports {SU VP VN VSSSU VSS}
+}
+
+# A long pull-up of three gates in series, with no dummies.
+proc draw_case_series {} {
+    powkeel::mos_array -type pfet -w 0.42 -l 4 -fingers 1 -series 3 -dummies 0 \
+        -rows {U} -rail VDD -nets {U {drain SU source VDD gate VSS}} \
+        -ports {SU VSS VDD}
+}

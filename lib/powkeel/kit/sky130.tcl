@@ -29,6 +29,18 @@ namespace eval ::powkeel::kit {
     dict set sky130 layer metal1 metal1
     dict set sky130 layer via1 m2contact
     dict set sky130 layer metal2 metal2
+    dict set sky130 layer via2 m3contact
+    dict set sky130 layer metal3 metal3
+
+    # POLY RESISTOR
+    # res_high_po is offered in five widths.  Its heads are xpolycontact, on which
+    # Magic cuts the 0.19 x 2.0 um contact slots, and extraction adds
+    # 0.16 um to the body length.
+    dict set sky130 layer resistor ppolyres
+    dict set sky130 layer resistor_head xpolycontact
+    dict set sky130 resistor widths {350 690 1410 2850 5730}
+    dict set sky130 resistor length_added 160
+    dict set sky130 resistor spice_prefix sky130_fd_pr__res_high_po_
 
     # DIFFUSION AND GATE
     dict set sky130 rule gate_width_min 420
@@ -43,6 +55,10 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule poly_contact_to_diffusion 250
     dict set sky130 rule poly_enclose_poly_contact 80
 
+    # Series gates on one diffusion keep the diffusion overhang of poly.7
+    # between them.
+    dict set sky130 rule stack_gap 250
+
     # LOCAL INTERCONNECT AND METAL
     dict set sky130 rule local_enclose_contact 80
     dict set sky130 rule metal1_enclose_local_via 30
@@ -50,6 +66,17 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule metal1_space 140
     dict set sky130 rule via1 260
     dict set sky130 rule metal_enclose_via1 30
+    dict set sky130 rule via2 280
+    dict set sky130 rule metal2_enclose_via2 45
+    dict set sky130 rule metal3_enclose_via2 25
+    dict set sky130 rule metal3_width 300
+    dict set sky130 rule metal3_space 300
+
+    # RESISTOR RULES
+    # Head length is licon.1c with li.5.  Strips keep the poly.9 space to
+    # poly between them, so that every strip sees the same neighbours.
+    dict set sky130 rule resistor_head 2160
+    dict set sky130 rule resistor_space 480
 
     # TAPS AND WELLS
     dict set sky130 rule tap_enclose_contact 120

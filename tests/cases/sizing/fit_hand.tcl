@@ -5,3 +5,6 @@ set fit(current) 20e-6
 set fit(un_cox) 250e-6
 set fit(slope_factor) 1.4
 set fit(vgs) 0.75
+set fit(resistor_width) 1.41
+set fit(resistor_sheet) 320
+set fit(resistor_heads) 250
