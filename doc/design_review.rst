@@ -74,7 +74,9 @@ simulated here yet, because the bias cell and its benches are not built.
        branch current is read.
      - A bench case with the inject device forced half on, which must fail
        the 1 uA row.
-     - Not built. The start-up branch and its bench are open items.
+     - Drawn. The sense and inject sources form the core port VSSSU, which
+       has no tap and is strapped to VSS only in the top cell. The bench
+       and its half-on case are open items.
    * - 6
      - Iout at the high extreme had about 4 % margin, and narrow resistor
        strips would push it past 40 uA.
@@ -83,7 +85,9 @@ simulated here yet, because the bias cell and its benches are not built.
        drawn strips, and a target chosen for the best smallest margin.
      - The ``iout_all`` row, and the report's predicted extremes against the
        simulated ones.
-     - Not built. The strip array and the sizing report are open items.
+     - Drawn. ``res_strips`` refuses widths the kit does not offer, and R
+       is two strips 1.41 um wide. The sizing report and the dc bench are
+       open items.
    * - 7
      - A loop probe where abs(T) never reaches 1, or a wrapped phase, gave a
        default or a margin off by 360 degrees.
@@ -100,8 +104,9 @@ simulated here yet, because the bias cell and its benches are not built.
      - None needed. The binding rows set the channel lengths, and the
        stretch rows are printed as measured.
      - The stretch rows as printed by ``signoff run``.
-     - Area is printed for the two arrays. Output resistance waits for the
-       dc bench.
+     - Area is printed for the two arrays and the bias cell, which misses
+       the stretch row by the figure in the README. Output resistance waits
+       for the dc bench.
    * - 9
      - The CI estimate left out a rebuild for each planted fault.
      - low
@@ -153,8 +158,9 @@ simulated here yet, because the bias cell and its benches are not built.
        at the cold, high-supply crossing (4/1 cured the trial).
      - The ``startup_branch_current`` row at every condition, and the
        half-on inject case of finding 5.
-     - Not built. The start-up branch and ``benches/startup.sp`` are open
-       items.
+     - Drawn on SKY130 as two 0.42/15 gates in series, since the model
+       bins end at 20 um, with a 2/1 sense device. ``benches/startup.sp``
+       and the SG13G2 branch are open items.
    * - 14
      - With capacitance-only extraction the library ratio row read
        -2e-11 %, so it passed an array with no dummies, centroid or ring.

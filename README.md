@@ -1,7 +1,8 @@
 # Powkeel
 
 Powkeel is a Magic Tcl library of matched layout primitives: unit-MOS arrays
-with common-centroid placement, end dummies tied to a rail, and guard rings.
+with common-centroid placement, end dummies tied to a rail, guard rings, and
+poly-resistor strips with dummy strips and Kelvin taps.
 We prove it with a self-biased beta-multiplier bias cell that gives four
 copies of a 20 uA reference, on SKY130 at 1.8 V and later on SG13G2 at 1.2 V.
 
@@ -44,21 +45,69 @@ the run ends `SIGNOFF OPEN`, and every item that fails stands in
 
 | Cell | Holds | Ports |
 |---|---|---|
+| `powkeel_bias` | the core, with VPD strapped to VP and VSSSU to VSS | VDD, VSS, IOUT1 to IOUT4 |
+| `powkeel_bias_core` | the two arrays, the resistor strips and the start-up branch | VDD, VSS, VSSSU, VPD, VP, VN, IOUT1 to IOUT4 |
 | `powkeel_nmos_array` | N1 and the four N2 units as `D B B A B B D`, in a p+ ring to VSS | VN, VPD, VRES, VSENSE, VSS |
 | `powkeel_pmos_array` | P1 to P6 with two units each, P1 and P2 at the centre, in an n+ ring to VDD | VDD, VP, VPD, VN, IOUT1 to IOUT4 |
-| `powkeel_bias_core` | not drawn yet | |
-| `powkeel_bias` | not drawn yet | |
+| `powkeel_res_strips` | R as two res_high_po strips 1.41 um wide in series, a dummy strip at each side, in a p+ ring to VSS | VRES, VSENSE, VSS |
+| `powkeel_startup_nmos` | the sense device on VN and the inject device on VP, with end dummies, in a p+ ring to VSS | SU, VP, VN, VSSSU, VSS |
+| `powkeel_startup_pmos` | the pull-up of SU, two 0.42/15 gates in series with the gate on VSS, in an n+ ring to VDD | SU, VSS, VDD |
+
+`signoff/bias_sky130.toml` signs off the first four. The last three are
+blocks of the core and are checked as part of it.
 
 VRES is the top of the source resistor under N2, and VSENSE is the Kelvin
 sense line at its ground end, which joins the source of N1. Every unit has
 two fingers with the drain in the middle and is a diffusion island of its
 own, one island space from the next, so every source column carries the
-current of one finger. Drain nets and the gate net run on metal2 tracks
-above each row, sources and the rail below it. Source tracks are three
-tracks wide (0.96 um), and the rail joins the ring at both sides through a
-via array. The ports are labelled on those tracks at the left edge of each
-cell. The gate riser of each unit runs between two columns, so an array takes gates of
-0.48 um or longer on SKY130 and refuses shorter ones.
+current of one finger. Drain nets and gate nets run on metal2 tracks above
+each row, sources and the rail below it. Source tracks are three tracks
+wide (0.96 um), and the rail joins the ring at both sides through a via
+array. The ports are labelled on those tracks at the left edge of each
+block. The gate riser of each unit runs between two columns, so an array
+takes gates of 0.48 um or longer on SKY130 and refuses shorter ones.
+
+## The bias cell
+
+The PMOS array spans the top of the core. Under it the NMOS array sits
+over the resistor strips on the left, and the start-up devices sit on the
+right, the sense and inject row over the pull-up. Nets between blocks run
+on vertical metal3 lines, which drop through via2 onto the metal2 tracks of
+each block. VSS of the two columns meets on a metal2 bar under the cell.
+The ports leave on metal2 stubs at the right edge, where the top cell
+straps VPD to VP and VSSSU to VSS on metal1 and labels its own six ports.
+
+`make pictures` draws the layouts with `klayout -zz` and
+`scripts/layout_png.py`. The product cell's view is
+[build/sky130/powkeel_bias.png](build/sky130/powkeel_bias.png), which is
+made there and not committed.
+
+The resistor strips are joined at alternate ends by local interconnect over
+their heads. With an even count both ends of the chain lie at the bottom.
+Each end has a force tap and a sense tap, each a column of contacts on the
+head with its own metal1 riser and metal2 track. At the ground end the
+force tap lies on the VSS rail and the sense tap is VSENSE, so N2's current
+returns to VSS without passing through the source line of N1. Extraction
+sees the two taps of an end as one node, the head, and LVS compares R as
+two strips in series. The dummy strips have both heads tied to the ring.
+
+The schematics are in `xschem/sky130/`. The core's schematic places the two
+array schematics through their symbols and draws R and the start-up devices
+with the kit's symbols. The top cell's schematic places the core and joins
+VPD to VP and VSSSU to VSS by net name. `make` netlists all four into
+`build/sky130/netlist/`.
+
+The start-up branch follows the plan. The pull-up's gates are in series
+because the kit's pfet_01v8 models end at 20 um. The sense and inject
+devices are 2/1 each, and their sources form VSSSU, which has no tap, so
+VSS stays the only net that taps the substrate.
+
+`signoff run signoff/bias_sky130.toml` passes drc, lvs and pex on all four
+cells, with wire resistance in the extraction (`parasitics = "rc"`). The
+bias cell takes 4646.7 um2 by that run on commit 1def6ab, which misses the
+2500 um2 stretch row. The two arrays alone take 1977 and 504 um2 in the
+same run, so no floorplan meets the row at these sizes. The benches of the
+bias cell are open items, listed in `signoff/pending`.
 
 ## Library cases
 
@@ -122,8 +171,10 @@ diode fails.
 netlister and the layout read, so no size is typed twice. The design choices
 are in `sizing/choices.tcl`. The effective un Cox and slope factor come from
 `sizing/KIT.fit.tcl`, which `make fit` writes from a short ngspice run on one
-NMOS unit at the target inversion level. This first pass takes R from the
-square-law equation alone.
+NMOS unit at the target inversion level. The same run fits the sheet
+resistance and the two heads of one resistor strip from strips of two
+lengths. This first pass takes R from the square-law equation alone and
+splits it into the chosen number of equal strips, each rounded to 10 nm.
 
 ## Layout of the repository
 
@@ -137,8 +188,6 @@ square-law equation alone.
 | `signoff/` | the locked limits, the sign-off configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
 | `doc/` | the design review table |
-
-`make pictures` writes PNG views of the array layouts into `build/KIT/`.
 
 ## CI figures
 
