@@ -3,18 +3,13 @@
 proc build_powkeel_bias {} {
     global mag_folder
     path search [concat $mag_folder [path search]]
-    set step [dict get $::powkeel::kit internal_nm]
 
     load powkeel_bias_core -silent
     select top cell
     set corner [lrange [box values] 0 1]
     set ports [dict create]
     foreach net {VDD VSS VSSSU VPD VP VN IOUT1 IOUT2 IOUT3 IOUT4} {
-        if {[catch {findlabel $net}] || [llength [box values]] != 4} {
-            error "top: powkeel_bias_core has no port $net"
-        }
-        lassign [box values] x1 y1 x2 y2
-        dict set ports $net [list [expr {$x1 * $step}] [expr {$y1 * $step}] [expr {$x2 * $step}] [expr {$y2 * $step}]]
+        dict set ports $net [powkeel::label_box $net]
     }
     # The core keeps its own origin, so its port places hold here too.
     load powkeel_bias -silent

@@ -13,14 +13,11 @@ proc core_read_block {name nets} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     set block [dict create name $name box [list [expr {$x1 * $step}] [expr {$y1 * $step}] [expr {$x2 * $step}] [expr {$y2 * $step}]]]
+    set right [expr {$x2 * $step}]
+    set left [expr {$x1 * $step}]
     foreach net $nets {
-        if {[catch {findlabel $net} message] || [llength [box values]] != 4} {
-            error "core: $name has no port $net"
-        }
-        lassign [box values] lx1 ly1 lx2 ly2
-        set margin [expr {$lx1 - $x1}]
-        dict set block tracks $net [list [expr {$ly1 * $step}] [expr {$ly2 * $step}] \
-            [expr {$lx1 * $step}] [expr {($x2 - $margin) * $step}]]
+        lassign [powkeel::label_box $net] lx1 ly1 lx2 ly2
+        dict set block tracks $net [list $ly1 $ly2 $lx1 [expr {$right - ($lx1 - $left)}]]
     }
     return $block
 }

@@ -196,6 +196,20 @@ test strips-short "a strip no longer than its heads' allowance fails" -body {
     draw_case_strips 1.41 0.16 2
 } -returnCodes error -match glob -result "*0.16 um leaves no body between its heads*"
 
+# LABELS
+
+test label-found "the box of a port label comes back in nm" -body {
+    load case_labels -silent
+    powkeel::draw metal2 1000 2000 3000 2320
+    powkeel::mark_port VX 1 metal2 1000 2000 1500 2320
+    powkeel::label_box VX
+} -result {1000 2000 1500 2320}
+
+test label-missing "a label the cell lacks fails, where Magic's findlabel would leave the box" -body {
+    load case_labels -silent
+    powkeel::label_box VY
+} -returnCodes error -match glob -result "*has no label VY*"
+
 # GARBLED REQUESTS
 
 test negative-width "a negative width fails before anything is drawn" -body {

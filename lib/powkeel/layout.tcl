@@ -1,5 +1,5 @@
 namespace eval ::powkeel {
-    namespace export mos_unit mos_array res_strips guard_ring draw mark_port via2_at
+    namespace export mos_unit mos_array res_strips guard_ring draw mark_port via2_at label_box
 }
 
 # DRAWING
@@ -38,6 +38,22 @@ proc ::powkeel::mark_port {name index layer x1 y1 x2 y2} {
     magic_do box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
     magic_do label $name c $layer
     magic_do port make $index
+}
+
+# The box of a label of the edit cell in nm, with the box in internal
+# units.  Magic's findlabel leaves the box where it was when no label
+# matches, so the box is first parked where no label can be.
+proc ::powkeel::label_box {name} {
+    variable kit
+    set step [dict get $kit internal_nm]
+    set far -40000000
+    magic_do box values $far $far $far $far
+    magic_do findlabel $name
+    set found [magic_do box values]
+    if {[lindex $found 0] == $far && [lindex $found 1] == $far} {
+        error "powkeel: the cell [magic_do cellname list self] has no label $name"
+    }
+    return [lmap value $found {expr {$value * $step}}]
 }
 
 # A strip of contacts with its local interconnect and, on request, a local
