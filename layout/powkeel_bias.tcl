@@ -29,7 +29,7 @@ proc build_powkeel_bias {} {
         set y_to [expr {$y_to - $y_to % 5}]
         powkeel::via1_at $x $y_from
         powkeel::via1_at $x $y_to
-        powkeel::draw metal1 [expr {$x - $metal_half}] [expr {min($y_from, $y_to)}] \
+        powkeel::draw [powkeel::layer metal1] [expr {$x - $metal_half}] [expr {min($y_from, $y_to)}] \
             [expr {$x + $metal_half}] [expr {max($y_from, $y_to)}]
     }
 
@@ -37,8 +37,8 @@ proc build_powkeel_bias {} {
     set index 1
     foreach net {VDD VSS IOUT1 IOUT2 IOUT3 IOUT4} {
         lassign [dict get $ports $net] x1 y1 x2 y2
-        powkeel::draw metal2 $x1 $y1 $x2 $y2
-        powkeel::mark_port $net $index metal2 $x1 $y1 $x2 $y2
+        powkeel::draw [powkeel::layer metal2] $x1 $y1 $x2 $y2
+        powkeel::mark_port $net $index [powkeel::layer metal2] $x1 $y1 $x2 $y2
         incr index
     }
 }

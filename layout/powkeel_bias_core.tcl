@@ -1,8 +1,3 @@
-# The PMOS array spans the top.  Under it the NMOS array sits over the
-# resistor strips on the left, and the start-up devices on the right.  Nets
-# between blocks run on metal3 lines that drop through via2 onto the metal2
-# tracks of each block, and the ports leave on metal2 at the right edge.
-
 # BLOCKS
 
 # Reads a built subcell: its box, and for each named port the band of its
@@ -11,10 +6,11 @@ proc core_read_block {name nets} {
     set step [dict get $::powkeel::kit internal_nm]
     load $name -silent
     select top cell
-    lassign [box values] x1 y1 x2 y2
-    set block [dict create name $name box [list [expr {$x1 * $step}] [expr {$y1 * $step}] [expr {$x2 * $step}] [expr {$y2 * $step}]]]
-    set right [expr {$x2 * $step}]
-    set left [expr {$x1 * $step}]
+    lassign [lmap value [box values] {expr {$value * $step}}] left bottom right top
+    set block [dict create name $name box [list $left $bottom $right $top]]
+
+    # A track ends as far inside the right edge as its label sits inside
+    # the left one.
     foreach net $nets {
         lassign [powkeel::label_box $net] lx1 ly1 lx2 ly2
         dict set block tracks $net [list $ly1 $ly2 $lx1 [expr {$right - ($lx1 - $left)}]]
@@ -49,7 +45,7 @@ proc core_track {block net} {
 # A metal3 line at x that drops onto the track of its net in each of the
 # given blocks.  Returns the centres of the drops.
 proc core_line {x net blocks {extra {}}} {
-    set half [expr {[powkeel::rule metal3_width] / 2 + 50}]
+    set half [expr {[powkeel::rule line_width] / 2}]
     set drops $extra
     foreach block $blocks {
         lassign [core_track $block $net] y1 y2 tx1 tx2
@@ -62,7 +58,7 @@ proc core_line {x net blocks {extra {}}} {
         lappend drops $y
     }
     set drops [lsort -integer $drops]
-    powkeel::draw metal3 [expr {$x - $half}] [expr {[lindex $drops 0] - $half}] \
+    powkeel::draw [powkeel::layer metal3] [expr {$x - $half}] [expr {[lindex $drops 0] - $half}] \
         [expr {$x + $half}] [expr {[lindex $drops end] + $half}]
     return $drops
 }
@@ -71,15 +67,20 @@ proc core_line {x net blocks {extra {}}} {
 # its far end.
 proc core_port {block net index x} {
     lassign [core_track $block $net] y1 y2 tx1 tx2
-    powkeel::draw metal2 [expr {$tx2 - 500}] $y1 $x $y2
-    powkeel::mark_port $net $index metal2 [expr {$x - 500}] $y1 $x $y2
+    powkeel::draw [powkeel::layer metal2] [expr {$tx2 - 500}] $y1 $x $y2
+    powkeel::mark_port $net $index [powkeel::layer metal2] [expr {$x - 500}] $y1 $x $y2
 }
 
+# The PMOS array spans the top.  Under it the NMOS array sits over the
+# resistor strips on the left, and the start-up devices on the right.  Nets
+# between blocks run on metal3 lines that drop through via2 onto the metal2
+# tracks of each block, and the ports leave on metal2 at the right edge.
 proc build_powkeel_bias_core {} {
     global mag_folder
     path search [concat $mag_folder [path search]]
     set gap 2000
-    set pitch 800
+    set inset 1500
+    set pitch [powkeel::rule line_pitch]
 
     set pmos [core_read_block powkeel_pmos_array {VDD VP VPD VN IOUT1 IOUT2 IOUT3 IOUT4}]
     set nmos [core_read_block powkeel_nmos_array {VN VPD VRES VSENSE VSS}]
@@ -92,48 +93,44 @@ proc build_powkeel_bias_core {} {
     lassign [dict get $nmos box] x1 y1 x2 y2
     set nmos [core_place $nmos 0 0]
     set nmos_height [expr {$y2 - $y1}]
-    set left_width [expr {$x2 - $x1}]
+    set right [expr {$x2 - $x1 + $gap}]
     lassign [dict get $strips box] x1 y1 x2 y2
     set strips [core_place $strips 0 [expr {-$gap - ($y2 - $y1)}]]
-    set right [expr {$left_width + $gap}]
     lassign [dict get $sense box] x1 y1 x2 y2
     set sense [core_place $sense $right [expr {$nmos_height - ($y2 - $y1)}]]
-    set sense_bottom [lindex [dict get $sense box] 1]
     lassign [dict get $pullup box] x1 y1 x2 y2
-    set pullup [core_place $pullup $right [expr {$sense_bottom - $gap - ($y2 - $y1)}]]
+    set pullup [core_place $pullup $right [expr {[lindex [dict get $sense box] 1] - $gap - ($y2 - $y1)}]]
     set pmos [core_place $pmos 0 [expr {$nmos_height + $gap}]]
 
-    # LEFT LINES
-    set x 1500
-    core_line $x VN [list $nmos $pmos]
-    core_line [incr x $pitch] VPD [list $nmos $pmos]
-    core_line [incr x $pitch] VRES [list $nmos $strips]
-    core_line [incr x $pitch] VSENSE [list $nmos $strips]
-
-    # GROUND
+    # LINES
     # VSS of the left column and of the start-up devices meet on a metal2 bar
     # under the cell.
     set bottom [expr {min([lindex [dict get $strips box] 1], [lindex [dict get $pullup box] 1])}]
     set bar_half [expr {[powkeel::rule source_track_width] / 2}]
     set bar [expr {$bottom - 1000 - $bar_half}]
-    set left_ground [incr x $pitch]
-    set right_ground [expr {$right + 1500 + 3 * $pitch}]
-    core_line $left_ground VSS [list $nmos $strips] [list $bar]
-    powkeel::via2_at $left_ground $bar
-
-    # RIGHT LINES
-    set x [expr {$right + 1500}]
-    core_line $x VP [list $sense $pmos]
-    core_line [incr x $pitch] VN [list $sense $pmos]
-    core_line [incr x $pitch] SU [list $sense $pullup]
-    core_line $right_ground VSS [list $sense $pullup] [list $bar]
-    powkeel::via2_at $right_ground $bar
-    core_line [expr {$right_ground + $pitch}] VDD [list $pullup $pmos]
-    powkeel::draw metal2 [expr {$left_ground - 500}] [expr {$bar - $bar_half}] \
-        [expr {$right_ground + 500}] [expr {$bar + $bar_half}]
+    set grounds {}
+    foreach {x lines} [list $inset {
+        VN {nmos pmos} VPD {nmos pmos} VRES {nmos strips} VSENSE {nmos strips} VSS {nmos strips}
+    } [expr {$right + $inset}] {
+        VP {sense pmos} VN {sense pmos} SU {sense pullup} VSS {sense pullup} VDD {pullup pmos}
+    }] {
+        foreach {net names} $lines {
+            set blocks [lmap name $names {set $name}]
+            if {$net eq "VSS"} {
+                core_line $x $net $blocks [list $bar]
+                powkeel::via2_at $x $bar
+                lappend grounds $x
+            } else {
+                core_line $x $net $blocks
+            }
+            incr x $pitch
+        }
+    }
+    powkeel::draw [powkeel::layer metal2] [expr {[lindex $grounds 0] - 500}] [expr {$bar - $bar_half}] \
+        [expr {[lindex $grounds end] + 500}] [expr {$bar + $bar_half}]
 
     # PORTS
-    set edge [expr {[lindex [dict get $pmos box] 2] + 2000}]
+    set edge [expr {[lindex [dict get $pmos box] 2] + $gap}]
     set index 1
     foreach {block net} [list $pmos VDD $sense VSS $sense VSSSU $pmos VPD $pmos VP $pmos VN \
         $pmos IOUT1 $pmos IOUT2 $pmos IOUT3 $pmos IOUT4] {

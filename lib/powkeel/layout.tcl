@@ -106,7 +106,7 @@ proc ::powkeel::unit_shape {finger length fingers {series 1}} {
     set pitch [expr {$column + $stack}]
     set pad_bottom [expr {$finger + [rule poly_contact_to_diffusion]}]
     set pad_top [expr {$pad_bottom + [rule contact]}]
-    return [dict create column $column pitch $pitch stack $stack \
+    return [dict create column $column pitch $pitch \
         width [expr {$fingers * $pitch + $column}] \
         pad_bottom $pad_bottom pad_top $pad_top \
         poly_top [expr {$pad_top + [rule poly_enclose_poly_contact]}] \
@@ -608,7 +608,7 @@ proc ::powkeel::res_strips {args} {
     for {set k 0} {$k <= $count + 1} {incr k} {
         set x [expr {$k * $pitch}]
         draw [layer resistor] $x 0 [expr {$x + $width}] $body
-        foreach {end span} $heads {
+        foreach {side span} $heads {
             lassign $span y1 y2
             draw [layer resistor_head] $x $y1 [expr {$x + $width}] $y2
             draw [layer local] $x $y1 [expr {$x + $width}] $y2
@@ -618,13 +618,16 @@ proc ::powkeel::res_strips {args} {
 
     # SERIES JOINTS
     for {set k 1} {$k < $count} {incr k} {
-        set end [expr {$k % 2 ? "top" : "bottom"}]
-        lassign [dict get $heads $end] y1 y2
+        set side [expr {$k % 2 ? "top" : "bottom"}]
+        lassign [dict get $heads $side] y1 y2
         set x [expr {$k * $pitch}]
         draw [layer local] $x $y1 [expr {$x + $pitch + $width}] $y2
     }
 
     # TAPS
+    # A tap is placed by its strip, its head and its quarter of the strip
+    # width.  Sense taps sit a quarter of the width from the left edge and
+    # force taps a quarter from the right.
     set b_end [expr {$count % 2 ? "top" : "bottom"}]
     set taps [list \
         a_force [list 1 bottom 3] a_sense [list 1 bottom 1] \
@@ -649,26 +652,26 @@ proc ::powkeel::res_strips {args} {
 
     set inset [expr {$head / 10}]
     set inset [expr {$inset - $inset % 5}]
-    set end [rule metal1_end_enclose_local_via]
+    set overhang [rule metal1_end_enclose_local_via]
     set contact_half [expr {[rule contact] / 2}]
     foreach {tap place} $taps {
-        lassign $place k end_name quarter
-        lassign [dict get $heads $end_name] y1 y2
+        lassign $place k side quarter
+        lassign [dict get $heads $side] y1 y2
         set centre [expr {$k * $pitch + $quarter * $width / 4}]
         set centre [expr {$centre - $centre % 5}]
         set y [dict get $track_y [dict get $nets $tap]]
         draw [layer local_via] [expr {$centre - $contact_half}] [expr {$y1 + $inset}] [expr {$centre + $contact_half}] [expr {$y2 - $inset}]
-        if {$end_name eq "bottom"} {
-            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] [expr {$y2 - $inset + $end}]
+        if {$side eq "bottom"} {
+            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] [expr {$y2 - $inset + $overhang}]
         } else {
-            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$y1 + $inset - $end}] [expr {$centre + $metal_half}] $y
+            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$y1 + $inset - $overhang}] [expr {$centre + $metal_half}] $y
         }
         via1_at $centre $y
     }
 
     # DUMMY HEADS TO THE RING
     set ring_middle [expr {[rule ring_clearance] + [rule ring_width] / 2}]
-    foreach {end span} $heads {
+    foreach {side span} $heads {
         lassign $span y1 y2
         draw [layer local] [expr {-$ring_middle}] $y1 $width $y2
         draw [layer local] [expr {$right - $width}] $y1 [expr {$right + $ring_middle}] $y2

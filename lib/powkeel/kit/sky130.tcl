@@ -69,8 +69,6 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule via2 280
     dict set sky130 rule metal2_enclose_via2 45
     dict set sky130 rule metal3_enclose_via2 25
-    dict set sky130 rule metal3_width 300
-    dict set sky130 rule metal3_space 300
 
     # RESISTOR RULES
     # Head length is licon.1c with li.5.  Strips keep the poly.9 space to
@@ -89,6 +87,11 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule ring_width 410
     dict set sky130 rule ring_clearance 600
     dict set sky130 rule island_space 400
+
+    # Metal3 lines between blocks are wider and further apart than met3.1
+    # and met3.2 ask, 0.3 um each.
+    dict set sky130 rule line_width 400
+    dict set sky130 rule line_pitch 800
 }
 
 # SIMULATION FACTS
