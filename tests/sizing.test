@@ -125,6 +125,25 @@ test fit-against-gm "the committed fit agrees with un Cox from gm" -body {
     expr {$ratio > 0.85 && $ratio < 1.15 ? "agree" : "ratio $ratio"}
 } -result agree
 
+# The strip fit takes a sheet resistance and two heads from strips of 5 and
+# 10 um.  A third strip of 7.5 um must read what the fit predicts within
+# 1 %, and the sheet must lie within 5 % of the 319.8 ohm/sq that the
+# kit's Magic technology gives for res_high_po.
+test strip-fit-third-length "the committed strip fit predicts a third strip and the kit's sheet" -body {
+    unset -nocomplain fit
+    source [file join $root sizing sky130.fit.tcl]
+    powkeel::use_kit sky130
+    set kit $::powkeel::kit
+    set deck "strip of a third length\n[spice_library $kit tt]\n"
+    append deck "XR1 a 0 0 sky130_fd_pr__res_high_po_1p41 L=7.5\nI1 0 a 10u\n"
+    append deck ".control\nop\nlet r = v(a) / 10u\nprint r\n.endc\n.end\n"
+    set values [spice_run [file join $::work strip] $deck r]
+    set predicted [expr {$fit(resistor_sheet) * 7.5 / $fit(resistor_width) + $fit(resistor_heads)}]
+    set error [expr {abs([dict get $values r] / $predicted - 1.0)}]
+    set sheet [expr {abs($fit(resistor_sheet) / 319.8 - 1.0)}]
+    list [expr {$error < 0.01 ? "predicted" : "off by $error"}] [expr {$sheet < 0.05 ? "kit sheet" : "sheet off by $sheet"}]
+} -result {predicted {kit sheet}}
+
 test spice-failure "a deck that ngspice rejects fails" -body {
     spice_run [file join $::work bad] "bad deck\nXM1 a b\n.end\n" gm
 } -returnCodes error -match glob -result "*ngspice failed*"
