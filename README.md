@@ -104,7 +104,7 @@ VSS stays the only net that taps the substrate.
 
 `signoff run signoff/bias_sky130.toml` passes drc, lvs and pex on all four
 cells, with wire resistance in the extraction (`parasitics = "rc"`). The
-bias cell takes 4646.7 um2 in the CI run of commit 943680a, which misses
+bias cell takes 4646.7 um2 in the CI run of commit 47a2ef9, which misses
 the 2500 um2 stretch row. The two arrays alone take 1977 and 504 um2 in the
 same run, so no floorplan meets the row at these sizes. The benches of the
 bias cell are open items, listed in `signoff/pending`.
@@ -191,10 +191,10 @@ splits it into the chosen number of equal strips, each rounded to 10 nm.
 
 ## CI figures
 
-`.ci/run` on a clean clone of commit 943680a, with an empty HOME and
-`CI=true`, took 43 s of wall time on the 8-core machine of this session,
+`.ci/run` on a clean clone of commit 47a2ef9, with an empty HOME and
+`CI=true`, took 44 s of wall time on the 8-core machine of this session,
 nearly all of it in `make test`. That run drew the bias cell with its
-blocks and the four library cases, ran 89 own tests, and ended both
+blocks and the four library cases, ran 90 own tests, and ended both
 sign-off runs with SIGNOFF OPEN. Its only simulations were the 39 runs of
 the ratio bench and 9 more under the planted fault, so the figure will grow
 with the bias cell's benches and faults.
