@@ -652,19 +652,17 @@ proc ::powkeel::res_strips {args} {
 
     set inset [expr {$head / 10}]
     set inset [expr {$inset - $inset % 5}]
-    set overhang [rule metal1_end_enclose_local_via]
-    set contact_half [expr {[rule contact] / 2}]
     foreach {tap place} $taps {
         lassign $place k side quarter
         lassign [dict get $heads $side] y1 y2
         set centre [expr {$k * $pitch + $quarter * $width / 4}]
         set centre [expr {$centre - $centre % 5}]
         set y [dict get $track_y [dict get $nets $tap]]
-        draw [layer local_via] [expr {$centre - $contact_half}] [expr {$y1 + $inset}] [expr {$centre + $contact_half}] [expr {$y2 - $inset}]
+        contact_column [layer resistor_head] $centre [expr {$y1 + $inset}] [expr {$y2 - $inset}]
         if {$side eq "bottom"} {
-            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] [expr {$y2 - $inset + $overhang}]
+            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] [expr {$y1 + $inset}]
         } else {
-            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$y1 + $inset - $overhang}] [expr {$centre + $metal_half}] $y
+            draw [layer metal1] [expr {$centre - $metal_half}] [expr {$y2 - $inset}] [expr {$centre + $metal_half}] $y
         }
         via1_at $centre $y
     }
