@@ -4,6 +4,7 @@ CELLS := powkeel_nmos_array powkeel_pmos_array powkeel_bias_core powkeel_bias
 BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos
 CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
 CASE_BUILD := $(BUILD)/cases
+PYTHON_EXE ?= python3
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder of the process kits)
@@ -21,7 +22,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) x
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes startup report netlists layouts cases signoff signoff-cases fit test test-own test-signoff pictures clean
+.PHONY: all build sizes startup report netlists layouts cases matching signoff signoff-cases fit test test-own test-signoff pictures clean
 
 all: signoff
 
@@ -92,6 +93,15 @@ $(CASE_BUILD)/mag/%.mag: tests/cases/library.tcl layout/build.tcl $(BUILD)/sizes
 $(CASES:%=$(CASE_BUILD)/netlist/%.spice) &: tests/cases/netlist.tcl tests/cases/library.tcl sizing/spice.tcl $(LIBRARY)
 	tclsh tests/cases/netlist.tcl $(KIT) $(CASE_BUILD)/netlist
 
+# MATCHING CHECK
+# Every built cell that holds transistors, and the library cases.  The
+# resistor strips hold none, and the check refuses a cell without gates, so
+# they are checked inside the core.
+MATCHED := $(CELLS) powkeel_startup_nmos powkeel_startup_pmos
+
+matching: layouts cases
+	$(PYTHON_EXE) checks/matching.py --kit $(KIT) $(MATCHED:%=$(BUILD)/gds/%.gds) $(CASES:%=$(CASE_BUILD)/gds/%.gds)
+
 # PICTURES
 pictures: layouts
 	for cell in $(CELLS); do \
@@ -109,6 +119,7 @@ signoff-cases: cases
 # The own tests come last, because some compare the sizing's predictions
 # with the sign-off run.
 test: test-signoff
+	$(MAKE) KIT=sky130 matching
 	$(MAKE) test-own
 
 test-own:

@@ -138,8 +138,7 @@ covered by runs on the SKY130 cell.
      - The first CI run is timed and its figure recorded.
      - The wall time of ``.ci/run`` recorded in the README.
      - Recorded in the README for the bias cell with all four benches and
-       four fault entries, and for the library cases. The faults of the
-       matching check are not written yet.
+       six fault entries, and for the library cases.
    * - 10
      - The SG13G2 loop with N2 cascoded and its gate 2 kOhm above VN read
        5.8 % (tt) and 9.8 % (ss) at 125 C, and 12.8 % at ss with low R, as
@@ -197,12 +196,15 @@ covered by runs on the SKY130 cell.
        check judges dummies, rings and placement. The CI budget counts 311
        runs a kit plus the faults, and each landing records the CI time.
      - The ``ratio_error`` row of ``signoff/cases_sky130.toml`` with
-       ``parasitics = "rc"``, the planted ``rail_narrow`` case, and the
-       timed CI run in the README.
+       ``parasitics = "rc"``, the planted ``rail_narrow`` case, the timed CI
+       run in the README, and ``checks/matching.py`` on every case cell with
+       the ``dummy_removed`` and ``guard_ring_removed`` fault entries.
      - Built for SKY130. With wire resistance the first arrays read up to
        0.66 % and the row failed, which led to unshared source columns and
        wide source tracks. The planted rail case reads below 0.5 % and stands as
-       a listed miss. The matching check and the SG13G2 cases are open.
+       a listed miss. The matching check passes on the four cases and the
+       bias cell's blocks, and judges rings, end dummies and the common
+       centroid of devices on one gate net. The SG13G2 cases are open.
    * - S1
      - The only mismatch row compares two copies, which cancels every error
        of N1, N2, P1 and P2. One copy's own error is 2 p2 - 3 p1 + p3, about

@@ -1,9 +1,6 @@
-set status [catch {
-    # Magic reads only .tcl files as scripts, so its test files are sourced here.
-    foreach file [lsort [glob -directory [file dirname [file normalize [info script]]] *.magic.test]] {
-        source $file
-    }
-} message]
+# Magic reads only .tcl files as scripts, so a test file named in TEST_FILE
+# is sourced here.
+set status [catch {source $::env(TEST_FILE)} message]
 if {$status} {
     puts stderr "run_magic: $::errorInfo"
     exit 1

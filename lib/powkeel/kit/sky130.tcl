@@ -77,6 +77,8 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule resistor_space 480
 
     # TAPS AND WELLS
+    # Diffusion and tap keep difftap.3 between them.
+    dict set sky130 rule diffusion_space 270
     dict set sky130 rule tap_enclose_contact 120
     dict set sky130 rule well_enclose_tap 180
 

@@ -19,9 +19,10 @@ make test     # the sign-off of SKY130 and its library cases, then the own tests
 ```
 
 `make test` signs off `signoff/bias_sky130.toml` first and
-`signoff/cases_sky130.toml` after it, and then runs the own tests, some of
-which compare the sizing's predictions with the first sign-off run. It
-fails when either run or any test fails, and its last line gives the
+`signoff/cases_sky130.toml` after it. It then runs the matching check on
+every built cell and library case, and last the own tests, some of which
+compare the sizing's predictions with the first sign-off run. It fails
+when either run, the check or any test fails, and its last line gives the
 counts of the own tests. `.ci/run` installs what is missing, calls
 `make test`, prints the open items and repeats that line last.
 
@@ -34,6 +35,7 @@ counts of the own tests. `.ci/run` installs what is missing, calls
 | xschem | schematics and LVS netlists |
 | ngspice | the sizing fit and iteration, and the benches that `signoff` runs |
 | Netgen and KLayout | LVS and DRC, both run by `signoff` |
+| Python 3.11 with KLayout's `klayout` module | the matching check, run with `$PYTHON_EXE` (default `python3`) |
 | tclsh 8.6 with tcltest | the sizing code and the tests |
 
 The process kits are read from `$PDK_ROOT` (sky130A for now).
@@ -216,6 +218,76 @@ build.
 | `tests/startup_figures.test` | the start-up bench on a stand-in core of current sources with delayed steps of known settle time, and the script's failures |
 | `tests/startup.test` | the branch removal, the core's schematic with the inject device half on, the core without its branch at ss_rhigh, -40 C and 1.62 V, and the zero-state bound against 10 ms transients at half and twice the bound |
 
+## Matching check
+
+LVS drops a dummy whose terminals all lie on one net, and DRC asks for no
+guard ring, so neither sees a missing dummy or ring. `checks/matching.py`
+reads a cell's GDS with KLayout's Python module and judges both.
+
+- The top cell is flattened, and every piece of poly over diffusion is a
+  gate. Implant and well tell NMOS from PMOS, and a gate that is neither
+  fails.
+- Every NMOS gate must lie in the hole of a closed p+ tap ring, and every
+  PMOS gate in the hole of a closed n+ tap ring inside an n-well. A ring
+  with a gap has no hole, so every gate it was meant to hold fails.
+- Nets are traced through contacts, vias and metal, and named by the
+  labels on them. Gates joined by a diffusion that no contact reaches are
+  one device of gates in series.
+- Gates of one ring that line up along the current form a row. A row
+  that holds two or more devices other than dummies is matched. Its
+  first and its last gate must each be a dummy, with gate, source and
+  drain on the net of the innermost ring around it.
+- Devices whose gates share a net in the matched rows of one ring form a
+  mirror, and their centroids must coincide exactly, each gate weighed by
+  its area. The comparison is made in fractions of the database unit, as
+  `centroid_of` reads 0 in the library.
+
+A single device needs no dummies, so the pull-up of the start-up branch,
+two gates in series, passes as an unmatched row. The layer numbers, the
+implant and well recipes of each device and tap, and the joins between
+layers come from one table per kit, `checks/kit/sky130.toml`.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | every cell passed |
+| 1 | a cell failed, with one line a violation giving the cell, what is wrong and the gate's place in um |
+| 2 | a cell or the table could not be judged: a missing or unreadable file, an unknown kit, a layout without gates, more than one top cell, or a crash |
+
+`make matching` runs the check on the four cells of the sign-off, the two
+start-up blocks and the four library cases. The resistor strips hold no
+gate, so they are judged inside the core and the top cell.
+
+`tests/matching.magic.test` draws small arrays with the library, spoils
+each in one way with Magic and runs the check on the written GDS. Every
+case must give the exact lines expected, with places taken from the
+library's own record of the drawing.
+
+| Case | Verdict |
+|---|---|
+| whole NMOS and PMOS arrays, a row of two devices with gates of their own, a pull-up of three gates in series | pass |
+| the first or the last dummy erased | the end gate that is left, with its nets |
+| the first dummy's gate joined to the gate bus | that gate, and the mirror's centroid that it moves |
+| three devices of two units each as `ABCCBA` | pass |
+| the same as `ABBACC` and as `CCABBA`, where the outlying device comes last and first | the distance between the farthest centroids |
+| a cut across the ring 0.275 um wide, one grid step over the 0.27 um tap space | every gate |
+| the p+ ring replaced by a closed n+ ring in an n-well frame | every gate, naming the n+ ring |
+| a lone gate one diffusion space outside the ring | that gate alone |
+| a second ring around the array, free | pass |
+| a second ring around the array that the rail joins in place of the array's own | both end gates |
+| a gate with diffusion on one side only | that gate |
+| two lone units in one ring, one above the other | pass, as two rows of one device each |
+| the same units side by side | both gates, as the ends of a matched row |
+| a missing or garbled GDS, two top cells, a layout without gates, the kit nokit, and tables that are garbled, lack the tap layer or join an unknown layer | exit code 2 |
+
+A run over several cells exits with the worst code of any cell, which
+the tests check with the cells in both orders.
+
+The centroid distance was worked by hand for `ABBACC`. A unit of two
+1 um fingers is 2.87 um wide and the islands lie 0.4 um apart, so the
+unit pitch is 3.27 um. A and B both sit 1.5 pitches from the first unit
+and C 4.5 pitches, so the farthest centroids lie 9.81 um apart, which is
+the figure that the check printed in the test run.
+
 ## Faults
 
 | Fault | Patch | Caught by |
@@ -224,10 +296,15 @@ build.
 | `resistor_halved` | `tests/faults/resistor_halved.patch` draws one strip of R in the layout only | spec:iout_typ |
 | `startup_open_kick` | `tests/faults/startup_open.patch` cuts the inject device's drain from VP in the core's layout and schematic | spec:startup_kick |
 | `startup_open_ramp` | the same patch | spec:startup_100us |
+| `dummy_removed` | `tests/faults/dummy_removed.patch` erases the last end dummy of the NMOS array after the library has drawn it | the matching check |
+| `guard_ring_removed` | `tests/faults/guard_ring_removed.patch` erases the n+ taps of the PMOS array's ring | the matching check |
 
 Each is a `[[fault]]` of `signoff/bias_sky130.toml`, which applies the
-patch to a copy, rebuilds it with `make KIT=sky130 build` and simulates
-the row on the extracted copy. The figures each fault gave are under CI
+patch to a copy and rebuilds it. The first four rebuild with
+`make KIT=sky130 build` and simulate the row on the extracted copy. The
+last two rebuild the layouts and run `make KIT=sky130 matching`, which
+must pass on a clean copy and fail on the patched one with the line that
+the entry's `says` names. The figures each fault gave are under CI
 figures.
 
 ## Library cases
@@ -341,6 +418,7 @@ extracted figure at the worst crossing (within 35 %).
 | Folder | Contents |
 |---|---|
 | `lib/powkeel/` | the Tcl package and one kit table per kit |
+| `checks/` | the matching check and its layer table per kit |
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, the start-up study, design choices, the committed fit and the committed reports |
