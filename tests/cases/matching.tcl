@@ -12,12 +12,6 @@ proc erase_box {layers x1 y1 x2 y2} {
     }
 }
 
-proc label_at {name layer x1 y1 x2 y2} {
-    set step [dict get $::powkeel::kit internal_nm]
-    box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
-    label $name c $layer
-}
-
 proc draw_matching_array {} {
     powkeel::mos_array -type nfet -w 2 -l 1 -fingers 2 \
         -rows [powkeel::centroid_pattern {A 1 B 2}] -gate G -rail VSS \
@@ -126,9 +120,9 @@ proc draw_matching_nested {inner} {
     set outer [powkeel::guard_ring nfet [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
         [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
     lassign $outer ox1 oy1 ox2 oy2
-    label_at GUARD metal1 $x1 $y1 [expr {$x1 + $ring}] $y2
+    powkeel::mark_port GUARD 10 metal1 $x1 $y1 [expr {$x1 + $ring}] $y2
     if {$inner eq "free"} {
-        label_at OUTER metal1 $ox1 $oy1 [expr {$ox1 + $ring}] $oy2
+        powkeel::mark_port OUTER 11 metal1 $ox1 $oy1 [expr {$ox1 + $ring}] $oy2
     } else {
         set y [dict get $array tracks VSS]
         set half [expr {[powkeel::rule source_track_width] / 2}]
