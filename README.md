@@ -285,8 +285,10 @@ the tests check with the cells in both orders.
 The centroid distance was worked by hand for `ABBACC`. A unit of two
 1 um fingers is 2.87 um wide and the islands lie 0.4 um apart, so the
 unit pitch is 3.27 um. A and B both sit 1.5 pitches from the first unit
-and C 4.5 pitches, so the farthest centroids lie 9.81 um apart, which is
-the figure that the check printed in the test run.
+and C 4.5 pitches, so the farthest centroids lie 9.81 um apart. The check
+printed 9.810 um for that case, and `centroid-far-last` holds it to the
+distance worked from the library's record of the drawing, a test that
+passed in the CI run of commit edda562 under CI figures.
 
 ## Faults
 
@@ -429,12 +431,13 @@ extracted figure at the worst crossing (within 35 %).
 
 ## CI figures
 
-`.ci/run` on a clean clone of commit 82a6139, with an empty HOME and
-`CI=true`, passed on the 8-core machine of this session. `make test` took
-547 s of it. That run sized the cell, ran the start-up study, drew the cell
-with its blocks and the four library cases, and ran 183 own tests. The
-sign-off of the bias cell ended `SIGNOFF PASS` after 121 s of
-specification runs and 278 s of fault runs, and that of the library cases
+`.ci/run` on a clean clone of commit edda562, with an empty HOME and
+`CI=true`, passed under `taskset -c 0,1`, on two cores of the 8-core
+machine of this session. `make test` took 1093 s of it. That run sized
+the cell, ran the start-up study, drew the cell with its blocks and the
+four library cases, ran the matching check on ten cells and ran 213 own
+tests. The sign-off of the bias cell ended `SIGNOFF PASS` after 400 s of
+specification runs and 544 s of fault runs, and that of the library cases
 `SIGNOFF OPEN`. The rows of `signoff/bias_sky130.toml` that it measured
 on the extracted cells are these.
 
@@ -443,7 +446,7 @@ on the extracted cells are these.
 | iout_typ | 18 to 22 uA | 19.926 uA | tt | 19.926 to 19.953 uA |
 | iout_all | 10 to 40 uA | 13.351 uA | ff_rhigh, -40 C, 1.62 V | 13.351 to 32.075 uA |
 | line_regulation | 3 % at most | 2.069 % | sf, -40 C | 1.327 to 2.069 % |
-| phase_margin | 60 deg at least | 108.12 deg | ff_rhigh, -40 C, 1.98 V | 108.12 to 110.89 deg |
+| phase_margin | 60 deg at least | 108.12 deg | ff_rhigh, -40 C, 1.98 V | 108.12 to 110.88 deg |
 | startup_1us | 10 us at most | 0.182 us | sf, -40 C, 1.62 V | 0 to 0.182 us |
 | startup_100us | 10 us at most | 0 us | every condition | |
 | startup_branch_current | 1 uA at most | 0.635 uA | ff_rhigh, -40 C, 1.98 V | 0.196 to 0.635 uA |
@@ -457,14 +460,20 @@ on the extracted cells are these.
 | output_resistance (stretch) | 5 Mohm at least | 3.03 Mohm, missed | ss_rlow | 3.03 to 4.63 Mohm |
 | area (stretch) | 2500 um2 at most | 5181.9 um2, missed | powkeel_bias | |
 
-Every fault was caught by the row it names.
+Every fault was caught by the row or check it names.
 
-| Fault | Row | Figure |
+| Fault | Row or check | Figure |
 |---|---|---|
 | `k_equals_1` | iout_typ | 3.35 uA |
 | `resistor_halved` | iout_typ | 60.3 uA |
 | `startup_open_kick` | startup_kick | under 1e-10 uA at every condition |
 | `startup_open_ramp` | startup_100us | 30 us, not settled, at every condition |
+| `dummy_removed` | the matching check | exit code 2 from make, with the line that `says` names |
+| `guard_ring_removed` | the matching check | exit code 2 from make, with the line that `says` names |
+
+The matching check passed on all ten cells. The top cell and the core
+each hold 46 gates in four rings and four rows, three of them matched.
+The fourth is the pull-up, two gates in series.
 
 The sizing report predicts 31.78 and 13.29 uA at the crossings of the
 highest and lowest Iout, and a line-regulation budget of 2.414 % at sf and
@@ -477,3 +486,5 @@ fault entries 1, 1, 63 and 63 more after their rebuilds. The sizing ran
 `signoff sim` run of the start-up bench in this session, the 63 decks on
 the extracted core took 7.9 minutes of CPU time, about 7.5 s each, the
 most of any bench.
+The two fault entries of the matching check rebuild only the layouts and
+the library cases before the check runs.
