@@ -188,14 +188,10 @@ class Gate:
 def find_gates(nets):
     gates = []
     everything = (nets.layers["poly"] & nets.layers["diffusion"]).merged()
-    kinds = {
-        "NMOS": everything.inside(nets.layers["nmos_diffusion"]),
-        "PMOS": everything.inside(nets.layers["pmos_diffusion"]),
-    }
     for polygon in everything.each():
         kind = ""
-        for name, region in kinds.items():
-            if not db.Region(polygon).inside(region).is_empty():
+        for name, layer in (("NMOS", "nmos_diffusion"), ("PMOS", "pmos_diffusion")):
+            if not db.Region(polygon).inside(nets.layers[layer]).is_empty():
                 kind = name
         gates.append(Gate(polygon, interior_point(polygon), kind))
     return sorted(gates, key=lambda gate: (gate.place.y, gate.place.x))

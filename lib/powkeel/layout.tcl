@@ -1,5 +1,5 @@
 namespace eval ::powkeel {
-    namespace export mos_unit mos_array res_strips guard_ring draw mark_port via2_at label_box
+    namespace export mos_unit mos_array res_strips guard_ring draw box_nm mark_port via2_at label_box
 }
 
 # DRAWING
@@ -8,6 +8,13 @@ namespace eval ::powkeel {
 # namespace, so they are run at the global level.
 proc ::powkeel::magic_do {args} {
     uplevel #0 $args
+}
+
+# Sets Magic's box to a rectangle given in nm.
+proc ::powkeel::box_nm {x1 y1 x2 y2} {
+    variable kit
+    set step [dict get $kit internal_nm]
+    magic_do box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
 }
 
 proc ::powkeel::draw {layer x1 y1 x2 y2} {
@@ -28,14 +35,12 @@ proc ::powkeel::draw {layer x1 y1 x2 y2} {
             error "powkeel: $layer rectangle $x1 $y1 $x2 $y2 is off the $step nm grid"
         }
     }
-    magic_do box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
+    box_nm $x1 $y1 $x2 $y2
     magic_do paint $layer
 }
 
 proc ::powkeel::mark_port {name index layer x1 y1 x2 y2} {
-    variable kit
-    set step [dict get $kit internal_nm]
-    magic_do box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
+    box_nm $x1 $y1 $x2 $y2
     magic_do label $name c $layer
     magic_do port make $index
 }

@@ -3,8 +3,7 @@
 # are 1 um fingers of 1 um gates, so every gate centre falls on a whole nm.
 
 proc erase_box {layers x1 y1 x2 y2} {
-    set step [dict get $::powkeel::kit internal_nm]
-    box values [expr {$x1 / $step}] [expr {$y1 / $step}] [expr {$x2 / $step}] [expr {$y2 / $step}]
+    powkeel::box_nm $x1 $y1 $x2 $y2
     if {$layers eq "*"} {
         erase
     } else {
