@@ -32,7 +32,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) x
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes startup report netlists layouts cases matching klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean
+.PHONY: all build sizes startup report line-study netlists layouts cases matching klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean
 
 all: signoff
 
@@ -66,6 +66,12 @@ $(BUILD)/startup.spice: sizing/startup.tcl sizing/cell.tcl sizing/spice.tcl benc
 report: $(BUILD)/sizes.tcl $(BUILD)/startup.spice
 	cp $(BUILD)/sizing/report.md sizing/$(KIT).report.md
 	cp $(BUILD)/startup/report.md sizing/$(KIT).startup.md
+
+# The line-regulation study chose the SG13G2 loop.  Its report is
+# committed, and the tests compare it with a fresh run.
+line-study:
+	$(MAKE) KIT=sky130 sizes
+	tclsh sizing/line_study.tcl -jobs $(SIZING_JOBS) -out doc/sg13g2_line_regulation.md
 
 # The fit is committed; rerun it by hand after a model or choice change.
 fit:

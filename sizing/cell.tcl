@@ -124,7 +124,12 @@ proc cell_netlist {kit design} {
     set text ".subckt powkeel_bias VDD VSS IOUT1 IOUT2 IOUT3 IOUT4\n"
 
     # PMOS mirror and copies
-    set drains {VP VN IOUT1 IOUT2 IOUT3 IOUT4}
+    # With a cascode row each unit of N2, and of N1 unless cascode_n1 is 0,
+    # has its own cascode unit above it.  The cascode gates sit on VNC,
+    # which the bias resistor holds above VN by its drop in the N1 branch,
+    # so P2 feeds VNC.
+    set cascode [expr {[dict exists $design cascode_l] && [dict get $design cascode_l] > 0}]
+    set drains [list VP [expr {$cascode ? "VNC" : "VN"}] IOUT1 IOUT2 IOUT3 IOUT4]
     foreach drain $drains device {P1 P2 P3 P4 P5 P6} {
         for {set unit 1} {$unit <= [dict get $design pmos_units]} {incr unit} {
             append text "X$device$unit $drain VP VDD VDD $pmos W=$pmos_w L=$pmos_l\n"
@@ -132,9 +137,30 @@ proc cell_netlist {kit design} {
     }
 
     # NMOS pair
-    append text "XN1 VN VN VSS VSS $nmos W=$nmos_w L=$nmos_l\n"
-    for {set unit 1} {$unit <= [dict get $design ratio]} {incr unit} {
-        append text "XN2$unit VP VN R0 VSS $nmos W=$nmos_w L=$nmos_l\n"
+    if {$cascode} {
+        set cascode_w [spice_length $kit [dict get $design cascode_w]]
+        set cascode_l [spice_length $kit [dict get $design cascode_l]]
+        if {[dict exists $design cascode_n1] && ![dict get $design cascode_n1]} {
+            append text "XN1 VN VN VSS VSS $nmos W=$nmos_w L=$nmos_l\n"
+        } else {
+            append text "XNC1 VN VNC N1D VSS $nmos W=$cascode_w L=$cascode_l\n"
+            append text "XN1 N1D VN VSS VSS $nmos W=$nmos_w L=$nmos_l\n"
+        }
+        for {set unit 1} {$unit <= [dict get $design ratio]} {incr unit} {
+            append text "XNC2$unit VP VNC N2D VSS $nmos W=$cascode_w L=$cascode_l\n"
+            append text "XN2$unit N2D VN R0 VSS $nmos W=$nmos_w L=$nmos_l\n"
+        }
+        set strips [dict get $design bias_strips]
+        for {set strip 1} {$strip <= $strips} {incr strip} {
+            set high [expr {$strip == 1 ? "VNC" : "B[expr {$strip - 1}]"}]
+            set low [expr {$strip == $strips ? "VN" : "B$strip"}]
+            append text "[resistor_card $kit RB$strip $high $low VSS [dict get $design bias_w] [dict get $design bias_l]]\n"
+        }
+    } else {
+        append text "XN1 VN VN VSS VSS $nmos W=$nmos_w L=$nmos_l\n"
+        for {set unit 1} {$unit <= [dict get $design ratio]} {incr unit} {
+            append text "XN2$unit VP VN R0 VSS $nmos W=$nmos_w L=$nmos_l\n"
+        }
     }
 
     # Resistor strips, R0 at N2 and the last node at VSS
@@ -192,7 +218,12 @@ proc bench_deck {kit bench cells corner temp vdd {control ""}} {
 }
 
 # Path of the transistor inside an instance of a kit device, for @ vectors.
+# quantity is one of vds, vdsat, gds and id, renamed to the model's own
+# name where the kit table gives one.
 proc device_vector {kit instance type quantity} {
+    if {[dict exists $kit spice quantities $quantity]} {
+        set quantity [dict get $kit spice quantities $quantity]
+    }
     set map [list %instance% $instance %model% [dict get $kit spice $type] %quantity% $quantity]
     return [string map $map [dict get $kit spice device_vector]]
 }

@@ -20,11 +20,15 @@ set choices(sky130) {
     pullup_series 2
     startup_width 2
     startup_length 1
+    load_width 4
+    load_length 1
 }
 
-# The plain loop cannot hold line regulation on SG13G2, so these are the
-# first-pass sizes of the arrays.  PMOS units keep W/L at 20 for headroom at
-# 1.08 V, and the start-up sizes are those the plan found sufficient.
+# The plain loop cannot hold line regulation on SG13G2.  The loop and its
+# unit sizes are the candidate of sizing/topologies.tcl named by topology,
+# which the line-regulation study chose.  The bias resistor of a cascode
+# row is drawn in strips as wide as those of R.
+#
 # sg13_lv_nmos has so low a threshold that a diode at the weak-inversion
 # current of the fit keeps under 4 UT across it, so the fit lifts its drain
 # by fit_drain_offset volts.
@@ -50,4 +54,9 @@ set choices(sg13g2) {
     pullup_series 1
     startup_width 4
     startup_length 1
+    load_width 4
+    load_length 1
+    topology cascode_4k
+    bias_width 2
+    bias_strips 2
 }

@@ -110,6 +110,9 @@ namespace eval ::powkeel::kit {
 
     # The MOS models are subcircuits around a PSP instance named N.
     dict set sg13g2 spice device_vector {@n.%instance%.n%model%[%quantity%]}
+
+    # PSP names the saturation voltage vdss and the drain current ids.
+    dict set sg13g2 spice quantities {vdsat vdss id ids}
     dict set sg13g2 spice init {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'}
     dict set sg13g2 spice models {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
