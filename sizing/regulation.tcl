@@ -131,8 +131,8 @@ proc typical_window {typical least greatest typical_min typical_max all_min all_
             error "study: current \"$value\" is not positive"
         }
     }
-    set from [expr {max($typical_min, $all_min * $typical / $least)}]
-    set to [expr {min($typical_max, $all_max * $typical / $greatest)}]
+    set from [expr {max($typical_min, $all_min * double($typical) / $least)}]
+    set to [expr {min($typical_max, $all_max * double($typical) / $greatest)}]
     if {$from > $to} {
         return {}
     }
