@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib powkeel powkeel.tcl]
 source [file join $root sizing choices.tcl]
+source [file join $root sizing topologies.tcl]
 source [file join $root sizing spice.tcl]
 source [file join $root sizing cell.tcl]
 
@@ -81,14 +82,34 @@ proc quantise {width} {
     return [format %.6g $value]
 }
 
+# LOOP
+# A kit whose choices name a topology of the line-regulation study takes
+# its unit sizes and cascode row from there.
+set loop {}
+if {[dict exists $choice topology]} {
+    set topology [dict get $choice topology]
+    if {![info exists topologies($name)] || ![dict exists $topologies($name) $topology]} {
+        puts stderr "sizing: sizing/topologies.tcl has no candidate $topology for $name"
+        exit 2
+    }
+    set loop [dict remove [dict get $topologies($name) $topology] about]
+}
+
 # HAND SIZES
 # Square-law beta multiplier, I = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L)1 R^2).
 set ratio [dict get $choice ratio]
 set current [dict get $choice current]
-set nmos_l [dict get $choice nmos_length]
-set nmos_w [quantise [expr {$fit(aspect) * $nmos_l}]]
-set pmos_l [dict get $choice pmos_length]
-set pmos_w [quantise [expr {[dict get $choice pmos_aspect] * $pmos_l}]]
+if {[dict exists $loop nmos_w]} {
+    set nmos_l [dict get $loop nmos_l]
+    set nmos_w [quantise [dict get $loop nmos_w]]
+    set pmos_l [dict get $loop pmos_l]
+    set pmos_w [quantise [dict get $loop pmos_w]]
+} else {
+    set nmos_l [dict get $choice nmos_length]
+    set nmos_w [quantise [expr {$fit(aspect) * $nmos_l}]]
+    set pmos_l [dict get $choice pmos_length]
+    set pmos_w [quantise [expr {[dict get $choice pmos_aspect] * $pmos_l}]]
+}
 set aspect [expr {$nmos_w / $nmos_l}]
 set factor [expr {(1.0 - 1.0 / sqrt($ratio)) ** 2}]
 set hand_resistance [expr {sqrt(2.0 * $factor / ($fit(un_cox) * $aspect * $current))}]
@@ -99,6 +120,28 @@ set design [dict create ratio $ratio nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_
     pullup_w [dict get $choice pullup_width] pullup_l [dict get $choice pullup_length] \
     pullup_series [dict get $choice pullup_series] \
     startup_w [dict get $choice startup_width] startup_l [dict get $choice startup_length]]
+
+# CASCODE ROW
+# The bias resistor is drawn in strips of the width of R, so the strip fit
+# gives its length.
+if {[dict exists $loop cascode_w]} {
+    if {[dict exists $loop cascode_n1] && ![dict get $loop cascode_n1]} {
+        puts stderr "sizing: the cascode row is drawn over N1 and N2 both, and $topology leaves N1 without"
+        exit 2
+    }
+    dict set design cascode_w [dict get $loop cascode_w]
+    dict set design cascode_l [dict get $loop cascode_l]
+    dict set design cascode_fingers [dict get $choice cascode_fingers]
+    dict set design bias_w [dict get $choice bias_width]
+    dict set design bias_strips [dict get $choice bias_strips]
+    dict set design bias_ohm [dict get $loop bias_ohm]
+    set bias_strip [expr {[dict get $loop bias_ohm] / double([dict get $choice bias_strips])}]
+    dict set design bias_l [format %.2f [expr {($bias_strip - $fit(resistor_heads)) * [dict get $choice bias_width] / $fit(resistor_sheet)}]]
+    if {[dict get $design bias_l] <= 0} {
+        puts stderr "sizing: a bias resistor of [dict get $loop bias_ohm] ohm leaves no strip body"
+        exit 2
+    }
+}
 
 # Strip lengths are rounded to 10 nm, and must leave a body after the
 # length that extraction adds.
@@ -126,6 +169,14 @@ proc write_sizes {resistance extra} {
     lappend values r_ohm [format %.1f $resistance] resistor_l $length
     foreach key {nmos_w nmos_l pmos_w pmos_l pullup_w pullup_l startup_w startup_l} {
         lappend values ${key}_spice [spice_length $kit [dict get $design $key]]
+    }
+    if {[dict exists $design cascode_w]} {
+        foreach key {cascode_w cascode_l cascode_fingers bias_ohm bias_w bias_strips bias_l} {
+            lappend values $key [dict get $design $key]
+        }
+        foreach key {cascode_w cascode_l bias_w bias_l} {
+            lappend values ${key}_spice [spice_length $kit [dict get $design $key]]
+        }
     }
     lappend values resistor_l_spice [spice_length $kit $length]
     foreach {key value} [concat $values $extra] {

@@ -57,6 +57,7 @@ set choices(sg13g2) {
     load_width 4
     load_length 1
     topology cascode_4k
+    cascode_fingers 4
     bias_width 2
     bias_strips 2
 }

@@ -327,4 +327,50 @@ test no-gate "a device with no gate net and no -gate fails" -body {
         -nets {A {drain X source S gate G} B {drain Y source S}}
 } -returnCodes error -match glob -result "*device B has no gate net and no -gate is given*"
 
+# CASCODE ARRAY
+# At 8/4 with two fingers each lower unit is two devices 4 um wide, and
+# at 8/1 with four fingers each cascode unit four devices 2 um wide.
+
+test cascode-units "the written cascode array holds N1, N2, their cascodes and a dummy at each end of both rows" -body {
+    tally [written_devices case_cascode_array {draw_case_cascode_array 8 4 8 1}]
+} -result [list \
+    {N1DRAIN VN VSENSE VSS sky130_fd_pr__nfet_01v8 4 4 2} \
+    {N1DRAIN VNC VN VSS sky130_fd_pr__nfet_01v8 2 1 4} \
+    {N2DRAIN VN VRES VSS sky130_fd_pr__nfet_01v8 4 4 8} \
+    {N2DRAIN VNC VPD VSS sky130_fd_pr__nfet_01v8 2 1 16} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 2 1 2} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 4 4 2}]
+
+test cascode-above "each cascode unit and each upper dummy is centred over its own unit to the grid" -body {
+    lassign [written_views case_cascode_place {draw_case_cascode_array 8 4 8 1}] - extraction
+    lassign [unit_centres $extraction {2 4}] lower upper
+    list [llength $lower] [llength $upper] \
+        [lmap a $lower b $upper {expr {abs($a - $b) <= [dict get $::powkeel::kit grid]}}]
+} -result {7 7 {1 1 1 1 1 1 1}}
+
+test cascode-length "a cascode row of another length fails and names both patterns" -body {
+    load case_garbled -silent
+    draw_case_cascode_array 8 4 8 1 BBABBB
+} -returnCodes error -result {cascode_array: the cascode row "BBABBB" has 6 units and the row "BBABB" has 5}
+
+test cascode-pattern "a cascode row in another order fails and names the first unit that differs" -body {
+    load case_garbled -silent
+    draw_case_cascode_array 8 4 8 1 BABBB
+} -returnCodes error -result {cascode_array: the cascode row "BABBB" differs from the row "BBABB" at unit 2}
+
+test cascode-source "a cascode whose source is not its unit's drain fails" -body {
+    load case_garbled -silent
+    powkeel::cascode_array -type nfet -w 8 -l 4 -rows {AB} -gate G -rail VSS \
+        -nets {A {drain X source S} B {drain Y source S}} \
+        -cascode_w 8 -cascode_l 1 -cascode_rows {AB} -cascode_gate C \
+        -cascode_nets {A {drain P source X} B {drain Q source S}}
+} -returnCodes error -result {cascode_array: the cascode of B has source S, not Y, the drain of its unit}
+
+test cascode-option "a cascode array without its cascode row fails" -body {
+    load case_garbled -silent
+    powkeel::cascode_array -type nfet -w 8 -l 4 -rows {AB} -gate G -rail VSS \
+        -nets {A {drain X source S} B {drain Y source S}} -cascode_w 8 -cascode_l 1 \
+        -cascode_nets {A {drain P source X} B {drain Q source Y}}
+} -returnCodes error -result {cascode_array: option -cascode_rows is required}
+
 cleanupTests

@@ -46,14 +46,20 @@ proc written {name text} {
 }
 
 set nmos_units {{VN VN VSENSE 1} {VPD VN VRES 4}}
+set cascoded_units {{N1DRAIN VN VSENSE 1} {N2DRAIN VN VRES 4} {VN VNC N1DRAIN 1} {VPD VNC N2DRAIN 4}}
 set pmos_units {{IOUT1 VP VDD 2} {IOUT2 VP VDD 2} {IOUT3 VP VDD 2} {IOUT4 VP VDD 2} {VN VP VDD 2} {VPD VP VDD 2}}
 
 # BUILT ARRAYS
 
+test nmos-sky130 "the sky130 NMOS array schematic draws N1 and each N2 unit as a device" -body {
+    netlist_units [built sky130 powkeel_nmos_array]
+} -result $nmos_units
+
+test nmos-sg13g2 "the sg13g2 NMOS array schematic draws N1, each N2 unit and each cascode as a device" -body {
+    netlist_units [built sg13g2 powkeel_nmos_array]
+} -result $cascoded_units
+
 foreach kit {sky130 sg13g2} {
-    test nmos-$kit "the $kit NMOS array schematic draws N1 and each N2 unit as a device" -body {
-        netlist_units [built $kit powkeel_nmos_array]
-    } -result $nmos_units
 
     test pmos-$kit "the $kit PMOS array schematic draws each of its twelve units as a device" -body {
         netlist_units [built $kit powkeel_pmos_array]

@@ -1,5 +1,5 @@
 namespace eval ::powkeel {
-    namespace export mos_unit mos_array res_strips guard_ring draw box_nm box_read mark_port via2_at label_box
+    namespace export mos_unit mos_array cascode_array res_strips guard_ring draw box_nm box_read mark_port via2_at label_box
 }
 
 # DRAWING
@@ -321,8 +321,10 @@ proc ::powkeel::place_tracks {above below widths top bottom} {
 
 # The ring around everything from left to right and between the outermost
 # tracks, the tracks across it, the rail joined to the ring and the port
-# labels at the left edge.  Returns the ring's outer edge and its hole.
-proc ::powkeel::frame {type tracks left right top bottom rail ports} {
+# labels at the left edge.  extra lists further tracks inside, as {net y
+# half}, such as those between two rows.  Returns the ring's outer edge and
+# its hole.
+proc ::powkeel::frame {type tracks left right top bottom rail ports {extra {}}} {
     set track_y [dict get $tracks y]
     set track_half [dict get $tracks half]
     set above [dict get $tracks above]
@@ -354,30 +356,43 @@ proc ::powkeel::frame {type tracks left right top bottom rail ports} {
     lassign $outer ox1 oy1 ox2 oy2
 
     # TRACKS ACROSS THE RING
+    set all {}
     foreach {net y} $track_y {
-        set half [dict get $track_half $net]
+        lappend all [list $net $y [dict get $track_half $net]]
+    }
+    lappend all {*}$extra
+    foreach track $all {
+        lassign $track net y half
         draw [layer metal2] $ox1 [expr {$y - $half}] $ox2 [expr {$y + $half}]
     }
 
     # RAIL TO RING
-    # One via area at each side spans the rail, and Magic cuts it into an
-    # array of vias.
+    # One via area at each side spans each rail track, and Magic cuts it
+    # into an array of vias.
     set ring_centre [expr {[rule ring_width] / 2}]
     set via_half [expr {[rule via1] / 2}]
-    set y [dict get $track_y $rail]
-    set reach [expr {[dict get $track_half $rail] - [rule metal_enclose_via1]}]
-    foreach centre [list [expr {$ox1 + $ring_centre}] [expr {$ox2 - $ring_centre}]] {
-        draw [layer via1] [expr {$centre - $via_half}] [expr {$y - $reach}] [expr {$centre + $via_half}] [expr {$y + $reach}]
+    if {[lsearch -index 0 -exact $all $rail] < 0} {
+        error "powkeel: rail $rail has no track"
+    }
+    foreach track $all {
+        lassign $track net y half
+        if {$net ne $rail} {
+            continue
+        }
+        set reach [expr {$half - [rule metal_enclose_via1]}]
+        foreach centre [list [expr {$ox1 + $ring_centre}] [expr {$ox2 - $ring_centre}]] {
+            draw [layer via1] [expr {$centre - $via_half}] [expr {$y - $reach}] [expr {$centre + $via_half}] [expr {$y + $reach}]
+        }
     }
 
     # PORTS
     set index 1
     foreach net $ports {
-        if {![dict exists $track_y $net]} {
+        set found [lsearch -index 0 -exact -inline $all $net]
+        if {$found eq ""} {
             error "powkeel: port $net has no track"
         }
-        set y [dict get $track_y $net]
-        set half [dict get $track_half $net]
+        lassign $found - y half
         mark_port $net $index [layer metal2] $ox1 [expr {$y - $half}] [expr {$ox1 + [rule ring_width]}] [expr {$y + $half}]
         incr index
     }
@@ -386,17 +401,17 @@ proc ::powkeel::frame {type tracks left right top bottom rail ports} {
 
 # ARRAY
 
-proc ::powkeel::array_options {arguments} {
+proc ::powkeel::array_options {arguments {command mos_array} {more {}}} {
     set options [dict create -fingers 2 -series 1 -dummies 1 -ports {}]
     foreach {key value} $arguments {
-        if {$key ni {-type -w -l -fingers -series -dummies -rows -nets -gate -rail -ports}} {
-            error "mos_array: unknown option \"$key\""
+        if {$key ni [concat {-type -w -l -fingers -series -dummies -rows -nets -gate -rail -ports} $more]} {
+            error "$command: unknown option \"$key\""
         }
         dict set options $key $value
     }
     foreach key {-type -w -l -rows -nets} {
         if {![dict exists $options $key]} {
-            error "mos_array: option $key is required"
+            error "$command: option $key is required"
         }
     }
     if {![dict exists $options -rail]} {
@@ -405,64 +420,52 @@ proc ::powkeel::array_options {arguments} {
     return $options
 }
 
-# Units in a pattern of device letters.  A unit has an even finger count,
-# so that both its outer columns are sources, or one finger of several
-# gates in series with its source on the left.  Drain nets and gate nets
-# run on metal2 tracks above the row, source nets and the rail below it.
-# Each device takes the gate of -gate unless its nets name one.  A
-# one-finger dummy closes each end with gate, source and drain on the rail,
-# unless -dummies is 0.  Returns the places of tracks, ring and units in nm.
-#
-# Every unit is its own diffusion island, one island space from the next.
-# A source column shared by two units carries twice the current of an end
-# column, and its contact drop set the ratio error of the library cases, so
-# no column is shared.
-proc ::powkeel::mos_array {args} {
-    set options [array_options $args]
-    dict with options {}
-    set type ${-type}
-    set rail ${-rail}
-    set rows ${-rows}
-    set nets ${-nets}
-    set series ${-series}
+# ROW PIECES
 
+# The one row of a pattern, with every letter's nets checked and its gate
+# filled in from gate where the nets name none.  Returns the row and the
+# nets.
+proc ::powkeel::row_nets {command rows nets gate} {
     if {[llength $rows] != 1} {
-        error "mos_array: only one row is drawn, got [llength $rows] rows"
+        error "$command: only one row is drawn, got [llength $rows] rows"
     }
     set row [lindex $rows 0]
-    if {![string is integer -strict $series] || $series < 1} {
-        error "mos_array: series must be a whole number of at least 1, got \"$series\""
-    }
-    if {$series > 1 && ${-fingers} != 1} {
-        error "mos_array: units of gates in series take one finger, got ${-fingers}"
-    }
-    if {$series == 1 && ${-fingers} % 2} {
-        error "mos_array: units need an even finger count, got ${-fingers}"
-    }
-    if {${-dummies} ni {0 1}} {
-        error "mos_array: -dummies takes 0 or 1, got \"${-dummies}\""
-    }
     foreach letter [split $row ""] {
         if {$letter eq "D"} {
-            error "mos_array: D in pattern \"$row\" is kept for the end dummies"
+            error "$command: D in pattern \"$row\" is kept for the end dummies"
         }
         if {![dict exists $nets $letter]} {
-            error "mos_array: unknown device \"$letter\" in pattern \"$row\""
+            error "$command: unknown device \"$letter\" in pattern \"$row\""
         }
         foreach key {drain source} {
             if {![dict exists $nets $letter $key]} {
-                error "mos_array: device $letter has no $key net"
+                error "$command: device $letter has no $key net"
             }
         }
         if {![dict exists $nets $letter gate]} {
-            if {![info exists -gate]} {
-                error "mos_array: device $letter has no gate net and no -gate is given"
+            if {$gate eq ""} {
+                error "$command: device $letter has no gate net and no -gate is given"
             }
-            dict set nets $letter gate ${-gate}
+            dict set nets $letter gate $gate
         }
     }
-    lassign [check_unit $type ${-w} ${-l} ${-fingers}] finger length
-    set shape [unit_shape $finger $length ${-fingers} $series]
+    return [list $row $nets]
+}
+
+# The finger, length and shape of a row's units, after the checks of unit
+# and gate riser.
+proc ::powkeel::row_shape {command type w l fingers series} {
+    if {![string is integer -strict $series] || $series < 1} {
+        error "$command: series must be a whole number of at least 1, got \"$series\""
+    }
+    if {$series > 1 && $fingers != 1} {
+        error "$command: units of gates in series take one finger, got $fingers"
+    }
+    if {$series == 1 && $fingers % 2} {
+        error "$command: units need an even finger count, got $fingers"
+    }
+    lassign [check_unit $type $w $l $fingers] finger length
+    set shape [unit_shape $finger $length $fingers $series]
 
     # The gate riser runs up between a source and a drain column, beside the
     # drain's via1 pad.
@@ -470,43 +473,38 @@ proc ::powkeel::mos_array {args} {
     set gap [expr {$reach - [rule via1] / 2 - [rule metal1_side_enclose_via1] - [rule contact] / 2 - [rule metal1_enclose_cut]}]
     if {$gap < [rule metal1_space]} {
         set shortest [expr {$length + 2 * ([rule metal1_space] - $gap)}]
-        error "mos_array: gate length ${-l} um leaves no room for the gate riser, the shortest is [format %g [expr {$shortest / 1000.0}]] um"
+        error "$command: gate length $l um leaves no room for the gate riser, the shortest is [format %g [expr {$shortest / 1000.0}]] um"
     }
+    return [list $finger $length $shape]
+}
 
-    # ITEMS IN ORDER
-    set items [split $row ""]
-    if {${-dummies}} {
-        set items [list D {*}$items D]
-    }
-
-    # PLACEMENT
-    set x 0
+# Draws the units of items, D for a dummy, with their diffusion bottom at
+# y.  Each unit starts at the x of its item in places.  Returns the placed
+# items and the net of every column, keyed by the column's centre, and the
+# dummy ties.
+proc ::powkeel::draw_row {type w l fingers series finger items places y nets rail} {
     set placed {}
-    foreach item $items {
+    foreach item $items x $places {
         if {$item eq "D"} {
-            set unit [mos_unit $type $x 0 [expr {$finger / 1000.0}] ${-l} 1]
+            set unit [mos_unit $type $x $y [expr {$finger / 1000.0}] $l 1]
         } else {
-            set unit [mos_unit $type $x 0 ${-w} ${-l} ${-fingers} $series]
+            set unit [mos_unit $type $x $y $w $l $fingers $series]
         }
         lappend placed [dict create item $item x $x unit $unit]
-        set right [expr {$x + [dict get $unit shape width]}]
-        set x [expr {$right + [rule island_space]}]
     }
 
-    # COLUMN NETS
     set column_net [dict create]
     set dummy_ties {}
     set index 0
     foreach entry $placed {
         set item [dict get $entry item]
-        set unit [dict get $entry unit]
-        set centres [dict get $unit columns]
+        set centres [dict get $entry unit columns]
         if {$item eq "D"} {
             foreach centre $centres {
                 dict set column_net $centre $rail
             }
             set tie [expr {$index == 0 ? [lindex $centres 0] : [lindex $centres end]}]
-            lappend dummy_ties [list $tie [lindex [dict get $unit gates] 0]]
+            lappend dummy_ties [list $tie [lindex [dict get $entry unit gates] 0]]
         } else {
             set i 0
             foreach centre $centres {
@@ -517,49 +515,22 @@ proc ::powkeel::mos_array {args} {
         }
         incr index
     }
+    return [dict create placed $placed columns $column_net ties $dummy_ties]
+}
 
-    # TRACKS
-    set above {}
-    set below {}
-    foreach letter [split $row ""] {
-        set drain [dict get $nets $letter drain]
-        set source [dict get $nets $letter source]
-        if {$drain ni $above} {
-            lappend above $drain
-        }
-        if {$source ni $below && $source ni $above} {
-            lappend below $source
-        }
-    }
-    foreach letter [split $row ""] {
-        set gate [dict get $nets $letter gate]
-        if {$gate ni $above && $gate ni $below} {
-            lappend above $gate
-        }
-    }
-    if {$rail ni $above && $rail ni $below} {
-        lappend below $rail
-    }
-    # A source track carries the current of all its units, and its drop
-    # along the row is what the array's ratio error is made of, so source
-    # tracks are drawn wider.
-    set widths [dict create]
-    foreach letter [split $row ""] {
-        dict set widths [dict get $nets $letter source] [rule source_track_width]
-    }
-    set tracks [place_tracks $above $below $widths [dict get $shape poly_top] [dict get $shape poly_bottom]]
-    set track_y [dict get $tracks y]
-
-    # COLUMNS TO TRACKS
+# Joins a drawn row at y to its tracks: every column to the track of its
+# net, the gate bus and one riser a unit, and the dummies' gates to their
+# outer column.
+proc ::powkeel::wire_row {row nets track_y shape finger y} {
     set metal_half [expr {[rule contact] / 2 + [rule metal1_enclose_cut]}]
-    foreach {centre net} $column_net {
-        set y [dict get $track_y $net]
-        if {$y > 0} {
-            draw [layer metal1] [expr {$centre - $metal_half}] 0 [expr {$centre + $metal_half}] $y
+    dict for {centre net} [dict get $row columns] {
+        set track [dict get $track_y $net]
+        if {$track > $y} {
+            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] $track
         } else {
-            draw [layer metal1] [expr {$centre - $metal_half}] $y [expr {$centre + $metal_half}] $finger
+            draw [layer metal1] [expr {$centre - $metal_half}] $track [expr {$centre + $metal_half}] [expr {$y + $finger}]
         }
-        via1_at $centre $y
+        via1_at $centre $track
     }
 
     # GATE BUS
@@ -567,13 +538,13 @@ proc ::powkeel::mos_array {args} {
     # poly contacts, and each unit has one riser.  The bus is local
     # interconnect, or poly where the kit has none, since metal1 there would
     # cross the drain columns.
-    set pad_bottom [dict get $shape pad_bottom]
-    set pad_top [dict get $shape pad_top]
+    set pad_bottom [expr {$y + [dict get $shape pad_bottom]}]
+    set pad_top [expr {$y + [dict get $shape pad_top]}]
     set contact_half [expr {[rule contact] / 2}]
     set end [rule metal1_end_enclose_cut]
     set groups {}
     set previous ""
-    foreach entry $placed {
+    foreach entry [dict get $row placed] {
         set item [dict get $entry item]
         if {$item eq "D"} {
             set previous ""
@@ -611,8 +582,8 @@ proc ::powkeel::mos_array {args} {
     # DUMMY GATES TO THE RAIL
     # The outer column rises to the gate's pad and joins it, on local
     # interconnect or else on metal1.
-    set column_top [expr {$finger - [rule diffusion_enclose_contact]}]
-    foreach tie $dummy_ties {
+    set column_top [expr {$y + $finger - [rule diffusion_enclose_contact]}]
+    foreach tie [dict get $row ties] {
         lassign $tie centre gate
         lassign $gate left right
         if {[has_local]} {
@@ -626,10 +597,291 @@ proc ::powkeel::mos_array {args} {
                 [expr {max($centre + $metal_half, $right - $inset)}] [expr {$pad_top + $end}]
         }
     }
+}
+
+# Drain and gate nets of a row, drains first, and its source nets, each
+# once, in the order of the row.
+proc ::powkeel::row_tracks {row nets} {
+    set above {}
+    set below {}
+    foreach letter [split $row ""] {
+        set drain [dict get $nets $letter drain]
+        set source [dict get $nets $letter source]
+        if {$drain ni $above} {
+            lappend above $drain
+        }
+        if {$source ni $below && $source ni $above} {
+            lappend below $source
+        }
+    }
+    foreach letter [split $row ""] {
+        set gate [dict get $nets $letter gate]
+        if {$gate ni $above && $gate ni $below} {
+            lappend above $gate
+        }
+    }
+    return [list $above $below]
+}
+
+# MOS ARRAY
+
+# Units in a pattern of device letters.  A unit has an even finger count,
+# so that both its outer columns are sources, or one finger of several
+# gates in series with its source on the left.  Drain nets and gate nets
+# run on metal2 tracks above the row, source nets and the rail below it.
+# Each device takes the gate of -gate unless its nets name one.  A
+# one-finger dummy closes each end with gate, source and drain on the rail,
+# unless -dummies is 0.  Returns the places of tracks, ring and units in nm.
+#
+# Every unit is its own diffusion island, one island space from the next.
+# A source column shared by two units carries twice the current of an end
+# column, and its contact drop set the ratio error of the library cases, so
+# no column is shared.
+proc ::powkeel::mos_array {args} {
+    set options [array_options $args]
+    dict with options {}
+    set type ${-type}
+    set rail ${-rail}
+    set series ${-series}
+    lassign [row_nets mos_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets
+    if {${-dummies} ni {0 1}} {
+        error "mos_array: -dummies takes 0 or 1, got \"${-dummies}\""
+    }
+    lassign [row_shape mos_array $type ${-w} ${-l} ${-fingers} $series] finger length shape
+
+    # PLACEMENT
+    set items [split $row ""]
+    if {${-dummies}} {
+        set items [list D {*}$items D]
+    }
+    set dummy_width [dict get [unit_shape $finger $length 1] width]
+    set x 0
+    set places {}
+    foreach item $items {
+        lappend places $x
+        set width [expr {$item eq "D" ? $dummy_width : [dict get $shape width]}]
+        set right [expr {$x + $width}]
+        set x [expr {$right + [rule island_space]}]
+    }
+    set drawn [draw_row $type ${-w} ${-l} ${-fingers} $series $finger $items $places 0 $nets $rail]
+
+    # TRACKS
+    lassign [row_tracks $row $nets] above below
+    if {$rail ni $above && $rail ni $below} {
+        lappend below $rail
+    }
+    # A source track carries the current of all its units, and its drop
+    # along the row is what the array's ratio error is made of, so source
+    # tracks are drawn wider.
+    set widths [dict create]
+    foreach letter [split $row ""] {
+        dict set widths [dict get $nets $letter source] [rule source_track_width]
+    }
+    set tracks [place_tracks $above $below $widths [dict get $shape poly_top] [dict get $shape poly_bottom]]
+    set track_y [dict get $tracks y]
+    wire_row $drawn $nets $track_y $shape $finger 0
 
     # RING, TRACKS AND PORTS
     set frame [frame $type $tracks 0 $right [dict get $shape poly_top] [dict get $shape poly_bottom] $rail ${-ports}]
-    return [dict create tracks $track_y outer [dict get $frame outer] hole [dict get $frame hole] items $placed]
+    return [dict create tracks $track_y outer [dict get $frame outer] hole [dict get $frame hole] items [dict get $drawn placed]]
+}
+
+# CASCODE ARRAY
+
+# A mos_array row with a matched cascode row stacked above it: the same
+# pattern, one cascode unit centred over each unit and each dummy, its own
+# gate bus and a dummy at each end.  Each cascode's source must be the
+# drain of the unit below it.  The tracks between the rows carry the lower
+# row's gates, the joined drains and sources, and the rail for the upper
+# dummies; the cascode drains and gates run above the upper row.  A net on
+# tracks both between and above the rows is joined on metal3 over the
+# ring's right side.  Returns the places of tracks, ring and units in nm.
+proc ::powkeel::cascode_array {args} {
+    set cascode_keys {-cascode_w -cascode_l -cascode_fingers -cascode_rows -cascode_nets -cascode_gate}
+    set options [array_options $args cascode_array $cascode_keys]
+    if {![dict exists $options -cascode_fingers]} {
+        dict set options -cascode_fingers 2
+    }
+    foreach key {-cascode_w -cascode_l -cascode_rows -cascode_nets} {
+        if {![dict exists $options $key]} {
+            error "cascode_array: option $key is required"
+        }
+    }
+    if {[dict get $options -dummies] != 1} {
+        error "cascode_array: both rows end in dummies, so -dummies takes only 1"
+    }
+    dict with options {}
+    set type ${-type}
+    set rail ${-rail}
+    lassign [row_nets cascode_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets
+    lassign [row_nets cascode_array ${-cascode_rows} ${-cascode_nets} \
+        [expr {[info exists -cascode_gate] ? ${-cascode_gate} : ""}]] upper upper_nets
+
+    # MATCHED PATTERN
+    if {[string length $upper] != [string length $row]} {
+        error "cascode_array: the cascode row \"$upper\" has [string length $upper] units and the row \"$row\" has [string length $row]"
+    }
+    for {set index 0} {$index < [string length $row]} {incr index} {
+        if {[string index $upper $index] ne [string index $row $index]} {
+            error "cascode_array: the cascode row \"$upper\" differs from the row \"$row\" at unit [expr {$index + 1}]"
+        }
+    }
+    foreach letter [lsort -unique [split $row ""]] {
+        set drain [dict get $nets $letter drain]
+        if {[dict get $upper_nets $letter source] ne $drain} {
+            error "cascode_array: the cascode of $letter has source [dict get $upper_nets $letter source], not $drain, the drain of its unit"
+        }
+    }
+
+    lassign [row_shape cascode_array $type ${-w} ${-l} ${-fingers} ${-series}] finger length shape
+    lassign [row_shape cascode_array $type ${-cascode_w} ${-cascode_l} ${-cascode_fingers} 1] \
+        upper_finger upper_length upper_shape
+
+    # SLOTS
+    # Each slot is as wide as the wider of its two units, which sit centred
+    # in it on the grid.
+    set items [list D {*}[split $row ""] D]
+    set grid [dict get $::powkeel::kit grid]
+    set widths [dict create \
+        lower [dict get $shape width] upper [dict get $upper_shape width] \
+        lower_dummy [dict get [unit_shape $finger $length 1] width] \
+        upper_dummy [dict get [unit_shape $upper_finger $upper_length 1] width]]
+    set x 0
+    set lower_places {}
+    set upper_places {}
+    foreach item $items {
+        set suffix [expr {$item eq "D" ? "_dummy" : ""}]
+        set lower_width [dict get $widths lower$suffix]
+        set upper_width [dict get $widths upper$suffix]
+        set slot [expr {max($lower_width, $upper_width)}]
+        lappend lower_places [expr {$x + ($slot - $lower_width) / 2 / $grid * $grid}]
+        lappend upper_places [expr {$x + ($slot - $upper_width) / 2 / $grid * $grid}]
+        set right [expr {$x + $slot}]
+        set x [expr {$right + [rule island_space]}]
+    }
+
+    # TRACKS
+    # Between the rows the lower gates come first, so that their risers end
+    # below the joined drains and sources, and the rail comes last.
+    lassign [row_tracks $row $nets] - below
+    lappend below $rail
+    set source_widths [dict create]
+    foreach letter [split $row ""] {
+        dict set source_widths [dict get $nets $letter source] [rule source_track_width]
+    }
+    set drains {}
+    set gates {}
+    foreach letter [split $row ""] {
+        set drain [dict get $nets $letter drain]
+        if {$drain ni $drains} {
+            lappend drains $drain
+        }
+    }
+    foreach letter [split $row ""] {
+        set gate [dict get $nets $letter gate]
+        if {$gate ni $gates && $gate ni $drains} {
+            lappend gates $gate
+        }
+    }
+    set between [concat $gates $drains [list $rail]]
+    set below_tracks [place_tracks {} $below $source_widths [dict get $shape poly_top] [dict get $shape poly_bottom]]
+    set between_tracks [place_tracks $between {} {} [dict get $shape poly_top] 0]
+
+    set last [lindex $between end]
+    set between_top [expr {[dict get $between_tracks y $last] + [dict get $between_tracks half $last]}]
+    set upper_y [expr {$between_top + [rule ring_clearance] / 2 - [dict get $upper_shape poly_bottom]}]
+    set upper_y [expr {($upper_y + $grid - 1) / $grid * $grid}]
+    lassign [row_tracks $upper $upper_nets] above
+    set upper_tracks [place_tracks $above {} {} [expr {$upper_y + [dict get $upper_shape poly_top]}] 0]
+
+    # ROWS
+    set lower_drawn [draw_row $type ${-w} ${-l} ${-fingers} ${-series} $finger $items $lower_places 0 $nets $rail]
+    set upper_drawn [draw_row $type ${-cascode_w} ${-cascode_l} ${-cascode_fingers} 1 $upper_finger \
+        $items $upper_places $upper_y $upper_nets $rail]
+    set lower_y [dict merge [dict get $between_tracks y] [dict get $below_tracks y]]
+    wire_row $lower_drawn $nets $lower_y $shape $finger 0
+    set upper_track_y [dict get $upper_tracks y]
+    foreach net [list {*}$drains $rail] {
+        dict set upper_track_y $net [dict get $between_tracks y $net]
+    }
+    wire_row $upper_drawn $upper_nets $upper_track_y $upper_shape $upper_finger $upper_y
+
+    # JOINED DRAINS AND SOURCES
+    # In each slot one metal1 bar on the track joins the lower unit's drain
+    # columns and the cascode's source columns, which would otherwise leave
+    # pads of one net closer than the metal1 space.
+    set side [expr {[rule via1] / 2 + [rule metal1_side_enclose_via1]}]
+    set pad [expr {[rule via1] / 2 + [rule metal_enclose_via1]}]
+    foreach lower [dict get $lower_drawn placed] upper [dict get $upper_drawn placed] {
+        set item [dict get $lower item]
+        if {$item eq "D"} {
+            continue
+        }
+        set centres {}
+        set index 0
+        foreach centre [dict get $lower unit columns] {
+            if {$index % 2} {
+                lappend centres $centre
+            }
+            incr index
+        }
+        set index 0
+        foreach centre [dict get $upper unit columns] {
+            if {$index % 2 == 0} {
+                lappend centres $centre
+            }
+            incr index
+        }
+        set y [dict get $between_tracks y [dict get $nets $item drain]]
+        draw [layer metal1] [expr {[tcl::mathfunc::min {*}$centres] - $side}] [expr {$y - $pad}] \
+            [expr {[tcl::mathfunc::max {*}$centres] + $side}] [expr {$y + $pad}]
+    }
+
+    # RING, TRACKS AND PORTS
+    set tracks [dict create \
+        y [dict merge [dict get $below_tracks y] [dict get $upper_tracks y]] \
+        half [dict merge [dict get $below_tracks half] [dict get $upper_tracks half]] \
+        above $above below $below]
+    set extra {}
+    foreach net $between {
+        lappend extra [list $net [dict get $between_tracks y $net] [dict get $between_tracks half $net]]
+    }
+    set frame [frame $type $tracks 0 $right [expr {$upper_y + [dict get $upper_shape poly_top]}] \
+        [dict get $shape poly_bottom] $rail ${-ports} $extra]
+    lassign [dict get $frame outer] ox1 oy1 ox2 oy2
+
+    # NETS ON TWO BANDS
+    # A net with tracks between and above the rows, or below, is joined by
+    # a metal3 riser over the ring's right side, one via2 pitch inwards for
+    # each further net.
+    set bands [dict create]
+    foreach {band net_list} [list below $below between $between above $above] {
+        foreach net $net_list {
+            if {$net ne $rail} {
+                dict lappend bands $net $band
+            }
+        }
+    }
+    set track_of [dict create below $below_tracks between $between_tracks above $upper_tracks]
+    set pitch [expr {[rule via2] + 2 * [rule metal3_enclose_via2] + [rule metal3_space]}]
+    set riser_x [expr {$ox2 - [rule ring_width] / 2}]
+    dict for {net found} $bands {
+        if {[llength $found] < 2} {
+            continue
+        }
+        set ys [lmap band $found {dict get $track_of $band y $net}]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        set half [expr {[rule via2] / 2 + [rule metal3_enclose_via2]}]
+        draw [layer metal3] [expr {$riser_x - $half}] [expr {$low - $half}] [expr {$riser_x + $half}] [expr {$high + $half}]
+        foreach y $ys {
+            via2_at $riser_x $y
+        }
+        set riser_x [expr {$riser_x - $pitch}]
+    }
+
+    return [dict create tracks $lower_y cascode_tracks $upper_track_y outer [dict get $frame outer] \
+        hole [dict get $frame hole] items [dict get $lower_drawn placed] cascode_items [dict get $upper_drawn placed]]
 }
 
 # RESISTOR STRIPS

@@ -32,3 +32,48 @@ proc draw_case_series {} {
         -rows {U} -rail VDD -nets {U {drain SU source VDD gate VSS}} \
         -ports {SU VSS VDD}
 }
+
+# N1 and N2 with a cascode row above, as in the SG13G2 cell, with the
+# joined drains and sources labelled too.  upper is the cascode row's
+# pattern, which the garbled cases change.
+proc draw_case_cascode_array {w l cascode_w cascode_l {upper ""}} {
+    set rows [powkeel::centroid_pattern {A 1 B 4}]
+    if {$upper eq ""} {
+        set upper $rows
+    }
+    powkeel::cascode_array -type nfet -w $w -l $l -fingers 2 \
+        -rows $rows -gate VN -rail VSS \
+        -nets {A {drain N1DRAIN source VSENSE} B {drain N2DRAIN source VRES}} \
+        -cascode_w $cascode_w -cascode_l $cascode_l -cascode_fingers 4 \
+        -cascode_rows $upper -cascode_gate VNC \
+        -cascode_nets {A {drain VN source N1DRAIN} B {drain VPD source N2DRAIN}} \
+        -ports {VN VNC VPD VRES VSENSE VSS N1DRAIN N2DRAIN}
+}
+
+# READING BACK
+# Centres of the units of each row of an extracted cell, from the gates of
+# its .ext text, in nm and in order of x.  Rows are told apart by the gates'
+# bottom edge.  The first and last gate of a row are one-finger dummies,
+# and the units between them have fingers gates each, given per row from
+# the bottom.
+proc unit_centres {extraction fingers} {
+    set step [dict get $::powkeel::kit internal_nm]
+    set rows [dict create]
+    foreach line [split $extraction \n] {
+        if {[regexp {^device\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+\S+\s+l=(\d+)} $line -> x y length]} {
+            dict lappend rows $y [expr {($x + $length / 2.0) * $step}]
+        }
+    }
+    set result {}
+    foreach y [lsort -integer [dict keys $rows]] count $fingers {
+        set gates [lsort -real [dict get $rows $y]]
+        set centres [list [lindex $gates 0]]
+        for {set first 1} {$first < [llength $gates] - 1} {incr first $count} {
+            set unit [lrange $gates $first [expr {$first + $count - 1}]]
+            lappend centres [expr {[tcl::mathop::+ {*}$unit] / [llength $unit]}]
+        }
+        lappend centres [lindex $gates end]
+        lappend result $centres
+    }
+    return $result
+}

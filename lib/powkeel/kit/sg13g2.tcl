@@ -63,7 +63,7 @@ namespace eval ::powkeel::kit {
 
     # METAL
     # 5.16 M1.b, M1.c and M1.c1 for Metal1 over Cont, M1.d in nm2, 5.19 V1.a, V1.c and
-    # V1.c1, 5.17 M2.c1, 5.20 V2.a and V2.c1
+    # V1.c1, 5.17 M2.c1, 5.20 V2.a and V2.c1, 5.17 M3.b (Mn.b)
     dict set sg13g2 rule metal1_enclose_cut 0
     dict set sg13g2 rule metal1_end_enclose_cut 50
     dict set sg13g2 rule metal1_space 180
@@ -74,6 +74,7 @@ namespace eval ::powkeel::kit {
     dict set sg13g2 rule via2 200
     dict set sg13g2 rule metal2_enclose_via2 45
     dict set sg13g2 rule metal3_enclose_via2 45
+    dict set sg13g2 rule metal3_space 210
 
     # TAPS AND WELLS
     # 5.5 Act.b, and 5.1 NW.e for the n-well around an n+ tap

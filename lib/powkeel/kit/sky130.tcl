@@ -71,6 +71,9 @@ namespace eval ::powkeel::kit {
     dict set sky130 rule metal2_enclose_via2 45
     dict set sky130 rule metal3_enclose_via2 25
 
+    # Metal3 space, m3.2
+    dict set sky130 rule metal3_space 300
+
     # RESISTOR RULES
     # Head length is licon.1c with li.5.  Strips keep the poly.9 space to
     # poly between them, so that every strip sees the same neighbours.
