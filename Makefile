@@ -6,6 +6,10 @@ BUILD := build/$(KIT)
 CELLS_sky130 := powkeel_nmos_array powkeel_pmos_array powkeel_bias_core powkeel_bias
 CELLS_sg13g2 := powkeel_nmos_array powkeel_pmos_array
 CELLS := $(CELLS_$(KIT))
+
+# The SG13G2 core is netlisted before it is drawn.
+SCHEMATICS_sg13g2 := powkeel_bias_core
+SCHEMATICS := $(CELLS) $(SCHEMATICS_$(KIT))
 BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos
 CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
 CASE_BUILD := $(BUILD)/cases
@@ -44,13 +48,13 @@ build: netlists layouts $(STARTUP_$(KIT))
 sizes: $(BUILD)/sizes.tcl
 
 # The sizing runs ngspice on the dc bench, SIZING_JOBS decks at a time,
-# and writes its report beside the sizes.  On SG13G2 the plain loop misses
-# line regulation, and its benches come with the cascoded loop, so its
-# sizes are the hand sizes from the fit for now.
+# and writes its report beside the sizes.  SG13G2 has no benches of its own
+# yet, so its sizes are the hand sizes of the loop that the line-regulation
+# study chose.
 SIZING_JOBS ?= 2
 SIZING_FLAGS_sg13g2 := -hand
 
-$(BUILD)/sizes.tcl: sizing/beta.tcl sizing/cell.tcl sizing/choices.tcl sizing/spice.tcl sizing/$(KIT).fit.tcl \
+$(BUILD)/sizes.tcl: sizing/beta.tcl sizing/cell.tcl sizing/choices.tcl sizing/topologies.tcl sizing/spice.tcl sizing/$(KIT).fit.tcl \
 	signoff/bias_$(KIT).limits.toml benches/dc.sp benches/dc_figures.tcl benches/figures.tcl benches/wrdata.tcl $(LIBRARY)
 	tclsh sizing/beta.tcl $(KIT) -jobs $(SIZING_JOBS) $(SIZING_FLAGS_$(KIT))
 
@@ -78,7 +82,7 @@ fit:
 	tclsh sizing/fit.tcl $(KIT)
 
 # NETLISTS
-netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym) $(BUILD)/sizes.tcl
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist

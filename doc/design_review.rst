@@ -72,8 +72,10 @@ covered by runs on the SKY130 cell.
        crossing.
      - Built for SKY130. The sizing tries 2, 3 and 4 um NMOS units and
        takes 4 um, the first at 2.25 % or less in schematic runs. The row
-       passes on the extracted cell. The SG13G2 cascodes and the cascode
-       array are open.
+       passes on the extracted cell. On SG13G2 the line-regulation study
+       chose a cascode row over N1 and N2, drawn with ``cascode_array``.
+       The ``line_regulation`` row on the extracted SG13G2 cell waits for
+       its benches.
    * - 4
      - One square-root correction of R left Iout at 21.9 to 22.2 uA on
        SG13G2, or 17.5 to 18.2 uA from a low start.
@@ -147,10 +149,15 @@ covered by runs on the SKY130 cell.
      - The worst crossing on SG13G2 is slow, low R and hot. Every study
        runs all 21 crossings with the resistor's own corners. Wide units
        (N 16/4, P 120/4, cascode 4 x 40/1, 5 kOhm) reached 2.0 % in a trial.
-     - The topology study's table over all 21 crossings, then the
+     - ``doc/sg13g2_line_regulation.md``, written by
+       ``sizing/line_study.tcl`` over all 21 crossings with rppd's corners,
+       and ``report-reproduced``, ``budget-against-simulation`` and
+       ``cascode-against-plain`` in ``tests/regulation.test``. Later the
        ``line_regulation`` row on the extracted SG13G2 cell.
-     - Not built. The SG13G2 kit table, the topology study and the SG13G2
-       cell are open items.
+     - Study built. Its committed report chose, of 13 candidates, the
+       cascode row of 40/1 units over N1 and N2 with a 4 kOhm gate
+       resistor, at 1.615 % at worst (ss, low R, -40 C) in schematic runs. The SG13G2 cell and its benches
+       are open items.
    * - 11
      - No fixed cascode bias resistor kept every device 50 mV into
        saturation at 1.08 V. In the 2.0 % trial 20 of 21 crossings missed
@@ -159,9 +166,14 @@ covered by runs on the SKY130 cell.
      - The study selects on simulated line regulation of 2.25 % or less at
        all 21 crossings. The headroom table gives the model's VDSAT and
        names every device below saturation.
-     - The study's report, and tests of its selection code just above and
-       just below 2.25 %.
-     - Not built. The SG13G2 topology study is an open item.
+     - The study's report, and ``choose-bar``, ``choose-least``,
+       ``choose-empty-window`` and ``worst-crossing`` in
+       ``tests/regulation.test``, which try the selection code just above
+       and just below 2.25 % and unequal figures in both orders.
+     - Built. The report's headroom table gives VDS - VDSAT with the model's
+       own saturation voltage at 1.08 V and counts the crossings where each
+       device is below saturation. N1, N2 and both cascodes are, by 115 mV
+       at most, and the line regulation holds at those crossings.
    * - 12
      - With rppd's corners a typical of 18.05 uA spans 10.35 to 36.6 uA, so
        the SG13G2 typical may lie only between 18.0 and 19.7 uA.

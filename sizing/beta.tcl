@@ -178,7 +178,7 @@ proc write_sizes {resistance extra} {
             lappend values ${key}_spice [spice_length $kit [dict get $design $key]]
         }
     }
-    lappend values resistor_l_spice [spice_length $kit $length]
+    lappend values resistor_w_spice [spice_length $kit [dict get $design resistor_w]] resistor_l_spice [spice_length $kit $length]
     foreach {key value} [concat $values $extra] {
         puts $handle [list set sizes($key) $value]
     }

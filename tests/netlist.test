@@ -68,6 +68,46 @@ foreach kit {sky130 sg13g2} {
 
 # BAD NETLISTS
 
+# SG13G2 CORE
+# Strips whose names start with prefix, from the core's subcircuit, as the
+# ends of their series chain and their count.  A chain that branches, or
+# does not run from one end to another, reads as its nodes of odd degree.
+proc strip_chain {path prefix} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set degree [dict create]
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp "^R${prefix}\\d+\\s+(\\S+)\\s+(\\S+)" $line -> a b]} {
+            dict incr degree $a
+            dict incr degree $b
+            incr count
+        }
+    }
+    set ends [lsort [lmap {node number} $degree {expr {$number % 2 ? $node : [continue]}}]]
+    return [list $ends $count]
+}
+
+proc instance_pins {path instance} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$instance\\s+(.*)\$" $text -> rest]} {
+        error "netlist: $path has no instance $instance"
+    }
+    return [lrange $rest 0 end-1]
+}
+
+test core-bias-resistor "the SG13G2 core chains its two bias strips from VNC, P2's drain, to VN" -body {
+    set core [built sg13g2 powkeel_bias_core]
+    list [strip_chain $core RB] [lindex [instance_pins $core xpmos] 3] [lrange [instance_pins $core xnmos] 0 1]
+} -result {{{VN VNC} 2} VNC {VN VNC}}
+
+test core-resistor "the SG13G2 core chains R's two strips from VRES to VSS" -body {
+    strip_chain [built sg13g2 powkeel_bias_core] R
+} -result {{VRES VSS} 2}
+
 test wide-device "N2 drawn as one device four times as wide counts one unit, not four" -body {
     netlist_units [written wide ".subckt wide VN VPD VRES VSENSE VSS
 XN1 VN VN VSENSE VSS nfet W=4 L=1 nf=1 m=1

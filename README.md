@@ -5,8 +5,8 @@ with common-centroid placement, end dummies tied to a rail, guard rings, and
 poly-resistor strips with dummy strips and Kelvin taps.
 We prove it with a self-biased beta-multiplier bias cell that gives four
 copies of a 20 uA reference, on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
-SKY130 has the whole cell. SG13G2 has its two arrays and the library
-cases so far.
+SKY130 has the whole cell. SG13G2 has its two arrays, the NMOS array with
+a cascode row, and the library cases so far.
 
 The library paints every shape from layers with the rules of the current kit.
 It uses none of Magic's device generators and no kit cell.
@@ -70,7 +70,8 @@ fails stands in `signoff/pending` with its reason.
 `signoff/bias_sky130.toml` signs off the first four. The last three are
 blocks of the core and are checked as part of it. On SG13G2 the two
 arrays are drawn from the same sources, and `signoff/bias_sg13g2.toml`
-lists all four cells with the core and top cell not laid out yet.
+lists all four cells with the core and top cell not laid out yet. The
+SG13G2 NMOS array has a cascode row and two more nets (see SG13G2).
 
 VRES is the top of the source resistor under N2, and VSENSE is the Kelvin
 sense line at its ground end, which joins the source of N1. Every unit has
@@ -485,10 +486,9 @@ The kit's Magic start-up file sets the units to microns, so the library
 gives Magic's box in internal units (`box_nm`) and reads it back with
 `box_read`.
 
-The first sizing pass is the fit alone. The plain loop misses line
-regulation on SG13G2 (design-review finding 3), and the cascode choice and
-the benches come with the cascoded loop, so `make KIT=sg13g2` writes the
-hand sizes of `beta.tcl -hand`. `sg13_lv_nmos` has so low a threshold that
+The benches do not run on SG13G2 yet, so `make KIT=sg13g2` writes the
+hand sizes of `beta.tcl -hand` for the loop that the line-regulation study
+chose (below). `sg13_lv_nmos` has so low a threshold that
 a diode at the fit's weak-inversion current of 10 nA keeps less than
 4 UT across it, so the fit lifts the drain 0.2 V above the gate. The fit
 committed in `sizing/sg13g2.fit.tcl` gives these figures.
@@ -507,15 +507,81 @@ within 15 %.
 
 | Device | Units | W/L (um) |
 |---|---|---|
-| N1 | 1 | 34.3/4 |
-| N2 | 4 | 34.3/4 |
+| N1 | 1 | 16/4 |
+| N2 | 4 | 16/4 |
+| cascode row | 1 over N1, 4 over N2, four fingers each | 40/1 |
 | P1 to P6 | 2 each | 40/2 |
-| R | 2 strips | 2/13.03, 3438 ohm by hand, not drawn yet |
+| R | 2 strips | 2/19.21, 5034 ohm by hand, not drawn yet |
+| bias resistor of the cascode gates | 2 strips | 2/15.21, 4000 ohm, not drawn yet |
 | pull-up | 1 | 0.15/12 |
 | sense, inject | 1 each | 4/1 |
 
-The schematics of the two arrays are in `xschem/sg13g2/`, with the kit's
-`sg13_lv_nmos` and `sg13_lv_pmos` symbols. `signoff run
+### Line regulation and the cascode row
+
+The plain loop misses the 3 % line regulation on SG13G2, as the design
+review found. `sizing/line_study.tcl` (`make line-study`) chooses the
+loop by simulation and writes `doc/sg13g2_line_regulation.md`, which is
+committed. It runs every candidate of `sizing/topologies.tcl` at the 21
+crossings of the seven corners at -40, 27 and 125 C, on the flat schematic
+netlist of `sizing/cell.tcl` with the kit's MOS and rppd models and their
+corners. R is iterated to 20 uA at the typical corner for each candidate.
+Each crossing gives Iout at 1.08, 1.2 and 1.32 V and VDS - VDSAT of every
+device at 1.08 V, with the model's own saturation voltage (`vdss` of PSP).
+
+A candidate qualifies when its worst line regulation is 2.25 % or less,
+a quarter of the limit in hand, and when some typical current between 18
+and 22 uA keeps all 63 conditions inside 10 to 40 uA with the currents
+scaled. Of those the study takes the least worst line regulation. The
+plain loops read 5.3 to 15.6 %, and lengthening P2 and the copies moves
+them by less than 0.2 %. The chosen loop is `cascode_4k`.
+
+- Every unit of N1 and N2 has a cascode unit of 40/1 above it, with the
+  gates on VNC.
+- P2 feeds VNC, and a 4 kohm rppd resistor from VNC to VN sets the
+  cascode gates above VN by its drop. The cascode of N1 closes the diode
+  at VN.
+- The cascode over N1 costs no headroom, since P2's drain sits at VNC
+  with or without it, and it gives N1 and N2 the same VDS.
+
+The study's report gives 1.615 % at worst for it and Iout from 12.58 to
+36.45 uA. N1, N2 and both cascodes drop below saturation at some
+crossings, by 115 mV at most, and the line regulation holds there. A
+cascode on P2 and the copies was not simulated, and the report gives the
+headroom that rules it out. The report also runs the SKY130 loop of the dc
+sizing, which keeps its plain loop at 2.063 % at worst.
+
+`cascode_array` draws the array. It takes the options of `mos_array` and
+a cascode row of the same pattern with its own unit size, fingers, nets
+and gate. Each slot is as wide as the wider of its two units, which sit
+centred in it, and both rows end in a dummy tied to the rail.
+
+- Below the lower row run its source tracks and the rail, as in
+  `mos_array`.
+- Between the rows run the lower gates, then the joined drains and
+  sources, then a second rail track for the upper dummies. In each slot a
+  metal1 bar on the joined track ties the unit's drain columns to its
+  cascode's source columns.
+- Above the upper row run the cascode drains and gates. A net with tracks
+  both between and above the rows, VN here, is joined by a metal3 riser
+  over the ring's right side.
+
+A cascode whose source is not the drain of its unit, or a cascode row of
+another length or order, is refused with a message that names both
+patterns. The SG13G2 NMOS array has the ports VN, VNC, VPD, VRES, VSENSE
+and VSS, and its schematic draws each unit and each cascode as a device of
+its own. `tests/regulation.test` covers the study's code and compares the
+committed report with a fresh run. The cascode tests in
+`tests/layout.magic.test` and `tests/layout_sg13g2.magic.test` draw a
+cascode array on each kit, count its extracted devices and dummies on both
+rows, and read from the extraction that each cascode unit is centred over
+its own unit.
+
+The schematics of the two arrays and of the core are in `xschem/sg13g2/`,
+with the kit's `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` symbols. The
+core's schematic joins P2's drain to VNC and places the bias resistor as
+two rppd strips in series from VNC to VN. `make KIT=sg13g2` netlists it,
+although the core is not drawn yet, and `tests/netlist.test` reads both
+strip chains and the array pins from that netlist. `signoff run
 signoff/bias_sg13g2.toml` passes drc (the kit's KLayout deck), lvs and
 pex on both arrays and ends `SIGNOFF OPEN`. Its specification rows stand
 in `signoff/pending` until the benches and the cell exist.
@@ -551,11 +617,11 @@ with one N2 unit left out, and on each unusable input.
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
 | `scripts/` | the picture script and the wrapper of the SG13G2 kit's KLayout LVS |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
-| `sizing/` | sizing code, the start-up study, design choices, the committed fit and the committed reports |
+| `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
 | `signoff/` | the locked limits, the sign-off configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the SG13G2 line-regulation report |
 
 ## CI figures
 
