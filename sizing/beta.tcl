@@ -135,12 +135,11 @@ if {[dict exists $loop cascode_w]} {
     dict set design bias_w [dict get $choice bias_width]
     dict set design bias_strips [dict get $choice bias_strips]
     dict set design bias_ohm [dict get $loop bias_ohm]
-    set bias_strip [expr {[dict get $loop bias_ohm] / double([dict get $choice bias_strips])}]
-    dict set design bias_l [format %.2f [expr {($bias_strip - $fit(resistor_heads)) * [dict get $choice bias_width] / $fit(resistor_sheet)}]]
-    if {[dict get $design bias_l] <= 0} {
-        puts stderr "sizing: a bias resistor of [dict get $loop bias_ohm] ohm leaves no strip body"
+    if {[catch {bias_length [array get fit] $design} length]} {
+        puts stderr $length
         exit 2
     }
+    dict set design bias_l $length
 }
 
 # Strip lengths are rounded to 10 nm, and must leave a body after the

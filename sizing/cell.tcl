@@ -261,6 +261,17 @@ proc strip_resistance {fit design length} {
     return [expr {[dict get $design resistor_strips] * ([dict get $fit resistor_heads] + [dict get $fit resistor_sheet] * $length / [dict get $design resistor_w])}]
 }
 
+# Strip length of the bias resistor of a cascode row, rounded to 10 nm,
+# from bias_ohm, bias_strips and bias_w of the design.
+proc bias_length {fit design} {
+    set strip_ohm [expr {[dict get $design bias_ohm] / double([dict get $design bias_strips])}]
+    set length [expr {($strip_ohm - [dict get $fit resistor_heads]) * [dict get $design bias_w] / [dict get $fit resistor_sheet]}]
+    if {$length <= 0} {
+        error "sizing: a bias resistor of [dict get $design bias_ohm] ohm leaves no strip body"
+    }
+    return [format %.2f $length]
+}
+
 # SECANT ITERATION
 # Iout follows R to a power between -1.4 and -1.6 near the target, so the
 # first step takes -1.5 and later steps the exponent of the last two runs.

@@ -42,16 +42,6 @@ proc kit_setup {name} {
         temps [dict get [limit_of $limits line_regulation at] temp] fit [array get fit]]
 }
 
-proc bias_length {setup design} {
-    set fit [dict get $setup fit]
-    set strip_ohm [expr {[dict get $design bias_ohm] / double([dict get $design bias_strips])}]
-    set length [expr {($strip_ohm - [dict get $fit resistor_heads]) * [dict get $design bias_w] / [dict get $fit resistor_sheet]}]
-    if {$length <= 0} {
-        error "study: a bias resistor of [dict get $design bias_ohm] ohm leaves no strip body"
-    }
-    return [format %.2f $length]
-}
-
 # RUNS
 # Every corner at every temperature of the setup, one run each.  Returns a
 # list of {corner temp figures}.
@@ -129,24 +119,6 @@ proc where {corner temp {vdd ""}} {
     return [expr {$vdd eq "" ? "$corner, $temp C" : "$corner, $temp C, [format %g $vdd] V"}]
 }
 
-# Base design of a kit from its choices, without the loop's own sizes.
-proc base_design {choice} {
-    set design [dict create]
-    foreach {key from} {
-        ratio ratio pmos_units pmos_units resistor_w resistor_width resistor_strips resistor_strips
-        pullup_w pullup_width pullup_l pullup_length pullup_series pullup_series
-        startup_w startup_width startup_l startup_length load_w load_width load_l load_length
-    } {
-        dict set design $key [dict get $choice $from]
-    }
-    foreach {key from} {bias_w bias_width bias_strips bias_strips} {
-        if {[dict exists $choice $from]} {
-            dict set design $key [dict get $choice $from]
-        }
-    }
-    return $design
-}
-
 if {[catch {
     # SG13G2 CANDIDATES
     # R is iterated for each candidate until the typical current is within
@@ -161,7 +133,7 @@ if {[catch {
     foreach {name entry} $topologies(sg13g2) {
         set design [dict merge [base_design $choice] [dict remove $entry about]]
         if {[dict exists $design bias_ohm]} {
-            dict set design bias_l [bias_length $setup $design]
+            dict set design bias_l [bias_length $fit $design]
         }
         set aspect [expr {[dict get $design nmos_w] / double([dict get $design nmos_l])}]
         set start [expr {sqrt(2.0 * $factor / ([dict get $fit un_cox] * $aspect * $current))}]

@@ -152,20 +152,6 @@ test budget-missing "a budget without P2 fails" -body {
 } -returnCodes error -match glob -result {*no lambda for P2*}
 
 # SIMULATION AT TT, 27 C
-# The same base design as the study's, from the SG13G2 choices.
-proc base_design {choice} {
-    set design [dict create]
-    foreach {key from} {
-        ratio ratio pmos_units pmos_units resistor_w resistor_width resistor_strips resistor_strips
-        pullup_w pullup_width pullup_l pullup_length pullup_series pullup_series
-        startup_w startup_width startup_l startup_length load_w load_width load_l load_length
-        bias_w bias_width bias_strips bias_strips
-    } {
-        dict set design $key [dict get $choice $from]
-    }
-    return $design
-}
-
 # Strip lengths are those at which the study's iteration lands within 1 %
 # of 20 uA, 18.57 um for the plain loop and 17.63 um for cascode_4k.
 # Returns the figures of each candidate with the operating point at 1.2 V.
@@ -183,8 +169,7 @@ proc typical_figures {candidates} {
         set design [dict merge [base_design $choices(sg13g2)] [dict remove [dict get $topologies(sg13g2) $name] about]]
         dict set design resistor_l $length
         if {[dict exists $design bias_ohm]} {
-            set strip_ohm [expr {[dict get $design bias_ohm] / double([dict get $design bias_strips])}]
-            dict set design bias_l [format %.2f [expr {($strip_ohm - $fit(resistor_heads)) * [dict get $design bias_w] / $fit(resistor_sheet)}]]
+            dict set design bias_l [bias_length [array get fit] $design]
         }
         lappend runs [list [file join $work $name] [study_deck $kit $design $corner 27 $supplies 1.2] ""]
         lappend designs $design
@@ -209,6 +194,24 @@ test cascode-against-plain "cascode_4k holds less than half the line regulation 
     set cascode_line [dict get $cascode_figures line]
     expr {$cascode_line < 0.5 * $plain_line ? "less than half" : "$cascode_line % against $plain_line %"}
 } -result {less than half}
+
+# SATURATION VOLTAGE
+# The headroom table takes VDSAT from the kit's quantity map.  For a diode
+# of 4/1 at 20 uA in moderate inversion it should lie near 2 Id / gm, which
+# a threshold voltage, the margin itself or VDS would not.
+test vdsat-against-gm "the saturation voltage that the study reads lies within 12 % of 2 Id / gm" -body {
+    powkeel::use_kit sg13g2
+    set kit $::powkeel::kit
+    set control "op\n"
+    foreach quantity {vds vdsat gm id} {
+        append control "let $quantity = [device_vector $kit xm1 nmos $quantity]\necho \"$quantity = \$&$quantity\"\n"
+    }
+    set deck "[diode_deck $kit {saturation voltage of one diode} 4 1 20e-6].control\n$control.endc\n.end\n"
+    set values [spice_run [file join $work vdsat] $deck {vds vdsat gm id}]
+    set hand [expr {2.0 * [dict get $values id] / [dict get $values gm]}]
+    set ratio [expr {[dict get $values vdsat] / $hand}]
+    expr {abs($ratio - 1.0) < 0.12 ? "agree" : "ratio $ratio"}
+} -result agree
 
 # COMMITTED REPORT
 # The study reads the SKY130 sizes of the build, so a missing file fails
