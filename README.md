@@ -125,7 +125,8 @@ VSS stays the only net that taps the substrate.
 `signoff run signoff/bias_sky130.toml` passes drc, lvs and pex on all four
 cells, with wire resistance in the extraction (`parasitics = "rc"`). The
 area is given under CI figures. It misses the 2500 um2 stretch row, and
-the two arrays alone take 1977 and 1321 um2, so no floorplan meets the row
+the two arrays alone take 1985 and 1328 um2 in the CI run of commit
+c07745b, so no floorplan meets the row
 at these sizes. The NMOS units are 4 um long for line regulation (see
 Sizing), and with them the array grew from 504 um2.
 
@@ -624,6 +625,28 @@ with one N2 unit left out, and on each unusable input.
 | `doc/` | the design review table and the SG13G2 line-regulation report |
 
 ## CI figures
+
+The latest timed run was `.ci/run` on a clean clone of commit c07745b,
+with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
+the 8-core machine of this session. It passed, and `make test` took
+1301 s of it with 303 own tests. It added the line-regulation study's
+tests, which run the study once more, and the cascoded SG13G2 NMOS array.
+
+- `signoff/bias_sg13g2.toml` ended `SIGNOFF OPEN`, with drc, lvs, pex
+  and its two faults passed on the cascoded NMOS array of 1703.4 um2 and
+  the PMOS array of 2111.2 um2. The kit's KLayout LVS matched both, and
+  the matching check found two matched rows in the NMOS array, both
+  clean.
+- `signoff/bias_sky130.toml` ended `SIGNOFF PASS`. The ring's right side
+  now clears the last dummy by the ring clearance, as the left side
+  already did, so `powkeel_bias` grew to 5202.5 um2 and the arrays to
+  1327.7 and 1985.2 um2. The rows of the table below came out the same,
+  except the rows that draw mismatch samples. copy_mismatch read 0.630 %.
+  iout_mismatch_typ_low and iout_mismatch_typ_high read 18.678 and
+  21.251 uA, and iout_mismatch_extremes_low and
+  iout_mismatch_extremes_high 12.361 and 33.853 uA.
+- `signoff/cases_sky130.toml` ended `SIGNOFF OPEN` with only the listed
+  `rail_narrow` miss, and `signoff/cases_sg13g2.toml` `SIGNOFF PASS`.
 
 The first run with both kits was `.ci/run` on a clean clone of commit
 2abee52, with an empty HOME and `CI=true`, under `taskset -c 0,1` on two
