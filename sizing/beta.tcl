@@ -114,12 +114,8 @@ set aspect [expr {$nmos_w / $nmos_l}]
 set factor [expr {(1.0 - 1.0 / sqrt($ratio)) ** 2}]
 set hand_resistance [expr {sqrt(2.0 * $factor / ($fit(un_cox) * $aspect * $current))}]
 
-set design [dict create ratio $ratio nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_w pmos_l $pmos_l \
-    pmos_units [dict get $choice pmos_units] \
-    resistor_w [dict get $choice resistor_width] resistor_strips [dict get $choice resistor_strips] \
-    pullup_w [dict get $choice pullup_width] pullup_l [dict get $choice pullup_length] \
-    pullup_series [dict get $choice pullup_series] \
-    startup_w [dict get $choice startup_width] startup_l [dict get $choice startup_length]]
+set design [dict merge [base_design $choice] \
+    [dict create nmos_w $nmos_w nmos_l $nmos_l pmos_w $pmos_w pmos_l $pmos_l]]
 
 # CASCODE ROW
 # The bias resistor is drawn in strips of the width of R, so the strip fit

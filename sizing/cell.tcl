@@ -113,6 +113,25 @@ proc corner_named {limits name} {
 }
 
 # CELL NETLIST
+# Design of a kit from its choices, without the loop's own sizes, in the
+# keys of cell_netlist.
+proc base_design {choice} {
+    set design [dict create]
+    foreach {key from} {
+        ratio ratio pmos_units pmos_units resistor_w resistor_width resistor_strips resistor_strips
+        pullup_w pullup_width pullup_l pullup_length pullup_series pullup_series
+        startup_w startup_width startup_l startup_length load_w load_width load_l load_length
+    } {
+        dict set design $key [dict get $choice $from]
+    }
+    foreach {key from} {bias_w bias_width bias_strips bias_strips} {
+        if {[dict exists $choice $from]} {
+            dict set design $key [dict get $choice $from]
+        }
+    }
+    return $design
+}
+
 # powkeel_bias as one flat subcircuit with the ports of the schematic, so a
 # bench runs on it as on the extracted cell.
 proc cell_netlist {kit design} {

@@ -1,24 +1,3 @@
-# Line regulation and headroom of the flat cell netlist at one crossing, for
-# the topology study.  Needs spice.tcl and cell.tcl.
-
-# Base design of a kit from its choices, without the loop's own sizes.
-proc base_design {choice} {
-    set design [dict create]
-    foreach {key from} {
-        ratio ratio pmos_units pmos_units resistor_w resistor_width resistor_strips resistor_strips
-        pullup_w pullup_width pullup_l pullup_length pullup_series pullup_series
-        startup_w startup_width startup_l startup_length load_w load_width load_l load_length
-    } {
-        dict set design $key [dict get $choice $from]
-    }
-    foreach {key from} {bias_w bias_width bias_strips bias_strips} {
-        if {[dict exists $choice $from]} {
-            dict set design $key [dict get $choice $from]
-        }
-    }
-    return $design
-}
-
 # Devices whose operating point the study prints, as name, instance and
 # type.  The cascode units exist only in a design with a cascode row.
 proc study_devices {design} {

@@ -1,7 +1,6 @@
-# Candidates of the line-regulation study, in um and ohm.  Each names its
-# loop and the sizes that differ from sizing/choices.tcl.  A cascode row
-# puts one cascode unit above each unit of N1 and N2 unless cascode_n1 is
-# 0, with the gate resistor bias_ohm between VNC and VN.
+# Sizes in um, resistances in ohm
+# A cascode row puts one cascode unit above each unit of N1 and N2, unless
+# cascode_n1 is 0, with the gate resistor bias_ohm between VNC and VN.
 set topologies(sg13g2) {
     plain {
         about "plain loop"
