@@ -763,26 +763,15 @@ proc ::powkeel::cascode_array {args} {
     # TRACKS
     # Between the rows the lower gates come first, so that their risers end
     # below the joined drains and sources, and the rail comes last.
-    lassign [row_tracks $row $nets] - below
+    lassign [row_tracks $row $nets] lower_above below
     lappend below $rail
     set source_widths [dict create]
     foreach letter [split $row ""] {
         dict set source_widths [dict get $nets $letter source] [rule source_track_width]
     }
-    set drains {}
-    set gates {}
-    foreach letter [split $row ""] {
-        set drain [dict get $nets $letter drain]
-        if {$drain ni $drains} {
-            lappend drains $drain
-        }
-    }
-    foreach letter [split $row ""] {
-        set gate [dict get $nets $letter gate]
-        if {$gate ni $gates && $gate ni $drains} {
-            lappend gates $gate
-        }
-    }
+    set drain_nets [lmap letter [split $row ""] {dict get $nets $letter drain}]
+    set drains [lmap net $lower_above {expr {$net in $drain_nets ? $net : [continue]}}]
+    set gates [lmap net $lower_above {expr {$net in $drain_nets ? [continue] : $net}}]
     set between [concat $gates $drains [list $rail]]
     set below_tracks [place_tracks {} $below $source_widths [dict get $shape poly_top] [dict get $shape poly_bottom]]
     set between_tracks [place_tracks $between {} {} [dict get $shape poly_top] 0]
