@@ -32,9 +32,12 @@ foreach cell $::env(CELLS) {
         load $cell -silent
         build_$cell
         select top cell
+
+        # The GDS is written first, because saving under a path renames
+        # the top cell to that path, and the GDS would carry it.
+        gds write [file join $gds_folder $cell.gds]
         cellname filepath $cell $mag_folder
         save [file join $mag_folder $cell]
-        gds write [file join $gds_folder $cell.gds]
     } message]
     if {$status} {
         puts stderr "layout: $cell: $::errorInfo"

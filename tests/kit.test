@@ -122,13 +122,17 @@ proc rules_asked {path} {
 
 # Whether a kit reaches a place inside the given blocks.  Drawing on local
 # interconnect is skipped where the kit has none, res_strips refuses a kit
-# without resistor heads, and a rule tested with dict exists is optional.
+# without resistor heads and draws contact rows only where the kit asks
+# for them, and a rule tested with dict exists is optional.
 proc reached {kit name openers} {
     foreach line $openers {
         if {$line eq "if \{\[has_local\]\} \{" && [dict get $kit layer local] eq ""} {
             return 0
         }
         if {[string match "proc ::powkeel::res_strips *" $line] && ![dict exists $kit layer resistor_head]} {
+            return 0
+        }
+        if {$line eq "if \{\$rows\} \{" && [dict get $kit resistor contacts] ne "row"} {
             return 0
         }
         if {$line eq "if \{\[dict exists \$::powkeel::kit rule $name\]\} \{" && ![dict exists $kit rule $name]} {
@@ -177,7 +181,7 @@ test rules-both-kits "every rule that layout.tcl asks a kit for is in its table"
 
 test rules-skipped "the rules a kit lacks are asked for only where that kit draws nothing" -body {
     list sky130 [lindex [rule_check sky130] 1] sg13g2 [lindex [rule_check sg13g2] 1]
-} -result {sky130 {metal1_area_min tap_reach} sg13g2 {local_enclose_contact resistor_head resistor_space}}
+} -result {sky130 {metal1_area_min resistor_contact_offset tap_reach} sg13g2 local_enclose_contact}
 
 # SECOND SIMULATION
 # sizing/fit.tcl takes un Cox from the slope of sqrt(I) against VGS with

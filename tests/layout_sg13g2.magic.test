@@ -6,8 +6,10 @@ lappend auto_path [file join $root lib]
 package require powkeel
 powkeel::use_kit sg13g2
 source [file join $root tests cases arrays.tcl]
+source [file join $root tests cases strips.tcl]
 
 set work [file join $root build tests layout_sg13g2]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 file delete -force $work
 file mkdir $work
 snap internal
@@ -235,5 +237,111 @@ test cascode-option "a cascode array without its cascode row fails" -body {
         -nets {A {drain X source S} B {drain Y source S}} -cascode_w 8 -cascode_l 1 \
         -cascode_nets {A {drain P source X} B {drain Q source Y}}
 } -returnCodes error -result {cascode_array: option -cascode_rows is required}
+
+# RESISTOR STRIPS
+
+# The rppd strips of a written case.  Nets of end a read "a", those of end
+# b read "b", and joints between strips read "internal".  Returns the
+# strips as sorted pairs of end nets with width and length in um, and the
+# number of dummies, whose ends and body all lie on the rail.
+proc written_strips {cell script} {
+    lassign [written_views $cell $script] layout extraction text
+    set strips {}
+    set dummies 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$} $line -> one two body rest]} {
+            if {$one eq "VSS" && $two eq "VSS" && $body eq "VSS"} {
+                incr dummies
+                continue
+            }
+            set ends {}
+            foreach net [list $one $two] {
+                lappend ends [string map {FA a SA a FB b SB b} [expr {[string match a_* $net] ? "internal" : $net}]]
+            }
+            regexp -nocase {\mw=([0-9.]+)u\M} $rest -> w
+            regexp -nocase {\ml=([0-9.]+)u\M} $rest -> l
+            lappend strips [list [lsort $ends] $w $l]
+        }
+    }
+    return [list [lsort $strips] $dummies]
+}
+
+test strips-two "two rppd strips lie in series from end a to end b between two dummies" -body {
+    written_strips case_strips_two {draw_case_strips 2 6 2}
+} -result {{{{a internal} 2 6} {{b internal} 2 6}} 2}
+
+test strips-three "three rppd strips chain from end a to end b, which is a top head" -body {
+    written_strips case_strips_three {draw_case_strips 1 4.5 3}
+} -result {{{{a internal} 1 4.5} {{b internal} 1 4.5} {{internal internal} 1 4.5}} 2}
+
+# Each tap is a port on a metal2 track of its own, and extraction finds the
+# force and sense taps of one end on one node, the head.
+test strips-taps "the four taps have tracks of their own and meet in pairs at the heads" -body {
+    lassign [written_views case_strips_taps {draw_case_strips 2 6 2}] layout extraction
+    set tracks {}
+    foreach line [split $layout \n] {
+        if {[regexp {^rlabel metal2 \S+ (\S+) \S+ (\S+) \S+ (FA|SA|FB|SB)$} $line -> y1 y2 net]} {
+            lappend tracks [list $y1 $y2]
+        }
+    }
+    set pairs {}
+    foreach line [split $extraction \n] {
+        if {[regexp {^equiv "(\S+)" "(\S+)"$} $line -> one two]} {
+            lappend pairs [lsort [list $one $two]]
+        }
+    }
+    list [llength $tracks] [llength [lsort -unique $tracks]] [lsort -unique $pairs]
+} -result {4 4 {{FA SA} {FB SB}}}
+
+# Writes a case as GDS, runs the EXTBlock step on it and returns what the
+# step printed and, read back with KLayout, the rppd bodies and how many
+# of them or of their heads EXTBlock leaves without 0.18 um around them.
+proc extblock_case {cell script} {
+    global work python root
+    load $cell -silent
+    uplevel #0 $script
+    set gds [file join $work $cell.gds]
+    gds write $gds
+    set printed [exec $python [file join $root scripts extblock.py] $gds 2>@1]
+    set counts [exec $python -c {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()[0]
+region = lambda pair: db.Region(top.begin_shapes_rec(layout.layer(*pair)))
+bodies = region((128, 0))
+resistor = (bodies + region((5, 0)).interacting(bodies)).merged()
+reach = int(round(0.18 / layout.dbu))
+short = resistor.sized(reach) - region((111, 0))
+print(bodies.count(), resistor.count(), short.count())} $gds]
+    return [list [regsub {^.*: } $printed {}] $counts]
+}
+
+test strips-extblock "the written GDS holds EXTBlock 0.18 um around every rppd body and head" -body {
+    extblock_case case_strips_extblock {draw_case_strips 2 6 3}
+} -result {{EXTBlock over 5 rppd bodies} {5 5 0}}
+
+test extblock-twice "the EXTBlock step refuses a GDS that holds EXTBlock already" -body {
+    set gds [file join $work case_strips_extblock.gds]
+    list [catch {exec $python [file join $root scripts extblock.py] $gds 2>@1} message] $message
+} -match glob -result {1 {*already holds EXTBlock (111/0)*}}
+
+test extblock-missing "the EXTBlock step fails on a missing GDS" -body {
+    list [catch {exec $python [file join $root scripts extblock.py] [file join $work missing.gds] 2>@1} message] $message
+} -match glob -result {1 {*missing.gds: no such file*}}
+
+test strips-width-min "a strip under the kit's minimum width fails and names the minimum" -body {
+    load case_garbled -silent
+    draw_case_strips 0.495 6 2
+} -returnCodes error -match glob -result "*a strip 0.495 um wide is narrower than the kit's 0.5 um*"
+
+# Two tap rows need two contacts and the metal1 space between them.
+test strips-narrow "a strip one grid step too narrow for two tap rows fails" -body {
+    load case_garbled -silent
+    draw_case_strips 0.875 6 2
+} -returnCodes error -match glob -result "*0.875 um wide has no room for a force and a sense tap*"
+
+test strips-narrowest "the narrowest strip that takes two tap rows is drawn" -body {
+    lindex [written_strips case_strips_narrowest {draw_case_strips 0.88 6 2}] 1
+} -result 2
 
 cleanupTests

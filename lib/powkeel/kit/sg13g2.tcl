@@ -38,9 +38,15 @@ namespace eval ::powkeel::kit {
 
     # POLY RESISTOR
     # rppd strips take any width from Rppd.a up.  Magic extracts the body
-    # between the heads, and the model adds the heads itself.
+    # between the heads, and the model adds the heads itself.  The heads are
+    # plain GatPoly, on which Magic writes SalBlock flush with the body, and
+    # their contacts lie in one row across the strip, since Rppd.c holds
+    # every contact at exactly 0.20 um from the SalBlock.
     dict set sg13g2 layer resistor ppolyres
+    dict set sg13g2 layer resistor_head polysilicon
+    dict set sg13g2 layer resistor_contact pcontact
     dict set sg13g2 resistor width_min 500
+    dict set sg13g2 resistor contacts row
     dict set sg13g2 resistor length_added 0
     dict set sg13g2 resistor card {X%name% %a% %b% %bulk% rppd w=%w% l=%l% b=0}
 
@@ -75,6 +81,14 @@ namespace eval ::powkeel::kit {
     dict set sg13g2 rule metal2_enclose_via2 45
     dict set sg13g2 rule metal3_enclose_via2 45
     dict set sg13g2 rule metal3_space 210
+
+    # RESISTOR RULES
+    # Rppd.c places the contact row, and the head ends at the GatPoly
+    # enclosure of Cnt.d.  Strips keep the 0.48 um that the kit's own rppd
+    # generator leaves between them.
+    dict set sg13g2 rule resistor_contact_offset 200
+    dict set sg13g2 rule resistor_head 430
+    dict set sg13g2 rule resistor_space 480
 
     # TAPS AND WELLS
     # 5.5 Act.b, and 5.1 NW.e for the n-well around an n+ tap

@@ -39,6 +39,7 @@ namespace eval ::powkeel::kit {
     dict set sky130 layer resistor ppolyres
     dict set sky130 layer resistor_head xpolycontact
     dict set sky130 resistor widths {350 690 1410 2850 5730}
+    dict set sky130 resistor contacts column
     dict set sky130 resistor length_added 160
     dict set sky130 resistor card {X%name% %a% %b% %bulk% sky130_fd_pr__res_high_po_%wname% L=%l%}
 
