@@ -181,14 +181,6 @@ proc write_sizes {resistance extra} {
     puts "sizing: NMOS [dict get $design nmos_w]/[dict get $design nmos_l] um, PMOS [dict get $design pmos_w]/[dict get $design pmos_l] um, R [format %.0f $resistance] ohm as [dict get $design resistor_strips] strips of [dict get $design resistor_w]/$length um for $name"
 }
 
-if {$hand} {
-    if {[catch {write_sizes $hand_resistance {}} message]} {
-        puts stderr $message
-        exit 2
-    }
-    exit 0
-}
-
 # LIMITS AND CONDITIONS
 if {[catch {read_limits $limits_path} limits]} {
     puts stderr $limits
@@ -206,6 +198,77 @@ set line_temps [dict get [limit_of $limits line_regulation at] temp]
 set bench [file join $root benches dc.sp]
 set figures [file join $root benches dc_figures.tcl]
 set work [file join [file dirname $report_path] runs]
+
+# REPORT PARTS
+proc size_table {} {
+    global design
+    set lines {}
+    lappend lines "| Device | Units | W (um) | L (um) |" "|---|---|---|---|"
+    lappend lines "| N1 | 1 | [dict get $design nmos_w] | [dict get $design nmos_l] |"
+    lappend lines "| N2 | [dict get $design ratio] | [dict get $design nmos_w] | [dict get $design nmos_l] |"
+    if {[dict exists $design cascode_w]} {
+        lappend lines "| cascode row | 1 over N1, [dict get $design ratio] over N2, [dict get $design cascode_fingers] fingers each | [dict get $design cascode_w] | [dict get $design cascode_l] |"
+    }
+    lappend lines "| P1 to P6 | [dict get $design pmos_units] each | [dict get $design pmos_w] | [dict get $design pmos_l] |"
+    lappend lines "| R | [dict get $design resistor_strips] strips | [dict get $design resistor_w] | [dict get $design resistor_l] |"
+    if {[dict exists $design bias_w]} {
+        lappend lines "| bias resistor of the cascode gates | [dict get $design bias_strips] strips | [dict get $design bias_w] | [dict get $design bias_l] |"
+    }
+    set series [dict get $design pullup_series]
+    lappend lines "| pull-up | [expr {$series == 1 ? 1 : "$series in series"}] | [dict get $design pullup_w] | [dict get $design pullup_l] |"
+    lappend lines "| sense, inject | 1 each | [dict get $design startup_w] | [dict get $design startup_l] |"
+    return $lines
+}
+
+proc write_report {lines} {
+    global report_path
+    file mkdir [file dirname $report_path]
+    set handle [open $report_path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# HAND REPORT
+# The hand sizes are simulated only for the start-up branch, with R at its
+# rounded strips as drawn.  In both modes the report is written before the
+# branch limit is checked, so that a missed limit can be read in its table.
+if {$hand} {
+    if {[catch {strip_rounded $hand_resistance} strip]} {
+        puts stderr $strip
+        exit 2
+    }
+    dict set design resistor_l $strip
+    if {[catch {branch_study $kit $design $limits startup_branch_current $work $jobs} startup]} {
+        puts stderr $startup
+        exit 1
+    }
+    set lines {}
+    lappend lines "# Sizing of the bias cell on $name" ""
+    set about "This report is written by sizing/beta.tcl -hand from sizing/choices.tcl, sizing/[file tail $fit_path] and signoff/[file tail $limits_path]."
+    if {[dict exists $choice topology]} {
+        append about " The loop and its unit sizes are those of candidate [dict get $choice topology] of sizing/topologies.tcl."
+    }
+    append about " R is the square-law value, which is not iterated on the cell. The start-up figures come from ngspice operating points on a flat schematic netlist of powkeel_bias, without layout parasitics."
+    lappend lines $about ""
+    lappend lines "## Hand sizes" ""
+    lappend lines {*}[size_table] ""
+    set resistors "R is [format %.0f $hand_resistance] ohm by the hand equation."
+    if {[dict exists $design bias_ohm]} {
+        append resistors " The bias resistor of the cascode gates is [dict get $design bias_ohm] ohm."
+    }
+    lappend lines $resistors ""
+    lappend lines {*}[branch_section $startup $limits startup_branch_current]
+    write_report $lines
+    if {[catch {branch_check $startup $limits startup_branch_current} message]} {
+        puts stderr $message
+        exit 1
+    }
+    if {[catch {write_sizes $hand_resistance {}} message]} {
+        puts stderr $message
+        exit 2
+    }
+    exit 0
+}
 
 proc folder_name {parts} {
     global work
@@ -370,6 +433,12 @@ foreach place $where values [run_decks $runs $jobs $figures] {
     }
 }
 
+# START-UP BRANCH
+if {[catch {branch_study $kit $design $limits startup_branch_current $work $jobs} startup]} {
+    puts stderr $startup
+    exit 1
+}
+
 # REPORT
 proc ua {amperes} {
     return [format %.2f [expr {$amperes * 1e6}]]
@@ -378,13 +447,7 @@ set lines {}
 lappend lines "# Sizing of the bias cell on $name" ""
 lappend lines "This report is written by sizing/beta.tcl from sizing/choices.tcl, sizing/[file tail $fit_path] and signoff/[file tail $limits_path]. Every figure comes from ngspice runs of benches/dc.sp on a flat schematic netlist of powkeel_bias, without layout parasitics. A current is the mean of the four copies, and an extreme is that of any copy." ""
 lappend lines "## Chosen sizes" ""
-lappend lines "| Device | Units | W (um) | L (um) |" "|---|---|---|---|"
-lappend lines "| N1 | 1 | [dict get $design nmos_w] | [dict get $design nmos_l] |"
-lappend lines "| N2 | [dict get $design ratio] | [dict get $design nmos_w] | [dict get $design nmos_l] |"
-lappend lines "| P1 to P6 | [dict get $design pmos_units] each | [dict get $design pmos_w] | [dict get $design pmos_l] |"
-lappend lines "| R | [dict get $design resistor_strips] strips | [dict get $design resistor_w] | $strip |"
-lappend lines "| pull-up | [dict get $design pullup_series] in series | [dict get $design pullup_w] | [dict get $design pullup_l] |"
-lappend lines "| sense, inject | 1 each | [dict get $design startup_w] | [dict get $design startup_l] |" ""
+lappend lines {*}[size_table] ""
 lappend lines "R is [format %.0f $final_resistance] ohm by the strip fit. The hand equation gave [format %.0f $hand_resistance] ohm." ""
 lappend lines "## NMOS length" ""
 lappend lines "Each length keeps W/L at [format %.3g $aspect], with R iterated to [ua $current] uA. The shortest length that holds line regulation at [format %.3g [expr {$share * $line_limit}]] % or less at every corner and temperature is chosen." ""
@@ -427,10 +490,12 @@ foreach {device path} $devices {
     lassign [dict get $headroom $device] value corner_name temp
     lappend lines "| $device | [dict get $branch $device] | [format %.3f $value] | [place $corner_name $temp $lowest] |"
 }
-file mkdir [file dirname $report_path]
-set handle [open $report_path w]
-puts $handle [join $lines \n]
-close $handle
+lappend lines "" {*}[branch_section $startup $limits startup_branch_current]
+write_report $lines
+if {[catch {branch_check $startup $limits startup_branch_current} message]} {
+    puts stderr $message
+    exit 1
+}
 
 # Figures that the tests compare with the sign-off run.
 set extra [list \

@@ -396,3 +396,181 @@ proc strip_startup {netlist nets} {
     }
     return [join $kept \n]
 }
+
+# START-UP BRANCH STUDY
+# Corners, temperatures and supplies of a limits row, as a list of {corner
+# temp vdd}.  A row without its own corners or "at" lists takes those of
+# the corner tables.
+proc row_conditions {limits row} {
+    if {![dict exists $limits specs $row]} {
+        error "sizing: the limits have no row $row"
+    }
+    if {[dict exists $limits specs $row corners]} {
+        set names [limit_of $limits $row corners]
+    } else {
+        set names [lmap corner [dict get $limits corners] {dict get $corner name}]
+    }
+    set at [expr {[dict exists $limits specs $row at] ? [limit_of $limits $row at] : {}}]
+    set conditions {}
+    foreach name $names {
+        set corner [corner_named $limits $name]
+        set temps [expr {[dict exists $at temp] ? [dict get $at temp] : [dict get $corner temp]}]
+        set supplies [expr {[dict exists $at vdd] ? [dict get $at vdd] : [dict get $corner vdd]}]
+        foreach temp $temps {
+            foreach vdd $supplies {
+                lappend conditions [list $name $temp $vdd]
+            }
+        }
+    }
+    return $conditions
+}
+
+# The cell with the kit's diode loads at one condition.  Its operating
+# point prints the current of the pull-up gate whose drain is SU, the
+# drain currents of the sense and inject devices, and the voltages at SU
+# and VN.
+proc branch_deck {kit design corner temp vdd} {
+    set nmos [dict get $kit spice nmos]
+    set size "W=[spice_length $kit [dict get $design load_w]] L=[spice_length $kit [dict get $design load_l]]"
+    set deck "start-up branch at [dict get $corner name], $temp C, $vdd V\n"
+    append deck [corner_header $kit $corner]
+    append deck ".temp $temp\n"
+    append deck "VDD vdd 0 $vdd\n"
+    append deck "X1 vdd 0 iout1 iout2 iout3 iout4 powkeel_bias\n"
+    append deck [cell_netlist $kit $design]
+    for {set copy 1} {$copy <= 4} {incr copy} {
+        append deck "VAM$copy iout$copy load$copy 0\n"
+        append deck "XL$copy load$copy load$copy 0 0 $nmos $size\n"
+    }
+    append deck ".control\nop\n"
+    set vectors [list \
+        pullup_id [device_vector $kit x1.xpu[dict get $design pullup_series] pmos id] \
+        sense_id [device_vector $kit x1.xsense nmos id] \
+        inject_id [device_vector $kit x1.xinject nmos id] \
+        su v(x1.su) \
+        vn v(x1.vn)]
+    foreach {name vector} $vectors {
+        append deck "let $name = $vector\n"
+        append deck "echo \"$name = \$&$name\"\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# Figures of one run from its printed values, currents in A and voltages
+# in V.  A value must be a finite number, so nan and inf fail here.  The
+# pull-up current is taken as a magnitude, whatever sign the model gives a
+# PMOS drain current.  The branch current is what VSSSU carries, the sense
+# and inject currents together.
+proc branch_figures {values} {
+    set figures [dict create]
+    foreach {name key} {pullup_id pullup sense_id sense inject_id inject su su vn vn} {
+        if {![dict exists $values $name]} {
+            error "sizing: the start-up run printed no $name"
+        }
+        set value [lindex [dict get $values $name] end]
+        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value] || ![string is double -strict $value]} {
+            error "sizing: the start-up run printed $name as \"$value\""
+        }
+        dict set figures $key $value
+    }
+    dict set figures pullup [expr {abs([dict get $figures pullup])}]
+    dict set figures branch [expr {[dict get $figures sense] + [dict get $figures inject]}]
+    return $figures
+}
+
+# Runs the deck at every condition of the row, jobs at a time, each in its
+# own folder under work.  Returns a list of {corner temp vdd figures}.
+proc branch_study {kit design limits row work jobs} {
+    set runs {}
+    set conditions [row_conditions $limits $row]
+    foreach condition $conditions {
+        lassign $condition corner temp vdd
+        set deck [branch_deck $kit $design [corner_named $limits $corner] $temp $vdd]
+        lappend runs [list [file join $work [join [list branch $corner $temp $vdd] _]] $deck ""]
+    }
+    set results {}
+    foreach condition $conditions values [run_decks $runs $jobs ""] {
+        lappend results [concat $condition [list [branch_figures $values]]]
+    }
+    return $results
+}
+
+# The result of greatest branch current at each corner, in the order of
+# the results, the first of equals.
+proc branch_worst {results} {
+    set worst [dict create]
+    foreach result $results {
+        set corner [lindex $result 0]
+        set current [dict get [lindex $result 3] branch]
+        if {![dict exists $worst $corner] || $current > [dict get [lindex [dict get $worst $corner] 3] branch]} {
+            dict set worst $corner $result
+        }
+    }
+    return [dict values $worst]
+}
+
+# The row's maximum in uA against every branch current.  A run past it is
+# an error that names the worst place and the count of places past it.
+proc branch_check {results limits row} {
+    if {[limit_of $limits $row unit] ne "uA"} {
+        error "sizing: row $row is given in [limit_of $limits $row unit], not uA"
+    }
+    set limit [limit_of $limits $row max]
+    if {[llength $results] == 0} {
+        error "sizing: the start-up branch was run at no condition"
+    }
+    set past 0
+    set worst ""
+    foreach result $results {
+        set current [dict get [lindex $result 3] branch]
+        if {$current * 1e6 > $limit} {
+            incr past
+            if {$worst eq "" || $current > [dict get [lindex $worst 3] branch]} {
+                set worst $result
+            }
+        }
+    }
+    if {$past > 0} {
+        lassign $worst corner temp vdd figures
+        error "sizing: the start-up branch carries [format %.4f [expr {[dict get $figures branch] * 1e6}]] uA at $corner, $temp C, $vdd V, over the $limit uA of $row, and exceeds it at $past of [llength $results] conditions"
+    }
+}
+
+# Section of the sizing report, as a list of lines.
+proc branch_section {results limits row} {
+    if {[llength $results] == 0} {
+        error "sizing: the start-up branch was run at no condition"
+    }
+    set temps [lsort -unique -real [lmap result $results {lindex $result 1}]]
+    set supplies [lsort -unique -real [lmap result $results {lindex $result 2}]]
+    set corners [lsort -unique [lmap result $results {lindex $result 0}]]
+    set lines {}
+    lappend lines "## Start-up branch" ""
+    lappend lines "An operating point of the cell with its diode loads was run at the [llength $results] conditions of $row, [llength $corners] corners at [join $temps {, }] C and [join $supplies {, }] V. The branch current is the sum of the sense and inject currents, which VSSSU carries." ""
+    lappend lines "| Corner | Greatest branch current (uA) | Where | SU (mV) | VN (mV) | Inject (pA) |" "|---|---|---|---|---|---|"
+    set greatest ""
+    foreach result [branch_worst $results] {
+        lassign $result corner temp vdd figures
+        lappend lines [format "| %s | %.3f | %s C, %s V | %.1f | %.1f | %.3g |" $corner \
+            [expr {[dict get $figures branch] * 1e6}] $temp $vdd [expr {[dict get $figures su] * 1e3}] \
+            [expr {[dict get $figures vn] * 1e3}] [expr {[dict get $figures inject] * 1e12}]]
+        if {$greatest eq "" || [dict get $figures branch] > [dict get [lindex $greatest 3] branch]} {
+            set greatest $result
+        }
+    }
+    lassign $greatest corner temp vdd figures
+    set cold [lindex $temps 0]
+    set high [lindex $supplies end]
+    set highest ""
+    foreach result $results {
+        lassign $result - temp_here vdd_here here
+        if {$temp_here == $cold && $vdd_here == $high
+            && ($highest eq "" || [dict get $here su] > [dict get [lindex $highest 3] su])} {
+            set highest $result
+        }
+    }
+    lassign $highest su_corner - - su_figures
+    lappend lines "" "The greatest branch current of all is [format %.3f [expr {[dict get $figures branch] * 1e6}]] uA at $corner, $temp C, $vdd V, against the limit of [limit_of $limits $row max] uA. At the cold, high-supply crossings, $cold C and $high V, the sense device holds SU at [format %.1f [expr {[dict get $su_figures su] * 1e3}]] mV at most, at $su_corner, where the inject device draws [format %.3g [expr {[dict get $su_figures inject] * 1e12}]] pA."
+    return $lines
+}

@@ -32,6 +32,10 @@ set choices(sky130) {
 # sg13_lv_nmos has so low a threshold that a diode at the weak-inversion
 # current of the fit keeps under 4 UT across it, so the fit lifts its drain
 # by fit_drain_offset volts.
+#
+# The library contacts no finger narrower than 0.30 um on SG13G2, Cnt.a
+# with Cnt.c on both sides, so the pull-up takes two gates of 0.3/12 in
+# series to stay under the start-up branch limit at ff, -40 C and 1.32 V.
 set choices(sg13g2) {
     current 20e-6
     fit_drain_offset 0.2
@@ -49,9 +53,9 @@ set choices(sg13g2) {
     width_step 0.1
     resistor_width 2
     resistor_strips 2
-    pullup_width 0.15
+    pullup_width 0.3
     pullup_length 12
-    pullup_series 1
+    pullup_series 2
     startup_width 4
     startup_length 1
     load_width 4

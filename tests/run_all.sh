@@ -40,6 +40,7 @@ run_suite() {
 run_suite centroid tclsh tests/centroid.test
 run_suite docs tclsh tests/docs.test
 run_suite sizing tclsh tests/sizing.test
+run_suite branch tclsh tests/branch.test
 run_suite regulation tclsh tests/regulation.test
 run_suite dc_figures tclsh tests/dc_figures.test
 run_suite loop_figures tclsh tests/loop_figures.test

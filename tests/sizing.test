@@ -12,13 +12,16 @@ source [file join $root sizing spice.tcl]
 source [file join $root sizing cell.tcl]
 source [file join $root sizing choices.tcl]
 
-# Runs the sizing script for the hand sizes alone and returns its exit
-# code and its message, or the sizes it wrote.
+# Runs the sizing script for the hand sizes and returns its exit code and
+# its message, or the sizes it wrote.  Its report and start-up runs go to
+# the test's own folder, away from the build's.
 proc size {kit fit} {
     global root work
-    set out [file join $work [file rootname [file tail $fit]].sizes.tcl]
+    set tag [file rootname [file tail $fit]]
+    set out [file join $work $tag.sizes.tcl]
+    set report [file join $work $tag report.md]
     file delete $out
-    if {[catch {exec tclsh [file join $root sizing beta.tcl] $kit -fit $fit -out $out -hand 2>@1} message options]} {
+    if {[catch {exec tclsh [file join $root sizing beta.tcl] $kit -fit $fit -out $out -report $report -hand 2>@1} message options]} {
         return [list [lindex [dict get $options -errorcode] end] $message]
     }
     set sizes() {}

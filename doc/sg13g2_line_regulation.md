@@ -11,14 +11,14 @@ R is iterated for each candidate until Iout at tt, 27 C, 1.2 V is within 1.0 % o
 | Candidate | Loop | R (ohm) | Worst line regulation (%) | Where | Least Iout (uA) | Greatest Iout (uA) | Window (uA) | Margin (%) |
 |---|---|---|---|---|---|---|---|---|
 | plain | plain loop | 4869 | 5.495 | ss_rwcs, -40 C | 12.07 | 35.93 | 18.00 to 22.00 | 10.0 |
-| plain_wide_nmos | plain loop, NMOS units at the fitted inversion level | 3903 | 15.585 | ss_rwcs, -40 C | 12.99 | 35.10 | 18.00 to 22.00 | 10.0 |
+| plain_wide_nmos | plain loop, NMOS units at the fitted inversion level | 3903 | 14.702 | ss_rwcs, -40 C | 12.67 | 35.09 | 18.00 to 22.00 | 10.0 |
 | plain_long_pmos | plain loop, P2 and the copies twice as long | 4785 | 5.403 | ss_rwcs, -40 C | 12.03 | 35.98 | 18.00 to 22.00 | 10.0 |
 | plain_longer_pmos | plain loop, P2 and the copies three times as long | 4763 | 5.303 | ss_rwcs, -40 C | 12.04 | 35.94 | 18.00 to 22.00 | 10.0 |
-| cascode_n2_only | N2 cascoded, N1 a plain diode, 5 kohm | 4400 | 1.969 | ss_rbcs, 125 C | 11.80 | 38.60 | 18.00 to 20.92 | 7.5 |
+| cascode_n2_only | N2 cascoded, N1 a plain diode, 5 kohm | 4400 | 1.970 | ss_rbcs, 125 C | 11.80 | 38.60 | 18.00 to 20.92 | 7.5 |
 | cascode_3k | cascode row 40/1, 3 kohm | 4653 | 1.700 | ss_rbcs, -40 C | 12.56 | 36.42 | 18.00 to 21.93 | 9.8 |
 | cascode_4k | cascode row 40/1, 4 kohm | 4628 | 1.615 | ss_rbcs, -40 C | 12.58 | 36.45 | 18.00 to 21.92 | 9.8 |
 | cascode_5k | cascode row 40/1, 5 kohm | 4612 | 1.738 | ss_rbcs, 125 C | 12.58 | 36.52 | 18.00 to 21.89 | 9.8 |
-| cascode_6k | cascode row 40/1, 6 kohm | 4603 | 2.060 | ss_rbcs, 125 C | 12.58 | 36.64 | 18.00 to 21.83 | 9.6 |
+| cascode_6k | cascode row 40/1, 6 kohm | 4603 | 2.059 | ss_rbcs, 125 C | 12.58 | 36.64 | 18.00 to 21.83 | 9.6 |
 | cascode_narrow_4k | cascode row 20/1, 4 kohm | 4761 | 2.026 | ss_rbcs, -40 C | 12.56 | 36.07 | 18.00 to 22.00 | 10.0 |
 | cascode_narrow_5k | cascode row 20/1, 5 kohm | 4701 | 1.771 | ss_rbcs, -40 C | 12.56 | 36.09 | 18.00 to 22.00 | 10.0 |
 | cascode_narrow_nmos | cascode row 40/1 over NMOS units 8/4, 5 kohm | 5958 | 4.075 | ss_rbcs, 125 C | 12.22 | 38.00 | 18.00 to 21.05 | 7.8 |
@@ -60,7 +60,7 @@ A cascode on P2 and the copies was not simulated. Its diode side would sit in th
 | Corner | Temperature (C) | Iout at 1.08 V (uA) | Iout at 1.2 V (uA) | Iout at 1.32 V (uA) | Line regulation (%) |
 |---|---|---|---|---|---|
 | tt | -40 | 14.52 | 14.73 | 14.92 | 1.462 |
-| tt | 27 | 19.72 | 19.98 | 20.19 | 1.274 |
+| tt | 27 | 19.72 | 19.98 | 20.19 | 1.273 |
 | tt | 125 | 30.05 | 30.42 | 30.74 | 1.220 |
 | ss_rwcs | -40 | 12.71 | 12.91 | 13.08 | 1.569 |
 | ss_rwcs | 27 | 17.23 | 17.46 | 17.66 | 1.350 |
@@ -70,10 +70,10 @@ A cascode on P2 and the copies was not simulated. Its diode side would sit in th
 | ff_rbcs | 125 | 35.45 | 35.89 | 36.27 | 1.224 |
 | ss_rbcs | -40 | 17.03 | 17.31 | 17.54 | 1.615 |
 | ss_rbcs | 27 | 23.28 | 23.61 | 23.89 | 1.418 |
-| ss_rbcs | 125 | 35.49 | 36.04 | 36.45 | 1.542 |
+| ss_rbcs | 125 | 35.49 | 36.04 | 36.45 | 1.541 |
 | ff_rwcs | -40 | 12.58 | 12.75 | 12.90 | 1.342 |
-| ff_rwcs | 27 | 17.00 | 17.20 | 17.37 | 1.163 |
-| ff_rwcs | 125 | 26.12 | 26.42 | 26.69 | 1.151 |
+| ff_rwcs | 27 | 17.00 | 17.20 | 17.37 | 1.162 |
+| ff_rwcs | 125 | 26.12 | 26.42 | 26.69 | 1.150 |
 | sf | -40 | 14.67 | 14.90 | 15.09 | 1.503 |
 | sf | 27 | 19.93 | 20.19 | 20.42 | 1.309 |
 | sf | 125 | 30.27 | 30.65 | 30.97 | 1.242 |

@@ -71,3 +71,19 @@ VDS - VDSAT of each device at 1.62 V, least over every corner and temperature.
 | N1 | N1 branch | 0.437 | sf, 125 C, 1.62 V |
 | P3 | copy | 0.617 | ss_rlow, 125 C, 1.62 V |
 | load | copy | 0.510 | sf, 125 C, 1.62 V |
+
+## Start-up branch
+
+An operating point of the cell with its diode loads was run at the 63 conditions of startup_branch_current, 7 corners at -40, 27, 125 C and 1.62, 1.8, 1.98 V. The branch current is the sum of the sense and inject currents, which VSSSU carries.
+
+| Corner | Greatest branch current (uA) | Where | SU (mV) | VN (mV) | Inject (pA) |
+|---|---|---|---|---|---|
+| tt | 0.576 | -40 C, 1.98 V | 18.0 | 694.4 | 0.00037 |
+| ss_rhigh | 0.526 | -40 C, 1.98 V | 20.8 | 700.1 | 0.000209 |
+| ff_rlow | 0.636 | -40 C, 1.98 V | 15.4 | 691.9 | 0.000657 |
+| ss_rlow | 0.526 | -40 C, 1.98 V | 14.0 | 723.4 | 0.000163 |
+| ff_rhigh | 0.636 | -40 C, 1.98 V | 22.5 | 669.0 | 0.000857 |
+| sf | 0.519 | -40 C, 1.98 V | 14.8 | 667.6 | 0.00104 |
+| fs | 0.636 | -40 C, 1.98 V | 22.1 | 721.2 | 0.000135 |
+
+The greatest branch current of all is 0.636 uA at ff_rlow, -40 C, 1.98 V, against the limit of 1 uA. At the cold, high-supply crossings, -40 C and 1.98 V, the sense device holds SU at 22.5 mV at most, at ff_rhigh, where the inject device draws 0.000857 pA.
