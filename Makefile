@@ -1,16 +1,12 @@
 KIT ?= sky130
 BUILD := build/$(KIT)
 
-# SG13G2 has its two arrays so far.  Its core and top cell come with the
-# cascoded loop and the rppd strips.
-CELLS_sky130 := powkeel_nmos_array powkeel_pmos_array powkeel_bias_core powkeel_bias
-CELLS_sg13g2 := powkeel_nmos_array powkeel_pmos_array
-CELLS := $(CELLS_$(KIT))
+CELLS := powkeel_nmos_array powkeel_pmos_array powkeel_bias_core powkeel_bias
+SCHEMATICS := $(CELLS)
 
-# The SG13G2 core is netlisted before it is drawn.
-SCHEMATICS_sg13g2 := powkeel_bias_core
-SCHEMATICS := $(CELLS) $(SCHEMATICS_$(KIT))
-BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos
+# The cascoded SG13G2 loop has a bias resistor of its own.
+BLOCKS_sg13g2 := powkeel_bias_strips
+BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos $(BLOCKS_$(KIT))
 CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
 CASE_BUILD := $(BUILD)/cases
 PYTHON_EXE ?= python3
@@ -23,7 +19,7 @@ MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-ifeq ($(CELLS),)
+ifeq ($(MAGICRC_$(KIT)),)
 $(error KIT=$(KIT) is not a kit of this project, use sky130 or sg13g2)
 endif
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
@@ -40,7 +36,8 @@ LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
 all: signoff
 
-# The start-up study needs the core, which SG13G2 does not have yet.
+# The start-up study runs the start-up bench, which has no SG13G2 loads
+# yet.
 STARTUP_sky130 := startup
 build: netlists layouts $(STARTUP_$(KIT))
 
@@ -84,7 +81,9 @@ fit:
 # NETLISTS
 netlists: $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym) $(BUILD)/sizes.tcl
+# A netlist expands the schematics of its subcells, so it follows all of
+# them.
+$(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym xschem/$(KIT)/*.sch) $(BUILD)/sizes.tcl
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
 	rm -f $@
 	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
@@ -99,21 +98,29 @@ $(BUILD)/mag/powkeel_bias_core.mag: $(BLOCKS:%=$(BUILD)/mag/%.mag) \
 	$(BUILD)/mag/powkeel_nmos_array.mag $(BUILD)/mag/powkeel_pmos_array.mag
 $(BUILD)/mag/powkeel_bias.mag: $(BUILD)/mag/powkeel_bias_core.mag
 
-$(BUILD)/mag/%.mag: layout/%.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
+# Magic writes rppd without EXTBlock (111/0), which both LVS decks need
+# to find the resistor in a GDS, so a KLayout step adds it to every SG13G2
+# GDS.
+GDS_STEP_sg13g2 = $(PYTHON_EXE) scripts/extblock.py
+GDS_STEP = $(GDS_STEP_$(KIT))
+
+$(BUILD)/mag/%.mag: layout/%.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY) scripts/extblock.py
 	rm -f $@
 	KIT=$(KIT) CELLS=$* $(MAGIC) layout/build.tcl </dev/null >$(BUILD)/layout_$*.log 2>&1 \
 		|| { tail -n 30 $(BUILD)/layout_$*.log >&2; exit 1; }
 	@test -s $@ || { tail -n 30 $(BUILD)/layout_$*.log >&2; echo "Magic wrote no $@" >&2; exit 1; }
+	$(if $(GDS_STEP),$(GDS_STEP) $(BUILD)/gds/$*.gds || { rm -f $@; exit 1; })
 
 # LIBRARY CASES
 cases: $(CASES:%=$(CASE_BUILD)/mag/%.mag) $(CASES:%=$(CASE_BUILD)/netlist/%.spice)
 
-$(CASE_BUILD)/mag/%.mag: tests/cases/library.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY)
+$(CASE_BUILD)/mag/%.mag: tests/cases/library.tcl layout/build.tcl $(BUILD)/sizes.tcl $(LIBRARY) scripts/extblock.py
 	@mkdir -p $(CASE_BUILD)
 	rm -f $@
 	KIT=$(KIT) CELLS=$* SOURCE=tests/cases/library.tcl OUT=$(CASE_BUILD) $(MAGIC) layout/build.tcl </dev/null >$(CASE_BUILD)/layout_$*.log 2>&1 \
 		|| { tail -n 30 $(CASE_BUILD)/layout_$*.log >&2; exit 1; }
 	@test -s $@ || { tail -n 30 $(CASE_BUILD)/layout_$*.log >&2; echo "Magic wrote no $@" >&2; exit 1; }
+	$(if $(GDS_STEP),$(GDS_STEP) $(CASE_BUILD)/gds/$*.gds || { rm -f $@; exit 1; })
 
 $(CASES:%=$(CASE_BUILD)/netlist/%.spice) &: tests/cases/netlist.tcl tests/cases/library.tcl sizing/spice.tcl $(LIBRARY)
 	tclsh tests/cases/netlist.tcl $(KIT) $(CASE_BUILD)/netlist
@@ -122,9 +129,7 @@ $(CASES:%=$(CASE_BUILD)/netlist/%.spice) &: tests/cases/netlist.tcl tests/cases/
 # Every built cell that holds transistors, and the library cases.  The
 # resistor strips hold none, and the check refuses a cell without gates, so
 # they are checked inside the core.
-MATCHED_sky130 := $(CELLS) powkeel_startup_nmos powkeel_startup_pmos
-MATCHED_sg13g2 := $(CELLS)
-MATCHED := $(MATCHED_$(KIT))
+MATCHED := $(CELLS) powkeel_startup_nmos powkeel_startup_pmos
 
 matching: layouts cases
 	$(PYTHON_EXE) checks/matching.py --kit $(KIT) $(MATCHED:%=$(BUILD)/gds/%.gds) $(CASES:%=$(CASE_BUILD)/gds/%.gds)

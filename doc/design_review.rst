@@ -194,10 +194,18 @@ covered by runs on the SKY130 cell.
        end) and 12 um on SG13G2, read at VSSSU, and a sense device sized
        at the cold, high-supply crossing (4/1 cured the trial).
      - The ``startup_branch_current`` row at every condition, and the
-       half-on inject case of finding 5.
+       half-on inject case of finding 5. On SG13G2 the first cover is the
+       start-up branch table of ``sizing/sg13g2.report.md``, a schematic
+       run of the branch current at all 63 conditions of the row, with
+       ``tests/branch.test``. The same table stands in
+       ``sizing/sky130.report.md``.
      - Drawn on SKY130 as two 0.42/15 gates in series, since the model
-       bins end at 20 um, with a 2/1 sense device. ``benches/startup.sp``
-       and the SG13G2 branch are open items.
+       bins end at 20 um, with a 2/1 sense device. Drawn on SG13G2 as two
+       0.3/12 gates in series, since the library contacts no finger
+       narrower than 0.3 um there, with a 4/1 sense device. The SG13G2
+       table reads 0.759 uA at most (ff_rwcs, -40 C, 1.32 V) with SU at
+       12 mV or less at -40 C and 1.32 V. The SG13G2 row after extraction
+       waits for the SG13G2 benches.
    * - 14
      - With capacitance-only extraction the library ratio row read
        -2e-11 %, so it passed an array with no dummies, centroid or ring.

@@ -42,8 +42,9 @@ def parse_pair(text):
     return cell, gds, netlist
 
 
-# Magic names the top cell after the path of its .mag file, so the copy
-# takes the cell name that the schematic subcircuit carries.
+# The kit's deck reads the copy, whose one top cell carries the name of
+# the schematic subcircuit.  A top cell named after a .mag path, as Magic
+# writes it after saving under that path, is renamed there.
 def write_layout_copy(cell, gds, copy):
     if not gds.is_file():
         raise Unjudged(f"no GDS at {gds}")
@@ -89,8 +90,13 @@ def log_verdict(log):
     return matches == 1
 
 
+# Devices of a circuit and of every subcircuit it places, since a top cell
+# may hold nothing but its core.
 def device_count(circuit):
-    return sum(1 for _ in circuit.each_device())
+    count = sum(1 for _ in circuit.each_device())
+    for child in circuit.each_subcircuit():
+        count += device_count(child.circuit_ref())
+    return count
 
 
 # The log line alone would pass an empty layout against an empty

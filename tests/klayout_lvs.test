@@ -59,21 +59,25 @@ proc verdicts {result} {
     return [list $code $found]
 }
 
-# A copy of the NMOS array's netlist without the unit of the given name.
-proc without_unit {unit} {
+# A copy of a cell's netlist without the device of the given name.
+proc netlist_without {cell device} {
     global work
-    set handle [open [netlist powkeel_nmos_array]]
+    set handle [open [netlist $cell]]
     set lines [split [read $handle] \n]
     close $handle
-    set kept [lsearch -all -inline -not -glob $lines "$unit *"]
+    set kept [lsearch -all -inline -not -glob $lines "$device *"]
     if {[llength $kept] != [llength $lines] - 1} {
-        error "without_unit: no single unit $unit in the NMOS netlist"
+        error "netlist_without: no single device $device in the netlist of $cell"
     }
-    set path [file join $work without_$unit.spice]
+    set path [file join $work ${cell}_without_$device.spice]
     set handle [open $path w]
     puts $handle [join $kept \n]
     close $handle
     return $path
+}
+
+proc without_unit {unit} {
+    return [netlist_without powkeel_nmos_array $unit]
 }
 
 # BUILT ARRAYS
@@ -87,7 +91,17 @@ test log-in-run-folder "the printed log is in the cell's run folder" -body {
     list $code [file exists $log] [file dirname $log]
 } -result [list 0 1 [file join $work folder powkeel_pmos_array]]
 
+# The top cell holds nothing but its core, so its devices are counted
+# through the subcircuits.
+test top-match "the SG13G2 top cell matches through its core" -body {
+    run_lvs top [pair powkeel_bias]
+} -match glob -result {0 {{powkeel_bias: match, log *powkeel_bias.log}}}
+
 # MISMATCHES
+test bias-strip-removed "a core netlist short of one strip of the bias resistor fails" -body {
+    run_lvs bias_strip [pair powkeel_bias_core [netlist_without powkeel_bias_core RRB2]]
+} -match glob -result {1 {{powkeel_bias_core: no match, log *}}}
+
 test unit-removed "an NMOS netlist short of one N2 unit fails" -body {
     run_lvs unit_removed [pair powkeel_nmos_array [without_unit MMN2D]]
 } -match glob -result {1 {{powkeel_nmos_array: no match, log *}}}
@@ -122,6 +136,20 @@ for name in ('powkeel_nmos_array', 'spare'):
 layout.write(sys.argv\[1\])" $path
     run_lvs two_tops $path:[netlist powkeel_nmos_array]
 } -match glob -result {2 {{powkeel_nmos_array: not judged, * has 2 top cells, not one}}}
+
+# The kit drops an empty subcircuit, so nothing is paired with the top
+# cell.
+test top-empty-core "a top cell whose core holds no device is not judged" -body {
+    set path [file join $work empty_core.spice]
+    set handle [open $path w]
+    puts $handle ".subckt powkeel_bias VDD VSS IOUT1 IOUT2 IOUT3 IOUT4
+xcore VDD VSS VSS VP VP VN IOUT1 IOUT2 IOUT3 IOUT4 powkeel_bias_core
+.ends
+.subckt powkeel_bias_core VDD VSS VSSSU VPD VP VN IOUT1 IOUT2 IOUT3 IOUT4
+.ends"
+    close $handle
+    run_lvs empty_core [pair powkeel_bias $path]
+} -match glob -result {2 {{powkeel_bias: not judged, * pairs no schematic circuit with powkeel_bias}}}
 
 test kit-script-missing "a kit without run_lvs.py is not judged" -body {
     set kits $::env(PDK_ROOT)

@@ -31,6 +31,7 @@ C {lab_pin.sym} 100 10 0 0 {name=lxnmosVRES lab=VRES}
 C {lab_pin.sym} 100 30 0 0 {name=lxnmosVSENSE lab=VSS}
 C {lab_pin.sym} 100 50 0 0 {name=lxnmosVSS lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 -20 0 0 {name=R1
+value="tcleval([expr $sizes(r_ohm) / $sizes(resistor_strips)])"
 w="tcleval($sizes(resistor_w_spice))"
 l="tcleval($sizes(resistor_l_spice))"
 model=rppd
@@ -42,6 +43,7 @@ m=1
 C {lab_pin.sym} 500 -50 0 0 {name=lR1P lab=VRES}
 C {lab_pin.sym} 500 10 0 0 {name=lR1M lab=RMID}
 C {sg13g2_pr/rppd.sym} 500 80 0 0 {name=R2
+value="tcleval([expr $sizes(r_ohm) / $sizes(resistor_strips)])"
 w="tcleval($sizes(resistor_w_spice))"
 l="tcleval($sizes(resistor_l_spice))"
 model=rppd
@@ -53,6 +55,7 @@ m=1
 C {lab_pin.sym} 500 50 0 0 {name=lR2P lab=RMID}
 C {lab_pin.sym} 500 110 0 0 {name=lR2M lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 -220 0 0 {name=RB1
+value="tcleval([expr $sizes(bias_ohm) / $sizes(bias_strips)])"
 w="tcleval($sizes(bias_w_spice))"
 l="tcleval($sizes(bias_l_spice))"
 model=rppd
@@ -64,6 +67,7 @@ m=1
 C {lab_pin.sym} 500 -250 0 0 {name=lRB1P lab=VNC}
 C {lab_pin.sym} 500 -190 0 0 {name=lRB1M lab=BMID}
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=RB2
+value="tcleval([expr $sizes(bias_ohm) / $sizes(bias_strips)])"
 w="tcleval($sizes(bias_w_spice))"
 l="tcleval($sizes(bias_l_spice))"
 model=rppd
@@ -74,7 +78,7 @@ m=1
 }
 C {lab_pin.sym} 500 -150 0 0 {name=lRB2P lab=BMID}
 C {lab_pin.sym} 500 -90 0 0 {name=lRB2M lab=VN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -20 0 0 {name=MPU
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MPU1
 l="tcleval($sizes(pullup_l_spice))"
 w="tcleval($sizes(pullup_w_spice))"
 ng=1
@@ -82,11 +86,24 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 10 2 0 {name=lMPUD lab=SU}
-C {lab_pin.sym} 680 -20 0 0 {name=lMPUG lab=VSS}
-C {lab_pin.sym} 720 -50 2 0 {name=lMPUS lab=VDD}
+C {lab_pin.sym} 720 -90 2 0 {name=lMPU1D lab=PU}
+C {lab_pin.sym} 680 -120 0 0 {name=lMPU1G lab=VSS}
+C {lab_pin.sym} 720 -150 2 0 {name=lMPU1S lab=VDD}
+N 720 -120 760 -120 {lab=VDD}
+C {lab_pin.sym} 760 -120 2 0 {name=lMPU1B lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -20 0 0 {name=MPU2
+l="tcleval($sizes(pullup_l_spice))"
+w="tcleval($sizes(pullup_w_spice))"
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 10 2 0 {name=lMPU2D lab=SU}
+C {lab_pin.sym} 680 -20 0 0 {name=lMPU2G lab=VSS}
+C {lab_pin.sym} 720 -50 2 0 {name=lMPU2S lab=PU}
 N 720 -20 760 -20 {lab=VDD}
-C {lab_pin.sym} 760 -20 2 0 {name=lMPUB lab=VDD}
+C {lab_pin.sym} 760 -20 2 0 {name=lMPU2B lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MSENSE
 l="tcleval($sizes(startup_l_spice))"
 w="tcleval($sizes(startup_w_spice))"
