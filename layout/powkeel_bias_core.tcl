@@ -43,7 +43,6 @@ proc core_track {block net} {
 # A metal3 line at x that drops onto the track of its net in each of the
 # given blocks.  Returns the centres of the drops.
 proc core_line {x net blocks {extra {}}} {
-    set half [expr {[powkeel::rule line_width] / 2}]
     set drops $extra
     foreach block $blocks {
         lassign [core_track $block $net] y1 y2 tx1 tx2
@@ -55,6 +54,12 @@ proc core_line {x net blocks {extra {}}} {
         powkeel::via2_at $x $y
         lappend drops $y
     }
+    return [core_riser $x $drops]
+}
+
+# A metal3 line at x from the lowest to the highest of drops.
+proc core_riser {x drops} {
+    set half [expr {[powkeel::rule line_width] / 2}]
     set drops [lsort -integer $drops]
     powkeel::draw [powkeel::layer metal3] [expr {$x - $half}] [expr {[lindex $drops 0] - $half}] \
         [expr {$x + $half}] [expr {[lindex $drops end] + $half}]
@@ -72,20 +77,17 @@ proc core_port {block net index x} {
 # A metal2 stub from each block's track of net to x, in the gap between
 # the two, and a metal3 line at x that joins the stubs.
 proc core_bridge {net left right x} {
-    set half [expr {[powkeel::rule line_width] / 2}]
     set drops {}
-    foreach block [list $left $right] end {3 2} {
+    foreach block [list $left $right] side {right left} {
         lassign [core_track $block $net] y1 y2 tx1 tx2
-        set from [expr {$end == 3 ? $tx2 - 500 : $tx1 + 500}]
+        set from [expr {$side eq "right" ? $tx2 - 500 : $tx1 + 500}]
         powkeel::draw [powkeel::layer metal2] [expr {min($from, $x)}] $y1 [expr {max($from, $x)}] $y2
         set y [expr {($y1 + $y2) / 2}]
         set y [expr {$y - $y % 5}]
         powkeel::via2_at $x $y
         lappend drops $y
     }
-    set drops [lsort -integer $drops]
-    powkeel::draw [powkeel::layer metal3] [expr {$x - $half}] [expr {[lindex $drops 0] - $half}] \
-        [expr {$x + $half}] [expr {[lindex $drops end] + $half}]
+    core_riser $x $drops
 }
 
 # The PMOS array spans the top.  Under it the NMOS array sits over the
