@@ -5,8 +5,9 @@ with common-centroid placement, end dummies tied to a rail, guard rings, and
 poly-resistor strips with dummy strips and Kelvin taps.
 We prove it with a self-biased beta-multiplier bias cell that gives four
 copies of a 20 uA reference, on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
-SKY130 has the whole cell. SG13G2 has its two arrays, the NMOS array with
-a cascode row, and the library cases so far.
+Both kits have the whole cell drawn, clean in DRC and LVS and extracted.
+SKY130 meets its specification after extraction. On SG13G2 the benches
+are not run yet, so its specification rows stay open.
 
 The library paints every shape from layers with the rules of the current kit.
 It uses none of Magic's device generators and no kit cell.
@@ -63,15 +64,16 @@ fails stands in `signoff/pending` with its reason.
 | `powkeel_bias_core` | the two arrays, the resistor strips and the start-up branch | VDD, VSS, VSSSU, VPD, VP, VN, IOUT1 to IOUT4 |
 | `powkeel_nmos_array` | N1 and the four N2 units as `D B B A B B D`, in a p+ ring to VSS | VN, VPD, VRES, VSENSE, VSS |
 | `powkeel_pmos_array` | P1 to P6 with two units each, P1 and P2 at the centre, in an n+ ring to VDD | VDD, VP, VPD, VN, IOUT1 to IOUT4 |
-| `powkeel_res_strips` | R as two res_high_po strips 1.41 um wide in series, a dummy strip at each side, in a p+ ring to VSS | VRES, VSENSE, VSS |
+| `powkeel_res_strips` | R as two poly strips in series, a dummy strip at each side, in a p+ ring to VSS | VRES, VSENSE, VSS |
+| `powkeel_bias_strips` | on SG13G2 only, the bias resistor of the cascode gates as two rppd strips, drawn as R is | VNC, VN, VSS |
 | `powkeel_startup_nmos` | the sense device on VN and the inject device on VP, with end dummies, in a p+ ring to VSS | SU, VP, VN, VSSSU, VSS |
-| `powkeel_startup_pmos` | the pull-up of SU, two 0.42/15 gates in series with the gate on VSS, in an n+ ring to VDD | SU, VSS, VDD |
+| `powkeel_startup_pmos` | the pull-up of SU, two gates in series with the gate on VSS, in an n+ ring to VDD | SU, VSS, VDD |
 
-`signoff/bias_sky130.toml` signs off the first four. The last three are
-blocks of the core and are checked as part of it. On SG13G2 the two
-arrays are drawn from the same sources, and `signoff/bias_sg13g2.toml`
-lists all four cells with the core and top cell not laid out yet. The
-SG13G2 NMOS array has a cascode row and two more nets (see SG13G2).
+`signoff/bias_KIT.toml` signs off the first four on each kit. The other
+blocks are checked as part of the core. On SKY130 R is two res_high_po
+strips 1.41 um wide and the pull-up two 0.42/15 gates. SG13G2 draws every
+cell from the same sources, with a cascode row and two more nets in the
+NMOS array and the rppd strips of the bias resistor (see SG13G2).
 
 VRES is the top of the source resistor under N2, and VSENSE is the Kelvin
 sense line at its ground end, which joins the source of N1. Every unit has
@@ -95,10 +97,13 @@ each block. VSS of the two columns meets on a metal2 bar under the cell.
 The ports leave on metal2 stubs at the right edge, where the top cell
 straps VPD to VP and VSSSU to VSS on metal1 and labels its own six ports.
 
-`make pictures` draws the layouts with `klayout -zz` and
-`scripts/layout_png.py`. The product cell's view is
-[build/sky130/powkeel_bias.png](build/sky130/powkeel_bias.png), which is
-made there and not committed.
+`make pictures` (and `make KIT=sg13g2 pictures`) draws the layouts with
+`klayout -zz` and `scripts/layout_png.py`. The views of the product cell
+are made there and not committed.
+
+| SKY130 | SG13G2 |
+|---|---|
+| ![powkeel_bias on SKY130](build/sky130/powkeel_bias.png) | ![powkeel_bias on SG13G2](build/sg13g2/powkeel_bias.png) |
 
 The resistor strips are joined at alternate ends by local interconnect over
 their heads, strapped on metal1 through two contact columns on each head.
@@ -442,7 +447,16 @@ step, the chosen sizes, the predicted extremes, the line-regulation budget
 VDS - VDSAT of every device at 1.62 V. The report is committed as
 `sizing/sky130.report.md` (`make report` copies it), and `signoff` fails
 its `rebuilt` check when the two differ. `beta.tcl -hand` writes the hand
-sizes without simulating.
+sizes and a short report that simulates only the start-up branch.
+
+The report ends with the start-up branch. An operating point of the
+flat cell runs at all 63 conditions of `startup_branch_current`, and the
+branch current is the sum of the sense and inject currents, which VSSSU
+carries. The sizing fails when it exceeds the row's limit anywhere. On
+SKY130 the greatest is 0.636 uA at ff_rlow, -40 C and 1.98 V.
+`tests/branch.test` covers the limit check and the choice of the worst
+place, refuses missing and garbled figures, and compares the pull-up
+current with a run of the pull-up alone at the SU that the study read.
 
 On SKY130 the report chooses 4 um NMOS units. At 2 um the worst line
 regulation was 2.93 %, at 3 um 2.35 % and at 4 um 2.06 %, all at sf and
@@ -489,7 +503,7 @@ gives Magic's box in internal units (`box_nm`) and reads it back with
 
 The benches do not run on SG13G2 yet, so `make KIT=sg13g2` writes the
 hand sizes of `beta.tcl -hand` for the loop that the line-regulation study
-chose (below). `sg13_lv_nmos` has so low a threshold that
+chose (below), with the report committed as `sizing/sg13g2.report.md`. `sg13_lv_nmos` has so low a threshold that
 a diode at the fit's weak-inversion current of 10 nA keeps less than
 4 UT across it, so the fit lifts the drain 0.2 V above the gate. The fit
 committed in `sizing/sg13g2.fit.tcl` gives these figures.
@@ -512,9 +526,9 @@ within 15 %.
 | N2 | 4 | 16/4 |
 | cascode row | 1 over N1, 4 over N2, four fingers each | 40/1 |
 | P1 to P6 | 2 each | 40/2 |
-| R | 2 strips | 2/19.21, 5034 ohm by hand, not drawn yet |
-| bias resistor of the cascode gates | 2 strips | 2/15.21, 4000 ohm, not drawn yet |
-| pull-up | 1 | 0.15/12 |
+| R | 2 strips | 2/19.21, 5034 ohm by hand |
+| bias resistor of the cascode gates | 2 strips | 2/15.21, 4000 ohm |
+| pull-up | 2 in series | 0.3/12 |
 | sense, inject | 1 each | 4/1 |
 
 ### Line regulation and the cascode row
@@ -533,7 +547,7 @@ A candidate qualifies when its worst line regulation is 2.25 % or less,
 a quarter of the limit in hand, and when some typical current between 18
 and 22 uA keeps all 63 conditions inside 10 to 40 uA with the currents
 scaled. Of those the study takes the least worst line regulation. The
-plain loops read 5.3 to 15.6 %, and lengthening P2 and the copies moves
+plain loops read 5.3 to 14.7 %, and lengthening P2 and the copies moves
 them by less than 0.2 %. The chosen loop is `cascode_4k`.
 
 - Every unit of N1 and N2 has a cascode unit of 40/1 above it, with the
@@ -577,22 +591,63 @@ cascode array on each kit, count its extracted devices and dummies on both
 rows, and read from the extraction that each cascode unit is centred over
 its own unit.
 
-The schematics of the two arrays and of the core are in `xschem/sg13g2/`,
-with the kit's `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` symbols. The
-core's schematic joins P2's drain to VNC and places the bias resistor as
-two rppd strips in series from VNC to VN. `make KIT=sg13g2` netlists it,
-although the core is not drawn yet, and `tests/netlist.test` reads both
-strip chains and the array pins from that netlist. `signoff run
-signoff/bias_sg13g2.toml` passes drc (the kit's KLayout deck), lvs and
-pex on both arrays and ends `SIGNOFF OPEN`. Its specification rows stand
-in `signoff/pending` until the benches and the cell exist.
+### The SG13G2 cell
+
+The schematics are in `xschem/sg13g2/`, with the kit's `sg13_lv_nmos`,
+`sg13_lv_pmos` and `rppd` symbols. The core's schematic joins P2's drain
+to VNC and places the bias resistor as two rppd strips in series from VNC
+to VN. The top cell's schematic is that of SKY130. `tests/netlist.test`
+reads both strip chains and the array pins from the core's netlist.
+
+The rppd strips come from `res_strips`, as on SKY130, with two changes
+that the kit's rules ask for.
+
+- The heads are plain GatPoly 0.43 um long. Magic writes the SalBlock
+  flush with the body, and Rppd.c holds every contact at exactly 0.20 um
+  from it, so each head carries one row of contacts across the strip.
+- A force or sense tap is half a row, 0.72 um of contacts on a 2 um strip.
+  A joint is a full row on each of its two heads under one metal1 bar, and
+  a dummy's heads reach the ring on metal1. A strip narrower than 0.88 um
+  has no room for two tap rows and is refused.
+
+Magic writes rppd without EXTBlock (111/0). Without it neither Magic's GDS
+reader nor the kit's LVS finds the resistor, while the kit's DRC deck
+passes. `scripts/extblock.py` therefore adds it to every SG13G2 GDS that
+the build writes, 0.18 um around each rppd body and its heads, as Rppd.d
+asks, and merged across the gaps between strips. It refuses a GDS that
+already holds EXTBlock. The strips are drawn with `b=0` (no bends), as
+CntB.h1 asks. `signoff/bias_sg13g2.toml` therefore judges the GDS, not
+the .mag file.
+
+The floorplan is that of SKY130. The bias strips sit beside R under the
+NMOS array, with a column of metal3 lines of their own for VNC, VN and
+VSS. The PMOS track of P2's drain carries VNC. The start-up row takes VN
+over the gap between it and the NMOS array, on a metal3 line between two
+metal2 stubs. The top cell is 6678.4 um2.
+
+`signoff run signoff/bias_sg13g2.toml` passes drc (the kit's KLayout
+deck), lvs and pex with wire resistance on all four cells, its rebuilt
+check of the sizing report and its two layout faults, and ends `SIGNOFF
+OPEN`. Its specification rows stand in `signoff/pending` until the
+benches run on SG13G2. The matching check passes on the core and the top
+cell, with four rings and four matched rows in each.
+
+The start-up branch was sized per design-review finding 13. The library
+contacts no finger narrower than 0.3 um on SG13G2, so the pull-up is two
+0.3/12 gates in series in place of a 0.15/12 gate. The sizing report's
+table gives 0.759 uA at most, at ff_rwcs, -40 C and 1.32 V, and the 4/1
+sense device holds SU at 11.7 mV at most at -40 C and 1.32 V.
 
 `make KIT=sg13g2 klayout-lvs` runs the kit's `run_lvs.py` in deep mode on
 every built SG13G2 cell against its xschem netlist, through
-`scripts/klayout_lvs.py`. Magic names the top cell of a GDS after the path
-of its .mag file, so the script first writes a copy with the top cell
-named as the cell. `run_lvs.py` exits 0 on a mismatch, so the script
-reads the verdict from the deck's log and confirms it in the `.lvsdb`.
+`scripts/klayout_lvs.py`. The script writes a copy of the GDS whose one
+top cell carries the cell's name. `run_lvs.py` exits 0 on a mismatch, so
+the script reads the verdict from the deck's log and confirms it in the
+`.lvsdb`, where the devices of a top cell are counted through its
+subcells. The kit's reader cannot parse the resistance expression that
+the rppd symbol writes into an LVS netlist, so each strip of the core's
+schematic carries its resistance from the sizes as a plain number. Neither
+LVS compares resistor bodies by value.
 
 | Exit code | Meaning |
 |---|---|
@@ -606,8 +661,16 @@ of four times the width. `tests/netlist.test` counts the devices of each
 array's schematic netlist on both kits and fails a multiplier or a finger
 count other than 1. On the layout side the tally tests count the
 extracted units of each array.
-`tests/klayout_lvs.test` runs the script on both arrays, on a schematic
-with one N2 unit left out, and on each unusable input.
+`tests/klayout_lvs.test` runs the script on both arrays and the top cell,
+on a schematic with one N2 unit left out, on a core without one strip of
+the bias resistor, and on each unusable input.
+
+`tests/layout_sg13g2.magic.test` draws rppd strips of two and three
+strips and reads them back from the extraction, with their dummies and
+the four taps. It runs the EXTBlock step on a written GDS and checks with
+KLayout that every body and its heads lie 0.18 um inside EXTBlock, and it
+refuses a strip under the kit's 0.5 um, a strip one grid step narrower
+than 0.88 um, a second pass of the step and a missing GDS.
 
 ## Layout of the repository
 
@@ -616,7 +679,7 @@ with one N2 unit left out, and on each unusable input.
 | `lib/powkeel/` | the Tcl package and one kit table per kit |
 | `checks/` | the matching check and its layer table per kit |
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
-| `scripts/` | the picture script and the wrapper of the SG13G2 kit's KLayout LVS |
+| `scripts/` | the picture script, the EXTBlock step of the SG13G2 build and the wrapper of the SG13G2 kit's KLayout LVS |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
