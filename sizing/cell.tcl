@@ -425,14 +425,13 @@ proc row_conditions {limits row} {
     return $conditions
 }
 
-# The cell with the kit's diode loads at one condition.  Its operating
-# point prints the current of the pull-up gate whose drain is SU, the
-# drain currents of the sense and inject devices, and the voltages at SU
-# and VN.
-proc branch_deck {kit design corner temp vdd} {
+# A deck of the flat cell at one corner and temperature, with VDD at vdd
+# and each copy feeding a diode-connected NMOS of the load size through a
+# 0 V ammeter, up to its control section.
+proc loaded_deck {kit design corner temp vdd title} {
     set nmos [dict get $kit spice nmos]
     set size "W=[spice_length $kit [dict get $design load_w]] L=[spice_length $kit [dict get $design load_l]]"
-    set deck "start-up branch at [dict get $corner name], $temp C, $vdd V\n"
+    set deck "$title\n"
     append deck [corner_header $kit $corner]
     append deck ".temp $temp\n"
     append deck "VDD vdd 0 $vdd\n"
@@ -442,6 +441,15 @@ proc branch_deck {kit design corner temp vdd} {
         append deck "VAM$copy iout$copy load$copy 0\n"
         append deck "XL$copy load$copy load$copy 0 0 $nmos $size\n"
     }
+    return $deck
+}
+
+# The cell with the kit's diode loads at one condition.  Its operating
+# point prints the current of the pull-up gate whose drain is SU, the
+# drain currents of the sense and inject devices, and the voltages at SU
+# and VN.
+proc branch_deck {kit design corner temp vdd} {
+    set deck [loaded_deck $kit $design $corner $temp $vdd "start-up branch at [dict get $corner name], $temp C, $vdd V"]
     append deck ".control\nop\n"
     set vectors [list \
         pullup_id [device_vector $kit x1.xpu[dict get $design pullup_series] pmos id] \

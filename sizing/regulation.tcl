@@ -27,18 +27,7 @@ proc study_deck {kit design corner temp supplies {operating ""}} {
     if {$operating eq ""} {
         set operating [lindex $supplies 0]
     }
-    set nmos [dict get $kit spice nmos]
-    set size "W=[spice_length $kit [dict get $design load_w]] L=[spice_length $kit [dict get $design load_l]]"
-    set deck "topology study at [dict get $corner name], $temp C\n"
-    append deck [corner_header $kit $corner]
-    append deck ".temp $temp\n"
-    append deck "VDD vdd 0 $operating\n"
-    append deck "X1 vdd 0 iout1 iout2 iout3 iout4 powkeel_bias\n"
-    append deck [cell_netlist $kit $design]
-    for {set copy 1} {$copy <= 4} {incr copy} {
-        append deck "VAM$copy iout$copy load$copy 0\n"
-        append deck "XL$copy load$copy load$copy 0 0 $nmos $size\n"
-    }
+    set deck [loaded_deck $kit $design $corner $temp $operating "topology study at [dict get $corner name], $temp C"]
     append deck ".control\nop\n"
     foreach {device instance type} [study_devices $design] {
         foreach quantity {vds vdsat gds id} {
