@@ -41,7 +41,9 @@ namespace eval ::powkeel::kit {
     # between the heads, and the model adds the heads itself.  The heads are
     # plain GatPoly, on which Magic writes SalBlock flush with the body, and
     # their contacts lie in one row across the strip, since Rppd.c holds
-    # every contact at exactly 0.20 um from the SalBlock.
+    # every contact at exactly 0.20 um from the SalBlock.  Magic cuts each
+    # row into square contacts and draws no ContBar, as the kit's own rppd
+    # generator does with 'bar 0', whose bars would miss CntB.h1.
     dict set sg13g2 layer resistor ppolyres
     dict set sg13g2 layer resistor_head polysilicon
     dict set sg13g2 layer resistor_contact pcontact

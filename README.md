@@ -615,9 +615,11 @@ reader nor the kit's LVS finds the resistor, while the kit's DRC deck
 passes. `scripts/extblock.py` therefore adds it to every SG13G2 GDS that
 the build writes, 0.18 um around each rppd body and its heads, as Rppd.d
 asks, and merged across the gaps between strips. It refuses a GDS that
-already holds EXTBlock. The strips are drawn with `b=0` (no bends), as
-CntB.h1 asks. `signoff/bias_sg13g2.toml` therefore judges the GDS, not
-the .mag file.
+already holds EXTBlock. `signoff/bias_sg13g2.toml` therefore judges the
+GDS, not the .mag file. Magic cuts each contact row into square contacts
+and draws no contact bar, as the kit's own rppd generator does with
+`bar 0`, whose bars would miss the metal1 enclosure of CntB.h1. The
+netlist's `b=0` gives each strip no bend.
 
 The floorplan is that of SKY130. The bias strips sit beside R under the
 NMOS array, with a column of metal3 lines of their own for VNC, VN and
