@@ -625,7 +625,7 @@ The floorplan is that of SKY130. The bias strips sit beside R under the
 NMOS array, with a column of metal3 lines of their own for VNC, VN and
 VSS. The PMOS track of P2's drain carries VNC. The start-up row takes VN
 over the gap between it and the NMOS array, on a metal3 line between two
-metal2 stubs. The top cell is 6678.4 um2.
+metal2 stubs. The top cell's area is given under CI figures.
 
 `signoff run signoff/bias_sg13g2.toml` passes drc (the kit's KLayout
 deck), lvs and pex with wire resistance on all four cells, its rebuilt
@@ -691,7 +691,24 @@ than 0.88 um, a second pass of the step and a missing GDS.
 
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit c07745b,
+The latest timed run was `.ci/run` on a clean clone of commit 48d99df,
+with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
+the 8-core machine of this session. It passed in 1553 s, of which
+`make test` took 1552 s, with 336 own tests. It added the SG13G2 core and
+top cell, the EXTBlock step, the start-up branch table of both sizing
+reports and their tests.
+
+- `signoff/bias_sg13g2.toml` ended `SIGNOFF OPEN`, with drc, lvs and pex
+  passed on all four cells, its rebuilt check of the sizing report and its
+  two layout faults. `powkeel_bias` is 6678.4 um2. The kit's KLayout LVS
+  matched all four cells, and the matching check passed on them and on
+  the two start-up blocks.
+- `signoff/bias_sky130.toml` ended `SIGNOFF PASS`, with every row as in
+  the run of commit c07745b below.
+- `signoff/cases_sky130.toml` ended `SIGNOFF OPEN` with only the listed
+  `rail_narrow` miss, and `signoff/cases_sg13g2.toml` `SIGNOFF PASS`.
+
+The run before it was `.ci/run` on a clean clone of commit c07745b,
 with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
 the 8-core machine of this session. It passed, and `make test` took
 1301 s of it with 303 own tests. It added the line-regulation study's
