@@ -528,20 +528,12 @@ proc branch_check {results limits row} {
     if {[llength $results] == 0} {
         error "sizing: the start-up branch was run at no condition"
     }
-    set past 0
-    set worst ""
-    foreach result $results {
-        set current [dict get [lindex $result 3] branch]
-        if {$current * 1e6 > $limit} {
-            incr past
-            if {$worst eq "" || $current > [dict get [lindex $worst 3] branch]} {
-                set worst $result
-            }
-        }
-    }
-    if {$past > 0} {
-        lassign $worst corner temp vdd figures
-        error "sizing: the start-up branch carries [format %.4f [expr {[dict get $figures branch] * 1e6}]] uA at $corner, $temp C, $vdd V, over the $limit uA of $row, and exceeds it at $past of [llength $results] conditions"
+    lassign [extreme $results branch greatest] current corner temp vdd
+    if {$current * 1e6 > $limit} {
+        set past [llength [lmap result $results {
+            expr {[dict get [lindex $result 3] branch] * 1e6 > $limit ? 1 : [continue]}
+        }]]
+        error "sizing: the start-up branch carries [format %.4f [expr {$current * 1e6}]] uA at $corner, $temp C, $vdd V, over the $limit uA of $row, and exceeds it at $past of [llength $results] conditions"
     }
 }
 
@@ -557,17 +549,13 @@ proc branch_section {results limits row} {
     lappend lines "## Start-up branch" ""
     lappend lines "An operating point of the cell with its diode loads was run at the [llength $results] conditions of $row, [llength $corners] corners at [join $temps {, }] C and [join $supplies {, }] V. The branch current is the sum of the sense and inject currents, which VSSSU carries." ""
     lappend lines "| Corner | Greatest branch current (uA) | Where | SU (mV) | VN (mV) | Inject (pA) |" "|---|---|---|---|---|---|"
-    set greatest ""
     foreach result [branch_worst $results] {
         lassign $result corner temp vdd figures
         lappend lines [format "| %s | %.3f | %s C, %s V | %.1f | %.1f | %.3g |" $corner \
             [expr {[dict get $figures branch] * 1e6}] $temp $vdd [expr {[dict get $figures su] * 1e3}] \
             [expr {[dict get $figures vn] * 1e3}] [expr {[dict get $figures inject] * 1e12}]]
-        if {$greatest eq "" || [dict get $figures branch] > [dict get [lindex $greatest 3] branch]} {
-            set greatest $result
-        }
     }
-    lassign $greatest corner temp vdd figures
+    lassign [extreme $results branch greatest] greatest corner temp vdd
     set cold [lindex $temps 0]
     set high [lindex $supplies end]
     set highest ""
@@ -579,6 +567,6 @@ proc branch_section {results limits row} {
         }
     }
     lassign $highest su_corner - - su_figures
-    lappend lines "" "The greatest branch current of all is [format %.3f [expr {[dict get $figures branch] * 1e6}]] uA at $corner, $temp C, $vdd V, against the limit of [limit_of $limits $row max] uA. At the cold, high-supply crossings, $cold C and $high V, the sense device holds SU at [format %.1f [expr {[dict get $su_figures su] * 1e3}]] mV at most, at $su_corner, where the inject device draws [format %.3g [expr {[dict get $su_figures inject] * 1e12}]] pA."
+    lappend lines "" "The greatest branch current of all is [format %.3f [expr {$greatest * 1e6}]] uA at $corner, $temp C, $vdd V, against the limit of [limit_of $limits $row max] uA. At the cold, high-supply crossings, $cold C and $high V, the sense device holds SU at [format %.1f [expr {[dict get $su_figures su] * 1e3}]] mV at most, at $su_corner, where the inject device draws [format %.3g [expr {[dict get $su_figures inject] * 1e12}]] pA."
     return $lines
 }
