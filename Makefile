@@ -27,8 +27,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 # xschem needs a ~/.xschem folder, and an undo store in memory when several
 # run at once.
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
-XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
-	--tcl "set undo_type memory; set lvs_netlist 1; set top_subckt 1; source $(BUILD)/sizes.tcl"
+# Called with 1 for an LVS netlist and 0 for a simulation netlist.
+XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
+	--tcl "set undo_type memory; set lvs_netlist $(1); set top_subckt 1; source $(BUILD)/sizes.tcl"
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
@@ -36,31 +37,27 @@ LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
 all: signoff
 
-# The start-up study runs the start-up bench, which has no SG13G2 loads
-# yet.
-STARTUP_sky130 := startup
-build: netlists layouts $(STARTUP_$(KIT))
+build: netlists layouts startup
 
 # SIZING
 sizes: $(BUILD)/sizes.tcl
 
 # The sizing runs ngspice on the dc bench, SIZING_JOBS decks at a time,
-# and writes its report beside the sizes.  SG13G2 has no benches of its own
-# yet, so its sizes are the hand sizes of the loop that the line-regulation
-# study chose.
+# and writes its report beside the sizes.  It also writes the kit's cells
+# of the benches, the diode load and the live state, which the sign-off
+# configurations include.
 SIZING_JOBS ?= 2
-SIZING_FLAGS_sg13g2 := -hand
 
-$(BUILD)/sizes.tcl: sizing/beta.tcl sizing/cell.tcl sizing/choices.tcl sizing/topologies.tcl sizing/spice.tcl sizing/$(KIT).fit.tcl \
+$(BUILD)/sizes.tcl $(BUILD)/bench.spice &: sizing/beta.tcl sizing/cell.tcl sizing/choices.tcl sizing/topologies.tcl sizing/spice.tcl sizing/$(KIT).fit.tcl \
 	signoff/bias_$(KIT).limits.toml benches/dc.sp benches/dc_figures.tcl benches/figures.tcl benches/wrdata.tcl $(LIBRARY)
-	tclsh sizing/beta.tcl $(KIT) -jobs $(SIZING_JOBS) $(SIZING_FLAGS_$(KIT))
+	tclsh sizing/beta.tcl $(KIT) -jobs $(SIZING_JOBS)
 
 # The start-up benches take their leakage resistor from this study of the
 # core without its start-up branch.
 startup: $(BUILD)/startup.spice
 
 $(BUILD)/startup.spice: sizing/startup.tcl sizing/cell.tcl sizing/spice.tcl benches/startup.sp benches/wrdata.tcl \
-	$(BUILD)/netlist/powkeel_bias_core.spice signoff/bias_$(KIT).limits.toml $(LIBRARY)
+	$(BUILD)/simulation/powkeel_bias_core.spice $(BUILD)/bench.spice signoff/bias_$(KIT).limits.toml $(LIBRARY)
 	tclsh sizing/startup.tcl $(KIT) -jobs $(SIZING_JOBS)
 
 # The reports are committed; copy them after a change of the sizing.
@@ -86,8 +83,20 @@ netlists: $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 $(BUILD)/netlist/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym xschem/$(KIT)/*.sch) $(BUILD)/sizes.tcl
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/netlist
 	rm -f $@
-	$(XSCHEM) -o $(BUILD)/netlist -N $*.spice $<
+	$(call XSCHEM,1) -o $(BUILD)/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# The start-up study simulates the core's schematic.  The SG13G2 LVS
+# netlist has bare M and R cards, which the kit's subcircuit models do not
+# take, so a simulation netlist is written beside it.  xschem comments out
+# the top .subckt of a simulation netlist and ends it with .end, so sed
+# restores the one and drops the other.
+$(BUILD)/simulation/%.spice: xschem/$(KIT)/%.sch $(wildcard xschem/$(KIT)/*.sym xschem/$(KIT)/*.sch) $(BUILD)/sizes.tcl
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(BUILD)/simulation
+	rm -f $@
+	$(call XSCHEM,0) -o $(BUILD)/simulation -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no simulation netlist for $*" >&2; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $@
 
 # LAYOUTS
 layouts: $(CELLS:%=$(BUILD)/mag/%.mag)

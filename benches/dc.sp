@@ -1,21 +1,21 @@
 DC figures of the bias cell with four diode loads
 
-* Each copy feeds a diode-connected 4/1 unit, taken as the receiving
-* mirror, through a 0 V ammeter.  The diodes return to SHIFT, which the
-* output-resistance sweep moves by 50 mV either way.
+* Each copy feeds bench_load, the kit's diode-connected NMOS taken as the
+* receiving mirror, through a 0 V ammeter.  The diodes return to SHIFT,
+* which the output-resistance sweep moves by 50 mV either way.
 VDD vdd 0 {vdd}
 VSHIFT shift 0 0
 X1 vdd 0 iout1 iout2 iout3 iout4 powkeel_bias
 
 * LOADS
 VAM1 iout1 load1 0
-XL1 load1 load1 shift 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL1 load1 load1 shift 0 bench_load
 VAM2 iout2 load2 0
-XL2 load2 load2 shift 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL2 load2 load2 shift 0 bench_load
 VAM3 iout3 load3 0
-XL3 load3 load3 shift 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL3 load3 load3 shift 0 bench_load
 VAM4 iout4 load4 0
-XL4 load4 load4 shift 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL4 load4 load4 shift 0 bench_load
 
 .control
 op

@@ -10,13 +10,13 @@ IPROBE 0 vpd 0 ac 0
 
 * LOADS
 VAM1 iout1 load1 0
-XL1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL1 load1 load1 0 0 bench_load
 VAM2 iout2 load2 0
-XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL2 load2 load2 0 0 bench_load
 VAM3 iout3 load3 0
-XL3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL3 load3 load3 0 0 bench_load
 VAM4 iout4 load4 0
-XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL4 load4 load4 0 0 bench_load
 
 .control
 * VOLTAGE INJECTION

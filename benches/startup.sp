@@ -11,17 +11,19 @@ RLEAK vn 0 {rleak}
 
 * LOADS
 VAM1 iout1 load1 0
-XL1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL1 load1 load1 0 0 bench_load
 VAM2 iout2 load2 0
-XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL2 load2 load2 0 0 bench_load
 VAM3 iout3 load3 0
-XL3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL3 load3 load3 0 0 bench_load
 VAM4 iout4 load4 0
-XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XL4 load4 load4 0 0 bench_load
 
-* The reference point starts near the live state, so that it is not the
-* zero state that the leakage makes possible.
-.nodeset v(vn)=0.8 v(vp)={vdd-1.2}
+* The reference point must be the live state, not the zero state that the
+* leakage makes possible.  It starts from a nodeset near the live state,
+* and RLEAK is opened for it, since a nodeset alone fell into the zero
+* state at some cold conditions.
+.nodeset v(vn)={live_vn} v(vp)={vdd-live_vsg}
 
 .control
 * Gear integration, because trapezoidal steps ring on the extracted
@@ -29,8 +31,11 @@ XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 option method=gear
 
 * REFERENCE POINT
+let leakage = @rleak[resistance]
+alter rleak resistance = 1e15
 op
 wrdata startup_op.txt i(vam1) i(vam2) i(vam3) i(vam4) i(vsu)
+alter rleak resistance = $&leakage
 
 * QUASI-STATIC SWEEP FROM 0 V
 let supply = v(vdd)

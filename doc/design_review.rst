@@ -10,10 +10,16 @@ close.
 Findings 1 to 9 come from the first round of the design review, which
 worked its cases by hand and with short schematic runs. Findings 10 to 14
 come from its second round, whose reviewer simulated the SG13G2 direction
-and the library cases at schematic level. Cases S1 and S2 come from a
-separate review of the plan, which read the plan and ran nothing. Both of
-its cases held for the plan when we worked them by hand, and both are now
-covered by runs on the SKY130 cell.
+and the library cases at schematic level. Findings 15 to 25 of the third
+round concern the datasheets, the crossing study, odd ratios in the
+library and the release, and have no row here yet. Finding 26 concerns the
+leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
+the plan, which read the plan and ran nothing. Both of its cases held for
+the plan when we worked them by hand, and both are now covered by runs on
+the cells of both kits.
+
+The figures of the extracted cells are those of the results tables in the
+README, from the CI run named there.
 
 .. list-table::
    :header-rows: 1
@@ -38,11 +44,12 @@ covered by runs on the SKY130 cell.
        without its branch at all 63 conditions under the leakage resistor,
        and ``bound-second-simulation`` in ``tests/startup.test`` checks its
        bound on the resistor with 10 ms transients at half and twice it.
-     - Built for SKY130. ``sizing/startup.tcl`` sizes the resistor at the
-       fast corners and 125 C (10 Mohm), and both fault entries are caught.
-       The supply sweep from 0 V reaches the live point without the branch
-       even where the zero state is a solution, so it cannot catch the
-       fault.
+     - Built for both kits. ``sizing/startup.tcl`` sizes the resistor at
+       the fast corners and 125 C (10 Mohm on both), and both fault entries
+       are caught on each kit. The supply sweep from 0 V reaches the live
+       point without the branch even where the zero state is a solution,
+       so it cannot catch the fault. On SG13G2 the ramp entry is caught at
+       -40 C only (finding 26).
    * - 2
      - The settle time read 0 us for a cell that never started, because the
        current stayed above 90 % of its own final value.
@@ -53,9 +60,10 @@ covered by runs on the SKY130 cell.
      - ``delayed-step``, ``never-rises`` and the other cases of
        ``tests/startup_figures.test``, which run the bench's own control
        section on a stand-in core of current sources with known answers.
-     - Built for SKY130. ``benches/startup_figures.tcl`` takes the reference
-       from the deck's operating point, started near the live state, and
-       fails when a copy's reference is under 10 uA. A copy without the
+     - Built for both kits. ``benches/startup_figures.tcl`` takes the
+       reference from the deck's operating point, taken with the leakage
+       resistor opened and started near the live state, and fails when a
+       copy's reference is under 10 uA. A copy without the
        crossing, or more than 2 % off at the end, reads the time to the end
        of the run, which lies past the row's limit, so the row fails on a
        value and a fault entry can see it.
@@ -71,22 +79,24 @@ covered by runs on the SKY130 cell.
        report's budget within 35 % of the extracted figure at the worst
        crossing.
      - Built for SKY130. The sizing tries 2, 3 and 4 um NMOS units and
-       takes 4 um, the first at 2.25 % or less in schematic runs. The row
-       passes on the extracted cell. On SG13G2 the line-regulation study
-       chose a cascode row over N1 and N2, drawn with ``cascode_array``.
-       The ``line_regulation`` row on the extracted SG13G2 cell waits for
-       its benches.
+       takes 4 um, the first at 2.25 % or less in schematic runs. On
+       SG13G2 the line-regulation study chose a cascode row over N1 and N2,
+       drawn with ``cascode_array``, and the budget there takes N2's lambda
+       through its cascode. The row passes on the extracted cells of both
+       kits, and ``line-budget-sky130`` and ``line-budget-sg13g2`` pass.
    * - 4
      - One square-root correction of R left Iout at 21.9 to 22.2 uA on
        SG13G2, or 17.5 to 18.2 uA from a low start.
      - medium
      - A secant iteration in log I against log R to within 1 % of the
        target, then strip quantisation and one more run, all in the report.
-     - ``cell-from-high`` and ``cell-from-low`` in ``tests/sizing.test``,
-       which iterate the cell from currents more than 40 % off each way to
-       within 1 %, and the ``secant-*`` tests on a known power law.
-     - Built for SKY130. ``sizing/beta.tcl`` iterates R on the dc bench and
-       lists every step in ``sizing/sky130.report.md``.
+     - ``cell-from-high``, ``cell-from-low``, ``sg13g2-from-high`` and
+       ``sg13g2-from-low`` in ``tests/sizing.test``, which iterate the cell
+       of each kit from currents more than 40 % off each way to within 1 %,
+       and the ``secant-*`` tests on a known power law.
+     - Built for both kits. ``sizing/beta.tcl`` iterates R on the dc bench
+       and lists every step in ``sizing/KIT.report.md``. On SG13G2 the hand
+       R of 5034 ohm gave 17.63 uA, and two more steps reached 19.87 uA.
    * - 5
      - An inject device left half on draws current from VP through P1, and
        the pull-up's supply cannot see it.
@@ -95,10 +105,13 @@ covered by runs on the SKY130 cell.
        branch current is read.
      - A bench case with the inject device forced half on, which must fail
        the 1 uA row.
-     - Built for SKY130. ``benches/startup.sp`` reads the branch current
-       at VSSSU. ``inject-half-on`` in ``tests/startup.test`` holds the
-       inject gate of the core's schematic 0.7 V above VSSSU and reads
-       4.1 uA against 0.36 uA without it.
+     - Built for both kits. ``benches/startup.sp`` reads the branch
+       current at VSSSU on each. ``inject-half-on`` in
+       ``tests/startup.test`` holds the inject gate of the SKY130 core's
+       schematic 0.7 V above VSSSU and reads 4.1 uA against 0.36 uA without
+       it. ``inject-half-on-sg13g2`` holds the SG13G2 inject gate 0.4 V
+       above VSSSU, near the threshold of sg13_lv_nmos, and reads 19.6 uA
+       against 0.45 uA.
    * - 6
      - Iout at the high extreme had about 4 % margin, and narrow resistor
        strips would push it past 40 uA.
@@ -109,9 +122,10 @@ covered by runs on the SKY130 cell.
        ``predicted-lowest`` in ``tests/figures.test``, which hold the
        report's extremes within 10 % of the extracted cell at the same
        crossings.
-     - Built for SKY130. R is two strips 1.41 um wide. The target comes
-       from the two extremes of all 63 conditions, and the row passes on
-       the extracted cell.
+     - Built for both kits. R is two strips 1.41 um wide on SKY130 and
+       2 um wide on SG13G2. The target comes from the two extremes of all
+       63 conditions and the own mismatch rows, the row passes on the
+       extracted cells, and ``predicted-*`` pass for both kits.
    * - 7
      - A loop probe where abs(T) never reaches 1, or a wrapped phase, gave a
        default or a margin off by 360 degrees.
@@ -122,9 +136,9 @@ covered by runs on the SKY130 cell.
        ``tests/loop_figures.test``. The bench's own control section runs on
        a loop of two transconductors with loading on both sides of the
        break, and gives the hand margin of 51.9 degrees.
-     - Built for SKY130. ``benches/loop.sp`` breaks the loop at the strap
-       by Tian's double injection, and the row passes on the extracted
-       core without a compensation capacitor.
+     - Built for both kits. ``benches/loop.sp`` breaks the loop at the
+       strap by Tian's double injection, and the row passes on the
+       extracted core of each kit without a compensation capacitor.
    * - 8
      - Simple mirrors reach about 4 Mohm on SKY130 against 5 Mohm, and the
        PMOS gate area alone nears the 2500 um2 area row.
@@ -132,15 +146,15 @@ covered by runs on the SKY130 cell.
      - None needed. The binding rows set the channel lengths, and the
        stretch rows are printed as measured.
      - The stretch rows as printed by ``signoff run``.
-     - Both rows are printed and missed on SKY130, by the figures in the
-       README.
+     - Both rows are printed and missed on both kits, by the figures in
+       the README.
    * - 9
      - The CI estimate left out a rebuild for each planted fault.
      - low
      - The first CI run is timed and its figure recorded.
      - The wall time of ``.ci/run`` recorded in the README.
-     - Recorded in the README for the bias cell with all four benches and
-       six fault entries, and for the library cases.
+     - Recorded in the README for both kits with all four benches and six
+       fault entries each, and for the library cases.
    * - 10
      - The SG13G2 loop with N2 cascoded and its gate 2 kOhm above VN read
        5.8 % (tt) and 9.8 % (ss) at 125 C, and 12.8 % at ss with low R, as
@@ -152,12 +166,13 @@ covered by runs on the SKY130 cell.
      - ``doc/sg13g2_line_regulation.md``, written by
        ``sizing/line_study.tcl`` over all 21 crossings with rppd's corners,
        and ``report-reproduced``, ``budget-against-simulation`` and
-       ``cascode-against-plain`` in ``tests/regulation.test``. Later the
+       ``cascode-against-plain`` in ``tests/regulation.test``, and the
        ``line_regulation`` row on the extracted SG13G2 cell.
-     - Study built. Its committed report chose, of 13 candidates, the
+     - Built. The study's committed report chose, of 13 candidates, the
        cascode row of 40/1 units over N1 and N2 with a 4 kOhm gate
-       resistor, at 1.615 % at worst (ss, low R, -40 C) in schematic runs. The SG13G2 cell and its benches
-       are open items.
+       resistor, at 1.615 % at worst (ss, low R, -40 C) in schematic runs.
+       The row passes on the extracted SG13G2 cell at every corner and
+       temperature.
    * - 11
      - No fixed cascode bias resistor kept every device 50 mV into
        saturation at 1.08 V. In the 2.0 % trial 20 of 21 crossings missed
@@ -183,8 +198,22 @@ covered by runs on the SKY130 cell.
        the target and the own mismatch rows inside it.
      - The sizing report's window and extremes against the simulated
        figures at one crossing, the ``iout_all`` row and the own mismatch
-       rows.
-     - Not built. The SG13G2 sizing is an open item.
+       rows. ``predicted-highest-sg13g2`` and ``predicted-lowest-sg13g2``
+       in ``tests/figures.test`` hold the report's extremes within 10 % of
+       the extracted cell at their crossings, ``own-rows-crossings-sg13g2``
+       holds the own rows at those crossings, and ``target-spread-*`` and
+       ``spread-*`` in ``tests/sizing.test`` check the target and the
+       mismatch shares against hand calculations.
+     - Built. The inversion level of SG13G2 was fixed by the
+       line-regulation study, which ran all 63 conditions with rppd's
+       corners for every candidate and refused a candidate without a
+       window. ``sizing/beta.tcl`` then finds the extremes of the chosen
+       loop over all 63 conditions, and 30 mismatch samples at the typical
+       corner give the shares that the own rows read. The target of 19.87
+       uA is centred between the least copy at the typical corner and the
+       greatest at the highest Iout, with a margin of 6.4 % in schematic
+       runs. ``iout_all`` and the four own mismatch rows pass on the
+       extracted cell.
    * - 13
      - A 0.42/10 pull-up draws 1.92 uA on SKY130 (ff, -40 C, 1.98 V), and
        a 1/1 sense device on SG13G2 let SU rise to 0.46 V, so the inject
@@ -204,8 +233,8 @@ covered by runs on the SKY130 cell.
        0.3/12 gates in series, since the library contacts no finger
        narrower than 0.3 um there, with a 4/1 sense device. The SG13G2
        table reads 0.759 uA at most (ff_rwcs, -40 C, 1.32 V) with SU at
-       12 mV or less at -40 C and 1.32 V. The SG13G2 row after extraction
-       waits for the SG13G2 benches.
+       9.9 mV or less at -40 C and 1.32 V. The ``startup_branch_current``
+       row passes on the extracted cells of both kits.
    * - 14
      - With capacitance-only extraction the library ratio row read
        -2e-11 %, so it passed an array with no dummies, centroid or ring.
@@ -224,7 +253,27 @@ covered by runs on the SKY130 cell.
        wide source tracks. The planted rail case reads below 0.5 % and stands as
        a listed miss. The matching check passes on the four cases and the
        bias cell's blocks, and judges rings, end dummies and the common
-       centroid of devices on one gate net. The SG13G2 cases are open.
+       centroid of devices on one gate net. ``signoff/cases_sg13g2.toml``
+       runs the same cases on SG13G2.
+   * - 26
+     - On SG13G2 a leakage resistor of the order of SKY130's held the zero
+       state of the branchless cell only at -40 C, and one that holds it
+       when hot (about 0.1 Mohm) would draw microamps from VN.
+     - medium
+     - The SG13G2 benches keep a leakage of the same order as SKY130's. The
+       kick row proves the branch at every condition, the ramp rows where
+       the zero state holds, and the start-up study lists those
+       conditions.
+     - ``sizing/sg13g2.startup.md``, whose table lists the conditions where
+       the core without its branch stays off through both ramps, and both
+       ``startup_open`` entries of ``signoff/bias_sg13g2.toml``.
+       ``bound-*`` in ``tests/startup.test`` check the bound's first peak
+       and its absence on written sweeps.
+     - Built. At the fast corners and 125 C the core drives current into
+       VN all the way up to its live state, so no resistor holds a zero
+       state there, and the study takes the least leakage of 10 Mohm. The
+       zero state holds at 12 of 63 conditions, and both ramps stay off at
+       all 21 conditions at -40 C, where the ramp entry is caught.
    * - S1
      - The only mismatch row compares two copies, which cancels every error
        of N1, N2, P1 and P2. One copy's own error is 2 p2 - 3 p1 + p3, about
@@ -237,10 +286,11 @@ covered by runs on the SKY130 cell.
        must leave room for them.
      - The rows ``iout_mismatch_typ_low``, ``iout_mismatch_typ_high``,
        ``iout_mismatch_extremes_low`` and ``iout_mismatch_extremes_high`` in
-       ``signoff/bias_sky130.toml``.
-     - Built for SKY130. Signoff takes one value a sample for a statistic,
-       so the least and greatest copy of each sample are judged. The rows
-       pass on the extracted cell.
+       ``signoff/bias_KIT.toml`` of each kit.
+     - Built for both kits. Signoff takes one value a sample for a
+       statistic, so the least and greatest copy of each sample are judged.
+       The sizing's target leaves room for the rows, and they pass on the
+       extracted cells.
    * - S2
      - Under the leakage resistor the zero state is a DC solution, so the
        reference ``.op`` of the start-up bench may land on it, and a cell that
@@ -250,7 +300,11 @@ covered by runs on the SKY130 cell.
        the measure fails when any copy's reference current is below 10 uA.
      - The settle measure on a deck whose output never rises, run with a
        reference that has two solutions.
-     - Built for SKY130. ``bare-core-fails`` in ``tests/startup.test`` runs
-       the bench on the core without its branch under the leakage resistor
-       at ss_rhigh, -40 C and 1.62 V. The reference point is live at
-       13.5 uA, and both settle rows fail because no copy rises.
+     - Built for both kits. On SG13G2 the nodeset alone led the reference
+       into the zero state at some cold conditions, so the bench opens the
+       leakage resistor for the reference point, where the zero state is
+       no solution. ``bare-core-fails`` and ``bare-core-fails-sg13g2`` in
+       ``tests/startup.test`` run the bench on the core without its branch
+       under the leakage resistor, at ss_rhigh, -40 C and 1.62 V on SKY130
+       and at tt, -40 C and 1.2 V on SG13G2. Each reference point is live,
+       and both settle rows fail because no copy rises.

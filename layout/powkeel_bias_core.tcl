@@ -125,7 +125,6 @@ proc build_powkeel_bias_core {} {
     lassign [dict get $nmos box] x1 y1 x2 y2
     set nmos [core_place $nmos 0 0]
     set nmos_height [expr {$y2 - $y1}]
-    set right [expr {$x2 - $x1 + $gap}]
     lassign [dict get $strips box] x1 y1 x2 y2
     set strips [core_place $strips 0 [expr {-$gap - ($y2 - $y1)}]]
     set lower [list $strips]
@@ -135,13 +134,19 @@ proc build_powkeel_bias_core {} {
         set bias [core_place $bias $bias_left [expr {-$gap - ($y2 - $y1)}]]
         lappend lower $bias
     }
+    # The start-up devices stand right of the NMOS array and of every block
+    # under it, so that an array narrower than the strips cannot bring them
+    # onto the strips.
+    set lower_right [tcl::mathfunc::max {*}[lmap block $lower {lindex [dict get $block box] 2}]]
+    set right [expr {max([lindex [dict get $nmos box] 2], $lower_right) + $gap}]
     lassign [dict get $sense box] x1 y1 x2 y2
     set sense [core_place $sense $right [expr {$nmos_height - ($y2 - $y1)}]]
     # The pull-up is longer than the sense block is wide, so it lies under
     # the NMOS array with its right end under the sense block's.
     set sense_right [lindex [dict get $sense box] 2]
     lassign [dict get $pullup box] x1 y1 x2 y2
-    set pullup [core_place $pullup [expr {$sense_right - ($x2 - $x1)}] [expr {-$gap - ($y2 - $y1)}]]
+    set pullup_left [expr {max($sense_right - ($x2 - $x1), $lower_right + $gap)}]
+    set pullup [core_place $pullup $pullup_left [expr {-$gap - ($y2 - $y1)}]]
     lappend lower $pullup
     set pmos [core_place $pmos 0 [expr {$nmos_height + $gap}]]
 

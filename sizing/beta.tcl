@@ -8,7 +8,7 @@ source [file join $root sizing spice.tcl]
 source [file join $root sizing cell.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/beta.tcl KIT ?-fit FILE? ?-limits FILE? ?-out FILE? ?-report FILE? ?-jobs N? ?-hand?"
+    puts stderr "usage: tclsh sizing/beta.tcl KIT ?-fit FILE? ?-limits FILE? ?-out FILE? ?-bench FILE? ?-report FILE? ?-jobs N? ?-hand?"
     exit 2
 }
 if {[llength $argv] < 1} {
@@ -19,6 +19,7 @@ set defaults [dict create \
     -fit [file join $root sizing $name.fit.tcl] \
     -limits [file join $root signoff bias_$name.limits.toml] \
     -out [file join $root build $name sizes.tcl] \
+    -bench [file join $root build $name bench.spice] \
     -report [file join $root build $name sizing report.md] \
     -jobs 2]
 if {[catch {script_options [lrange $argv 1 end] $defaults {-hand}} options]} {
@@ -28,6 +29,7 @@ if {[catch {script_options [lrange $argv 1 end] $defaults {-hand}} options]} {
 set fit_path [dict get $options -fit]
 set limits_path [dict get $options -limits]
 set out_path [dict get $options -out]
+set bench_path [dict get $options -bench]
 set report_path [dict get $options -report]
 set jobs [dict get $options -jobs]
 set hand [dict get $options -hand]
@@ -151,7 +153,7 @@ proc strip_rounded {resistance} {
 
 # SIZES FILE
 proc write_sizes {resistance extra} {
-    global out_path name fit_path design choice current kit
+    global out_path bench_path name fit_path design choice current kit
     set length [strip_rounded $resistance]
     file mkdir [file dirname $out_path]
     set handle [open $out_path w]
@@ -177,6 +179,11 @@ proc write_sizes {resistance extra} {
     foreach {key value} [concat $values $extra] {
         puts $handle [list set sizes($key) $value]
     }
+    close $handle
+    file mkdir [file dirname $bench_path]
+    set handle [open $bench_path w]
+    puts $handle "* Written by sizing/beta.tcl from sizing/choices.tcl: the kit's cells of the benches"
+    puts -nonewline $handle [bench_cells $kit $design]
     close $handle
     puts "sizing: NMOS [dict get $design nmos_w]/[dict get $design nmos_l] um, PMOS [dict get $design pmos_w]/[dict get $design pmos_l] um, R [format %.0f $resistance] ohm as [dict get $design resistor_strips] strips of [dict get $design resistor_w]/$length um for $name"
 }
@@ -280,7 +287,7 @@ proc folder_name {parts} {
 proc typical_current {design length} {
     global kit bench typical room nominal jobs figures
     dict set design resistor_l $length
-    set deck [bench_deck $kit $bench [cell_netlist $kit $design] $typical $room $nominal]
+    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $typical $room $nominal]
     set values [lindex [run_decks [list [list [folder_name [list typical [format %.4f $length]]] $deck $nominal]] 1 $figures] 0]
     return [expr {[mean [dict get $values iout_ua]] * 1e-6}]
 }
@@ -295,7 +302,7 @@ proc sweep {design tag temps supplies} {
         foreach temp $temps {
             foreach vdd $supplies {
                 set corner_name [dict get $corner name]
-                set deck [bench_deck $kit $bench [cell_netlist $kit $design] $corner $temp $vdd]
+                set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $corner $temp $vdd]
                 lappend runs [list [folder_name [list $tag $corner_name $temp $vdd]] $deck $vdd]
                 lappend where [list $corner_name $temp $vdd]
             }
@@ -348,9 +355,32 @@ set reached [lindex $history end 2]
 set spread [sweep $design spread $temps $supplies]
 set low [extreme $spread iout_ua least]
 set high [extreme $spread iout_ua greatest]
+
+# MISMATCH
+# Samples at the typical corner with the seeds of a sign-off run give the
+# spread that the own mismatch rows read, and the target keeps it inside
+# the limits too.
+set samples [dict get $choice mismatch_samples]
+set runs {}
+for {set seed 1} {$seed <= $samples} {incr seed} {
+    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $typical $room $nominal "" $seed]
+    lappend runs [list [folder_name [list mismatch $seed]] $deck $nominal]
+}
+set least {}
+set greatest {}
+foreach values [run_decks $runs $jobs $figures] {
+    lappend least [lindex [dict get $values iout_least_ua] end]
+    lappend greatest [lindex [dict get $values iout_greatest_ua] end]
+}
+if {[catch {mismatch_spread $least $greatest [expr {$reached * 1e6}]} spread]} {
+    puts stderr $spread
+    exit 1
+}
+lassign $spread spread_low spread_high
 lassign [best_target [limit_of $limits iout_typ min] [limit_of $limits iout_typ max] \
     [limit_of $limits iout_all min] [limit_of $limits iout_all max] \
-    [expr {[lindex $low 0] * 1e-6 / $reached}] [expr {[lindex $high 0] * 1e-6 / $reached}]] target_ua margin
+    [expr {[lindex $low 0] * 1e-6 / $reached}] [expr {[lindex $high 0] * 1e-6 / $reached}] \
+    $spread_low $spread_high] target_ua margin
 set target [expr {$target_ua * 1e-6}]
 
 # ITERATION TO THE TARGET
@@ -384,16 +414,28 @@ set line_worst [extreme $line_results line_reg_pct greatest]
 # LAMBDAS AND HEADROOM
 # gds / Id of N2, P2 and a copy at the worst line-regulation crossing, and
 # VDS - VDSAT of every device of the three branches at the lowest supply.
-set devices {
-    P1 {x1.xp11 pmos} N2 {x1.xn21 nmos}
-    P2 {x1.xp21 pmos} N1 {x1.xn1 nmos}
-    P3 {x1.xp31 pmos} load {xl1 nmos}
-}
+# A cascode divides N2's share by its own gm / gds, so its gm is read too.
+set cascoded [dict exists $design cascode_w]
+set devices {P1 {x1.xp11 pmos} N2 {x1.xn21 nmos}}
 set branch {P1 "N2 branch" N2 "N2 branch" P2 "N1 branch" N1 "N1 branch" P3 "copy" load "copy"}
+if {$cascoded} {
+    lappend devices NC2 {x1.xnc21 nmos}
+    dict set branch NC2 "N2 branch"
+}
+lappend devices P2 {x1.xp21 pmos} N1 {x1.xn1 nmos}
+if {$cascoded} {
+    lappend devices NC1 {x1.xnc1 nmos}
+    dict set branch NC1 "N1 branch"
+}
+lappend devices P3 {x1.xp31 pmos} load {xl1.xm1 nmos}
 set control "op\n"
 foreach {device path} $devices {
     lassign $path instance type
-    foreach quantity {vds vdsat gds id} {
+    set quantities {vds vdsat gds id}
+    if {$device eq "NC2"} {
+        lappend quantities gm
+    }
+    foreach quantity $quantities {
         set vector [string tolower ${device}_$quantity]
         append control "let $vector = [device_vector $kit $instance $type $quantity]\n"
         append control "echo \"$vector = \$&$vector\"\n"
@@ -401,7 +443,7 @@ foreach {device path} $devices {
 }
 proc probe {design corner_name temp vdd tag} {
     global kit bench control limits
-    set deck [bench_deck $kit $bench [cell_netlist $kit $design] [corner_named $limits $corner_name] $temp $vdd $control]
+    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] [corner_named $limits $corner_name] $temp $vdd $control]
     return [list [folder_name [list $tag $corner_name $temp $vdd]] $deck ""]
 }
 lassign $line_worst - line_corner line_temp line_vdd
@@ -411,7 +453,12 @@ proc lambda {values device} {
     return [expr {abs([dict get $values ${device}_gds] / [dict get $values ${device}_id])}]
 }
 set step_vdd [expr {$line_vdd * 0.1}]
-set lambdas [list [lambda $lambda_values N2] [lambda $lambda_values P2] [lambda $lambda_values P3]]
+set n2_lambda [lambda $lambda_values N2]
+if {$cascoded} {
+    set cascode_gain [expr {abs([dict get $lambda_values nc2_gm] / [dict get $lambda_values nc2_gds])}]
+    set n2_lambda [expr {$n2_lambda / $cascode_gain}]
+}
+set lambdas [list $n2_lambda [lambda $lambda_values P2] [lambda $lambda_values P3]]
 set budget [expr {100.0 * ([lindex $lambdas 0] + 2.0 * [lindex $lambdas 1] + [lindex $lambdas 2]) * $step_vdd}]
 
 set runs {}
@@ -471,7 +518,9 @@ foreach step $history {
 }
 lappend lines "| quantised | [format %.0f $final_resistance] | $strip | [ua $final_current] | |" ""
 lappend lines "## Target" ""
-lappend lines "At [ua $reached] uA typical the sweep of all corners, temperatures and supplies gave [format %.2f [lindex $low 0]] uA at [place {*}[lrange $low 1 3]] and [format %.2f [lindex $high 0]] uA at [place {*}[lrange $high 1 3]]. With both extremes scaled with the typical current, [format %.2f $target_ua] uA gives the best smallest margin to the limits of iout_typ and iout_all, [format %.1f [expr {100 * $margin}]] %." ""
+lappend lines "At [ua $reached] uA typical the sweep of all corners, temperatures and supplies gave [format %.2f [lindex $low 0]] uA at [place {*}[lrange $low 1 3]] and [format %.2f [lindex $high 0]] uA at [place {*}[lrange $high 1 3]]." ""
+lappend lines "Over $samples mismatch samples at the typical corner, with the seeds of a sign-off run, the least copy read [format %.2f [expr {100 * $spread_low}]] % and the greatest [format %.2f [expr {100 * $spread_high}]] % of the typical current as mean minus and plus 3 sigma. These shares are taken as the same at the extremes." ""
+lappend lines "With both extremes scaled with the typical current, [format %.2f $target_ua] uA gives the best smallest margin to the limits of iout_typ, iout_all and the own mismatch rows, [format %.1f [expr {100 * $margin}]] %." ""
 lappend lines "## Predicted extremes" ""
 lappend lines "| Extreme | Iout (uA) | Where |" "|---|---|---|"
 lappend lines "| typical | [ua $final_current] | [place [dict get $typical name] $room $nominal] |"
@@ -479,8 +528,11 @@ lappend lines "| lowest | [format %.2f [lindex $predicted_low 0]] | [place {*}[l
 lappend lines "| highest | [format %.2f [lindex $predicted_high 0]] | [place {*}[lrange $predicted_high 1 3]] |" ""
 lappend lines "## Line regulation" ""
 lappend lines "The worst simulated line regulation is [format %.3f [lindex $line_worst 0]] % at [place {*}[lrange $line_worst 1 3]]. There the budget (lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD, with lambda = gds / Id at the nominal supply and dVDD = [format %.3g $step_vdd] V, gives [format %.3f $budget] %." ""
+if {$cascoded} {
+    lappend lines "N2's lambda is that of the stack, gds / Id of N2 divided by gm / gds of its cascode unit, which is [format %.1f $cascode_gain] there." ""
+}
 lappend lines "| Device | lambda (1/V) |" "|---|---|"
-foreach device {N2 P2 copy} value $lambdas {
+foreach device [list [expr {$cascoded ? "N2 with its cascode" : "N2"}] P2 copy] value $lambdas {
     lappend lines "| $device | [format %.4f $value] |"
 }
 lappend lines "" "## Headroom at the lowest supply" ""

@@ -121,6 +121,7 @@ proc base_design {choice} {
         ratio ratio pmos_units pmos_units resistor_w resistor_width resistor_strips resistor_strips
         pullup_w pullup_width pullup_l pullup_length pullup_series pullup_series
         startup_w startup_width startup_l startup_length load_w load_width load_l load_length
+        live_vn live_vn live_vsg live_vsg
     } {
         dict set design $key [dict get $choice $from]
     }
@@ -202,6 +203,17 @@ proc cell_netlist {kit design} {
     return $text
 }
 
+# BENCH CELLS
+# What the benches take from the kit: the diode of the receiving mirror as
+# the subcircuit bench_load, and the voltages of the live state from which
+# the start-up bench finds its reference point.
+proc bench_cells {kit design} {
+    set size "W=[spice_length $kit [dict get $design load_w]] L=[spice_length $kit [dict get $design load_l]]"
+    set text ".subckt bench_load d g s b\nXM1 d g s b [dict get $kit spice nmos] $size\n.ends\n"
+    append text ".param live_vn=[dict get $design live_vn] live_vsg=[dict get $design live_vsg]\n"
+    return $text
+}
+
 # BENCH DECKS
 # A bench's netlist part, without its title line, and its control section
 # from .control to the end.
@@ -221,11 +233,12 @@ proc bench_parts {bench} {
 
 # A bench's own title line is replaced, and its netlist part is kept with
 # either its own control section or the one given.  cells is the netlist
-# text of the cells that the bench instantiates.
-proc bench_deck {kit bench cells corner temp vdd {control ""}} {
+# text of the cells that the bench instantiates.  A seed draws a mismatch
+# sample.
+proc bench_deck {kit bench cells corner temp vdd {control ""} {seed ""}} {
     lassign [bench_parts $bench] netlist own
     set deck "sizing run of [file tail $bench] at [dict get $corner name], $temp C, $vdd V\n"
-    append deck [corner_header $kit $corner]
+    append deck [corner_header $kit $corner $seed]
     append deck ".temp $temp\n.param vdd=$vdd\n"
     append deck $cells $netlist \n
     if {$control eq ""} {
@@ -350,12 +363,42 @@ proc choose_length {worst bound} {
 # TARGET
 # The typical current that gives the best smallest relative margin to the
 # four limits, when the extremes scale with it: low and high are the
-# extreme currents divided by the typical one.
-proc best_target {typical_min typical_max all_min all_max low high} {
-    set rising [expr {min(1.0 / $typical_min, $low / $all_min)}]
-    set falling [expr {max(1.0 / $typical_max, $high / $all_max)}]
+# extreme currents divided by the typical one.  spread_low and spread_high
+# are the shares of the typical current that the own mismatch rows read,
+# taken as the same at the extremes, and are 1 without mismatch.
+proc best_target {typical_min typical_max all_min all_max low high {spread_low 1.0} {spread_high 1.0}} {
+    set rising [expr {min($spread_low / $typical_min, $low * $spread_low / $all_min)}]
+    set falling [expr {max($spread_high / $typical_max, $high * $spread_high / $all_max)}]
     set target [expr {2.0 / ($rising + $falling)}]
     return [list $target [expr {$target * $rising - 1.0}]]
+}
+
+# MISMATCH SPREAD
+# The least copy's mean minus 3 sigma and the greatest copy's mean plus 3
+# sigma over samples, as shares of the typical current.  Each sample gives
+# one least and one greatest.  Samples that all read the same show no
+# mismatch, which is an error.
+proc mismatch_spread {least greatest typical} {
+    if {[llength $least] < 2 || [llength $least] != [llength $greatest]} {
+        error "sizing: the mismatch spread needs two or more samples, each with a least and a greatest copy"
+    }
+    if {$typical <= 0} {
+        error "sizing: the typical current $typical is not positive"
+    }
+    set shares {}
+    foreach values [list $least $greatest] sense {-1 1} {
+        set average [mean $values]
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + ($value - $average) ** 2}]
+        }
+        set sigma [expr {sqrt($sum / ([llength $values] - 1))}]
+        if {$sigma == 0} {
+            error "sizing: every mismatch sample reads the same, so mismatch does not act"
+        }
+        lappend shares [expr {($average + $sense * 3.0 * $sigma) / $typical}]
+    }
+    return $shares
 }
 
 # START-UP BRANCH
@@ -569,4 +612,41 @@ proc branch_section {results limits row} {
     lassign $highest su_corner - - su_figures
     lappend lines "" "The greatest branch current of all is [format %.3f [expr {$greatest * 1e6}]] uA at $corner, $temp C, $vdd V, against the limit of [limit_of $limits $row max] uA. At the cold, high-supply crossings, $cold C and $high V, the sense device holds SU at [format %.1f [expr {[dict get $su_figures su] * 1e3}]] mV at most, at $su_corner, where the inject device draws [format %.3g [expr {[dict get $su_figures inject] * 1e12}]] pA."
     return $lines
+}
+
+# ZERO-STATE BOUND
+# Rows {V I} of a sweep of VN from 0 V, with I the current that the core
+# without its branch drives into VN.  The largest leakage resistor that
+# holds a zero state is the first peak of V / I, returned as {R V}.  Where
+# V / I rises until the current turns at the live state, no resistor holds
+# one, and {0 {}} is returned.  A peak that may lie past the sweep's end is
+# an error.
+proc zero_state_bound {rows} {
+    set ratios {}
+    set turned 0
+    foreach row $rows {
+        lassign $row voltage current
+        set number {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}
+        if {![regexp $number $voltage] || ![regexp $number $current]
+            || ![string is double -strict $voltage] || ![string is double -strict $current]} {
+            error "sizing: the zero-state sweep holds \"$row\""
+        }
+        if {$voltage <= 0} {
+            continue
+        }
+        if {$current <= 0} {
+            set turned 1
+            break
+        }
+        lappend ratios [list [expr {$voltage / $current}] $voltage]
+    }
+    for {set index 1} {$index < [llength $ratios]} {incr index} {
+        if {[lindex $ratios $index 0] < [lindex $ratios $index-1 0]} {
+            return [lindex $ratios $index-1]
+        }
+    }
+    if {!$turned} {
+        error "sizing: V / I rises to the end of the zero-state sweep, so its peak may lie past it"
+    }
+    return {0 {}}
 }

@@ -1,4 +1,6 @@
 # Lengths in um, currents in A
+# live_vn and live_vsg are VN and VDD - VP of the live state at the typical
+# corner, from which the start-up bench finds its reference point.
 set choices(sky130) {
     current 20e-6
     ratio 4
@@ -7,6 +9,7 @@ set choices(sky130) {
     line_regulation_share 0.75
     current_tolerance 0.01
     iteration_steps 8
+    mismatch_samples 30
     inversion 5
     pmos_length 2
     pmos_aspect 20
@@ -22,6 +25,8 @@ set choices(sky130) {
     startup_length 1
     load_width 4
     load_length 1
+    live_vn 0.8
+    live_vsg 1.2
 }
 
 # The plain loop cannot hold line regulation on SG13G2.  The loop and its
@@ -45,6 +50,7 @@ set choices(sg13g2) {
     line_regulation_share 0.75
     current_tolerance 0.01
     iteration_steps 8
+    mismatch_samples 30
     inversion 5
     pmos_length 2
     pmos_aspect 20
@@ -60,6 +66,8 @@ set choices(sg13g2) {
     startup_length 1
     load_width 4
     load_length 1
+    live_vn 0.37
+    live_vsg 0.45
     topology cascode_4k
     cascode_fingers 4
     bias_width 2

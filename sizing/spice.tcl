@@ -19,18 +19,24 @@ proc spice_length {kit um} {
 
 # MODEL HEADER
 # The same files that a sign-off run includes for a corner, from the kit
-# table's template.
-proc corner_header {kit corner} {
+# table's template.  A seed draws one mismatch sample, as a sign-off run
+# with that seed does.
+proc corner_header {kit corner {seed ""}} {
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : ""}]
     if {![dict exists $kit spice resistor_corners $res]} {
         error "sizing: kit [dict get $kit name] has no resistor corner \"$res\""
     }
     set folder [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [dict get $kit spice models]]
-    set map [list %models% $folder %process% [dict get $corner process]]
+    set mismatch [lindex [dict get $kit spice mismatch] [expr {$seed ne ""}]]
+    set map [list %models% $folder %process% [dict get $corner process] %mismatch% $mismatch]
     foreach {key value} [dict get $kit spice resistor_corners $res] {
         lappend map %$key% $value
     }
-    return [string map $map [dict get $kit spice corner_header]]
+    set header [string map $map [dict get $kit spice corner_header]]
+    if {$seed ne ""} {
+        append header ".option seed=$seed\n"
+    }
+    return $header
 }
 
 # One resistor strip of the kit's poly resistor, with width and length in

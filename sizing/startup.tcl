@@ -7,7 +7,7 @@ source [file join $root sizing cell.tcl]
 source [file join $root benches wrdata.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/startup.tcl KIT ?-netlist FILE? ?-limits FILE? ?-out FILE? ?-report FILE? ?-jobs N?"
+    puts stderr "usage: tclsh sizing/startup.tcl KIT ?-netlist FILE? ?-bench FILE? ?-limits FILE? ?-out FILE? ?-report FILE? ?-jobs N?"
     exit 2
 }
 if {[llength $argv] < 1} {
@@ -15,7 +15,8 @@ if {[llength $argv] < 1} {
 }
 set name [lindex $argv 0]
 set defaults [dict create \
-    -netlist [file join $root build $name netlist powkeel_bias_core.spice] \
+    -netlist [file join $root build $name simulation powkeel_bias_core.spice] \
+    -bench [file join $root build $name bench.spice] \
     -limits [file join $root signoff bias_$name.limits.toml] \
     -out [file join $root build $name startup.spice] \
     -report [file join $root build $name startup report.md] \
@@ -25,6 +26,7 @@ if {[catch {script_options [lrange $argv 1 end] $defaults {}} options]} {
     usage
 }
 set netlist_path [dict get $options -netlist]
+set bench_path [dict get $options -bench]
 set limits_path [dict get $options -limits]
 set out_path [dict get $options -out]
 set report_path [dict get $options -report]
@@ -36,13 +38,16 @@ if {[catch {powkeel::use_kit $name} message]} {
 set kit $::powkeel::kit
 
 # Leakage values in a 1-2-5 series, and the share of the live current
-# under which a copy counts as off after a ramp.
+# under which a copy counts as off after a ramp.  A resistor under the
+# least leakage would draw more from VN than junction leakage can, so the
+# benches never take less, even where the zero state is then not held.
 set series {1e6 2e6 5e6 1e7 2e7 5e7 1e8 2e8 5e8 1e9}
+set least_leakage 1e7
 set off_share 0.01
 set branch_nets {SU PU VSSSU}
 set copies 4
-set hold_top 0.3
-set hold_steps 120
+set hold_top 0.6
+set hold_steps 240
 
 # INPUTS
 if {[catch {read_limits $limits_path} limits]} {
@@ -50,11 +55,18 @@ if {[catch {read_limits $limits_path} limits]} {
     exit 2
 }
 if {![file readable $netlist_path]} {
-    puts stderr "startup: $netlist_path is missing, run make KIT=$name netlists"
+    puts stderr "startup: $netlist_path is missing, run make KIT=$name build/$name/simulation/powkeel_bias_core.spice"
     exit 2
 }
 set handle [open $netlist_path]
 set netlist [read $handle]
+close $handle
+if {![file readable $bench_path]} {
+    puts stderr "startup: $bench_path is missing, run make KIT=$name sizes"
+    exit 2
+}
+set handle [open $bench_path]
+set bench_text [read $handle]
 close $handle
 if {[catch {strip_startup $netlist $branch_nets} bare]} {
     puts stderr $bare
@@ -70,40 +82,21 @@ set work [file join [file dirname $report_path] runs]
 # VN is held by a source and swept from 0 V, with no leakage resistor, to
 # read the current that the core without its branch drives into VN.  A
 # leakage resistor R holds a zero state where V / R exceeds that current,
-# so the largest R that can is the greatest V / I over the sweep.
+# so the largest R that can is the first peak of V / I over the sweep.
 set hold_control "dc vhold 0 $hold_top [expr {double($hold_top) / $hold_steps}]\nwrdata zero_state.txt i(vhold)\n"
 
 proc bound_of {folder} {
-    global hold_top
-    set best 0.0
-    set where ""
-    foreach row [wrdata_values [file join $folder zero_state.txt] 1] {
-        lassign $row voltage current
-        if {$voltage <= 0} {
-            continue
-        }
-        if {$current <= 0} {
-            error "the core sinks current from VN at [format %.3g $voltage] V in $folder"
-        }
-        if {$voltage / $current > $best} {
-            set best [expr {$voltage / $current}]
-            set where $voltage
-        }
-    }
-    if {$where eq "" || $where >= $hold_top} {
-        error "the greatest V / I in $folder lies at the end of the sweep, [format %.3g $hold_top] V"
-    }
-    return [list $best $where]
+    return [zero_state_bound [wrdata_values [file join $folder zero_state.txt] 1]]
 }
 
 # Runs each place {corner temp vdd} and returns, for each, the bound on the
 # leakage resistor and the VN where it lies.
 proc bounds {places} {
-    global kit bench bare limits work jobs hold_control
+    global kit bench bare bench_text limits work jobs hold_control
     set runs {}
     foreach place $places {
         lassign $place corner temp vdd
-        set cells "$bare\n.param rleak=1e15\nVHOLD vn 0 0\n"
+        set cells "$bare\n$bench_text.param rleak=1e15\nVHOLD vn 0 0\n"
         set deck [bench_deck $kit $bench $cells [corner_named $limits $corner] $temp $vdd $hold_control]
         lappend runs [list [file join $work [join [concat hold $place] _]] $deck ""]
     }
@@ -116,11 +109,11 @@ proc bounds {places} {
 # at the reference point and the greatest end current of a copy after the
 # sweep and after each ramp.
 proc ramps {places rleak} {
-    global kit bench bare limits work jobs copies
+    global kit bench bare bench_text limits work jobs copies
     set runs {}
     foreach place $places {
         lassign $place corner temp vdd
-        set cells "$bare\n.param rleak=$rleak\n"
+        set cells "$bare\n$bench_text.param rleak=$rleak\n"
         set deck [bench_deck $kit $bench $cells [corner_named $limits $corner] $temp $vdd]
         lappend runs [list [file join $work [join [concat bare $place] _]] $deck ""]
     }
@@ -161,15 +154,11 @@ if {[catch {bounds $fast} fast_bounds]} {
     exit 1
 }
 set least [tcl::mathfunc::min {*}[lmap bound $fast_bounds {lindex $bound 0}]]
-set rleak ""
+set rleak $least_leakage
 foreach value $series {
-    if {$value < $least} {
+    if {$value < $least && $value > $rleak} {
         set rleak $value
     }
-}
-if {$rleak eq ""} {
-    puts stderr "startup: no leakage resistor of [lindex $series 0] ohm or more holds the zero state at the fast corners, $hottest C"
-    exit 1
 }
 
 # EVERY CORNER
@@ -198,6 +187,9 @@ puts $handle ".param rleak=$rleak"
 close $handle
 
 proc megohm {ohm} {
+    if {$ohm == 0} {
+        return none
+    }
     return [format %.3g [expr {$ohm / 1e6}]]
 }
 proc ua {amperes} {
@@ -208,13 +200,24 @@ proc place {corner temp vdd} {
 }
 set lines {}
 lappend lines "# Start-up without the branch on $name" ""
-lappend lines "This report is written by sizing/startup.tcl from benches/startup.sp, the schematic netlist of powkeel_bias_core and signoff/[file tail $limits_path]. The start-up branch (every device on [join $branch_nets {, }]) is taken out of the netlist." ""
+lappend lines "This report is written by sizing/startup.tcl from benches/startup.sp, the simulation netlist of the schematic of powkeel_bias_core and signoff/[file tail $limits_path]. The start-up branch (every device on [join $branch_nets {, }]) is taken out of the netlist." ""
 lappend lines "## Leakage resistor" ""
-lappend lines "With VN held and swept from 0 to $hold_top V, the core drives a current I into VN. A leakage resistor R from VN to VSS holds a zero state wherever V / R exceeds I, so the greatest V / I is the largest R that can hold one. At the fast corners and $hottest C it is [megohm $least] Mohm at the least, and the benches take [megohm $rleak] Mohm." ""
+set about "With VN held and swept from 0 to $hold_top V, the core drives a current I into VN. A leakage resistor R from VN to VSS holds a zero state wherever V / R exceeds I, so the first peak of V / I is the largest R that can hold one."
+if {$least == 0} {
+    append about " At the fast corners and $hottest C the core drives current into VN all the way up to its live state, so no resistor holds a zero state there."
+} else {
+    append about " At the fast corners and $hottest C it is [megohm $least] Mohm at the least."
+}
+if {$rleak > $least} {
+    append about " The benches take the least leakage of [megohm $rleak] Mohm, since a smaller resistor would draw more from VN than junction leakage can."
+} else {
+    append about " The benches take [megohm $rleak] Mohm."
+}
+lappend lines $about ""
 lappend lines "| Corner | Largest R (Mohm) | At VN (mV) |" "|---|---|---|"
 foreach place $fast bound $fast_bounds {
     lassign $bound value voltage
-    lappend lines "| [place {*}$place] | [megohm $value] | [format %.0f [expr {$voltage * 1000}]] |"
+    lappend lines "| [place {*}$place] | [megohm $value] | [expr {$voltage eq "" ? "" : [format %.0f [expr {$voltage * 1000}]]}] |"
 }
 lappend lines "" "## Every corner with [megohm $rleak] Mohm" ""
 lappend lines "Each row gives, over every temperature and supply, the least bound on R, the least live current of a copy at the bench's reference point, and the greatest current of a copy at the end of the bench's supply sweep and of each ramp." ""
@@ -258,7 +261,22 @@ foreach corner [dict get $limits corners] {
     lappend lines "| $corner_name | [megohm $bound] | [ua $live] | [join [lmap value $greatest {ua $value}] { | }] |"
 }
 set count [llength $places]
-lappend lines "" "The least bound of all is [megohm [lindex $lowest 0]] Mohm at [place {*}[lrange $lowest 1 3]]. The zero state is held at $held of $count conditions, and both ramps end with every copy under [format %g [expr {100 * $off_share}]] % of its live current at $off of $count."
+set none [llength [lmap bound $all_bounds {expr {[lindex $bound 0] == 0 ? 1 : [continue]}}]]
+if {$none > 0} {
+    lappend lines "" "At $none of $count conditions no resistor holds a zero state, since the core drives current into VN from 0 V up to its live state. These read none."
+} else {
+    lappend lines "" "The least bound of all is [megohm [lindex $lowest 0]] Mohm at [place {*}[lrange $lowest 1 3]]."
+}
+lappend lines "" "The zero state is held at $held of $count conditions, and both ramps end with every copy under [format %g [expr {100 * $off_share}]] % of its live current at $off of $count."
+if {$off < $count} {
+    lappend lines "" "The ramp rows can show a missing branch only where both ramps end off. These are the conditions." ""
+    lappend lines "| Corner | Temperature (C) | Supply (V) |" "|---|---|---|"
+    foreach place $places result $results {
+        if {max([lindex $result 2], [lindex $result 3]) < $off_share * [lindex $result 0]} {
+            lappend lines "| [join $place { | }] |"
+        }
+    }
+}
 lappend lines "" "The supply sweep ends above [format %g [expr {100 * $off_share}]] % of the live current at $swept of $count conditions, although the zero state is a solution at the full supply wherever the bound exceeds the resistor. The quasi-static row therefore cannot show a missing branch, and the kick and ramp rows must."
 file mkdir [file dirname $report_path]
 set handle [open $report_path w]

@@ -180,7 +180,7 @@ proc hand_run {tag limits_path} {
     global root work
     set out [file join $work $tag]
     set status [catch {exec tclsh [file join $root sizing beta.tcl] sg13g2 -hand -jobs 2 \
-        -limits $limits_path -out [file join $out sizes.tcl] -report [file join $out report.md] 2>@1} message options]
+        -limits $limits_path -out [file join $out sizes.tcl] -bench [file join $out bench.spice] -report [file join $out report.md] 2>@1} message options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
     return [list $code $message $out]
 }

@@ -2,18 +2,23 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set kit sky130
-set values_path [file join $root build signoff bias_$kit spec values.csv]
-set sizes_path [file join $root build $kit sizes.tcl]
+set kits {sky130 sg13g2}
 
 source [file join $root lib powkeel powkeel.tcl]
 source [file join $root sizing spice.tcl]
 source [file join $root sizing cell.tcl]
 
-# Values of one row at one place of the last sign-off run, from its
+# Values of one row at one place of the kit's last sign-off run, from its
 # values.csv.  A place with no value is an error.
-proc signed_off {row where} {
-    global values_path
+proc values_path {kit} {
+    global root
+    return [file join $root build signoff bias_$kit spec values.csv]
+}
+
+proc signed_off {kit row where {values_path ""}} {
+    if {$values_path eq ""} {
+        set values_path [values_path $kit]
+    }
     if {![file readable $values_path]} {
         error "figures: $values_path is missing, run make signoff first"
     }
@@ -39,8 +44,8 @@ proc signed_off {row where} {
     return $found
 }
 
-proc sizes {} {
-    global sizes_path
+proc sizes {kit} {
+    set sizes_path [file join $::root build $kit sizes.tcl]
     if {![file readable $sizes_path]} {
         error "figures: $sizes_path is missing"
     }
@@ -60,57 +65,56 @@ proc within {value reference tolerance} {
 # PREDICTED EXTREMES
 # The sizing report predicts both extremes on the schematic.  The extracted
 # cell must read the same within 10 % at the same crossing.
-test predicted-highest "the highest Iout agrees with the extracted cell at its crossing" -body {
-    set sizes [sizes]
-    lassign [dict get $sizes predicted_high_at] corner temp vdd
-    set values [signed_off iout_all "$corner temp=$temp vdd=$vdd"]
-    within [tcl::mathfunc::max {*}$values] [dict get $sizes predicted_high_ua] 0.1
-} -result agree
+foreach kit $kits {
+    test predicted-highest-$kit "the highest Iout on $kit agrees with the extracted cell at its crossing" -body {
+        set sizes [sizes $kit]
+        lassign [dict get $sizes predicted_high_at] corner temp vdd
+        set values [signed_off $kit iout_all "$corner temp=$temp vdd=$vdd"]
+        within [tcl::mathfunc::max {*}$values] [dict get $sizes predicted_high_ua] 0.1
+    } -result agree
 
-test predicted-lowest "the lowest Iout agrees with the extracted cell at its crossing" -body {
-    set sizes [sizes]
-    lassign [dict get $sizes predicted_low_at] corner temp vdd
-    set values [signed_off iout_all "$corner temp=$temp vdd=$vdd"]
-    within [tcl::mathfunc::min {*}$values] [dict get $sizes predicted_low_ua] 0.1
-} -result agree
+    test predicted-lowest-$kit "the lowest Iout on $kit agrees with the extracted cell at its crossing" -body {
+        set sizes [sizes $kit]
+        lassign [dict get $sizes predicted_low_at] corner temp vdd
+        set values [signed_off $kit iout_all "$corner temp=$temp vdd=$vdd"]
+        within [tcl::mathfunc::min {*}$values] [dict get $sizes predicted_low_ua] 0.1
+    } -result agree
 
-# LINE REGULATION BUDGET
-# (lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD from operating points,
-# against the extracted cell's line regulation at the worst crossing.
-test line-budget "the line-regulation budget agrees with the extracted cell within 35 %" -body {
-    set sizes [sizes]
-    lassign [dict get $sizes line_worst_at] corner temp
-    set values [signed_off line_regulation "$corner temp=$temp"]
-    within [tcl::mathfunc::max {*}$values] [dict get $sizes line_budget_pct] 0.35
-} -result agree
+    # LINE REGULATION BUDGET
+    # (lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD from operating points,
+    # against the extracted cell's line regulation at the worst crossing.
+    test line-budget-$kit "the line-regulation budget on $kit agrees with the extracted cell within 35 %" -body {
+        set sizes [sizes $kit]
+        lassign [dict get $sizes line_worst_at] corner temp
+        set values [signed_off $kit line_regulation "$corner temp=$temp"]
+        within [tcl::mathfunc::max {*}$values] [dict get $sizes line_budget_pct] 0.35
+    } -result agree
 
-# OWN ROWS
-# The own mismatch rows at the extremes must hold the crossings that the
-# sizing names.
-test own-rows-crossings "the own mismatch rows hold the sizing's extreme crossings" -body {
-    set limits [read_limits [file join $root signoff bias_$kit.toml]]
-    set sizes [sizes]
-    set rows {}
-    foreach {row key} {iout_mismatch_extremes_low predicted_low_at iout_mismatch_extremes_high predicted_high_at} {
-        lassign [dict get $sizes $key] corner temp vdd
-        set at [limit_of $limits $row at]
-        set held [expr {$corner in [limit_of $limits $row corners]
-            && $temp in [dict get $at temp] && $vdd in [dict get $at vdd]}]
-        lappend rows [expr {$held ? "held" : "$row lacks $corner $temp $vdd"}]
-    }
-    set rows
-} -result {held held}
+    # OWN ROWS
+    # The own mismatch rows at the extremes must hold the crossings that the
+    # sizing names.
+    test own-rows-crossings-$kit "the own mismatch rows on $kit hold the sizing's extreme crossings" -body {
+        set limits [read_limits [file join $root signoff bias_$kit.toml]]
+        set sizes [sizes $kit]
+        set rows {}
+        foreach {row key} {iout_mismatch_extremes_low predicted_low_at iout_mismatch_extremes_high predicted_high_at} {
+            lassign [dict get $sizes $key] corner temp vdd
+            set at [limit_of $limits $row at]
+            set held [expr {$corner in [limit_of $limits $row corners]
+                && $temp in [dict get $at temp] && $vdd in [dict get $at vdd]}]
+            lappend rows [expr {$held ? "held" : "$row lacks $corner $temp $vdd"}]
+        }
+        set rows
+    } -result {held held}
+}
 
 # READER
 test reader-no-place "a place that the run did not simulate fails" -body {
-    signed_off iout_all "nocorner temp=27 vdd=1.8"
+    signed_off sky130 iout_all "nocorner temp=27 vdd=1.8"
 } -returnCodes error -match glob -result "*holds no iout_all*"
 
 test reader-missing "a missing values file fails" -body {
-    set values_path [file join $root build no_such_values.csv]
-    signed_off iout_all "tt temp=27 vdd=1.8"
-} -cleanup {
-    set values_path [file join $root build signoff bias_$kit spec values.csv]
+    signed_off sky130 iout_all "tt temp=27 vdd=1.8" [file join $root build no_such_values.csv]
 } -returnCodes error -match glob -result "*is missing*"
 
 cleanupTests

@@ -21,7 +21,7 @@ proc size {kit fit} {
     set out [file join $work $tag.sizes.tcl]
     set report [file join $work $tag report.md]
     file delete $out
-    if {[catch {exec tclsh [file join $root sizing beta.tcl] $kit -fit $fit -out $out -report $report -hand 2>@1} message options]} {
+    if {[catch {exec tclsh [file join $root sizing beta.tcl] $kit -fit $fit -out $out -bench [file join $work $tag.bench.spice] -report $report -hand 2>@1} message options]} {
         return [list [lindex [dict get $options -errorcode] end] $message]
     }
     set sizes() {}
@@ -238,6 +238,53 @@ test secant-no-body "an R below the strip heads fails" -body {
     iterate_resistance $strip_fit $strip_design 400 20e-6 0.01 8 {power_law 1.4}
 } -returnCodes error -match glob -result "*leaves no strip body*"
 
+# A spread of 0.96 and 1.04 from the own mismatch rows binds both typical
+# limits, so the target is 2 / (0.96/18 + 1.04/22) = 19.88 uA, and the
+# margin 19.88 * 0.96/18 - 1 = 6.02 %.
+test target-spread-typical "the mismatch spread narrows both typical limits" -body {
+    lassign [best_target 18 22 10 40 0.67 1.59 0.96 1.04] target margin
+    list [format %.2f $target] [format %.4f $margin]
+} -result {19.88 0.0602}
+
+# With a highest extreme of 1.85, 1.85 * 1.04/40 = 0.0481 passes 1.04/22,
+# so the target is 2 / (0.96/18 + 0.0481) = 19.72 uA.
+test target-spread-extreme "the mismatch spread at the upper extreme binds" -body {
+    lassign [best_target 18 22 10 40 0.67 1.85 0.96 1.04] target margin
+    list [format %.2f $target] [format %.4f $margin]
+} -result {19.72 0.0516}
+
+# MISMATCH SPREAD
+# Least copies of 19 and 21 uA have mean 20 and sample sigma sqrt(2), so
+# (20 - 3 sqrt(2)) / 20 = 0.7879, and greatest copies of 21 and 23 give
+# (22 + 3 sqrt(2)) / 20 = 1.3121.
+test spread-hand "the spread of two samples matches a hand calculation" -body {
+    lmap share [mismatch_spread {19 21} {21 23} 20] {format %.4f $share}
+} -result {0.7879 1.3121}
+
+test spread-orders "the samples give the same spread in either order" -body {
+    string equal [mismatch_spread {19 21} {21 23} 20] [mismatch_spread {21 19} {23 21} 20]
+} -result 1
+
+test spread-one-sample "one sample fails" -body {
+    mismatch_spread {19} {21} 20
+} -returnCodes error -match glob -result "*two or more samples*"
+
+test spread-unpaired "more least than greatest copies fail" -body {
+    mismatch_spread {19 20 21} {21 23} 20
+} -returnCodes error -match glob -result "*two or more samples*"
+
+test spread-no-mismatch "samples that all read the same fail" -body {
+    mismatch_spread {20 20 20} {21 23 22} 20
+} -returnCodes error -match glob -result "*does not act*"
+
+test spread-garbled "a sample that is no number fails" -body {
+    mismatch_spread {19 abc} {21 23} 20
+} -returnCodes error -result {can't use non-numeric string as operand of "+"}
+
+test spread-no-typical "a typical current of zero fails" -body {
+    mismatch_spread {19 21} {21 23} 0
+} -returnCodes error -match glob -result "*not positive*"
+
 # TARGET
 # With extremes of 0.67 and 1.59 times typical, the typical limits bind and
 # the target is 2 / (1/18 + 1/22) = 19.8 uA with 10 % margin.
@@ -328,14 +375,15 @@ test limits-no-row "a row that the limits lack fails" -body {
 # CELL AT THE TYPICAL CORNER
 # The iteration on the flat cell, from hand R scaled so that the first
 # current is more than 40 % off, each way.
-proc cell_current {design length} {
+proc cell_current {name design length} {
     global root work
     set kit $::powkeel::kit
     dict set design resistor_l $length
-    set corner [corner_named [read_limits [file join $root signoff bias_sky130.limits.toml]] tt]
-    set deck [bench_deck $kit [file join $root benches dc.sp] [cell_netlist $kit $design] $corner 27 1.8]
-    set folder [file join $work cell [format %.4f $length]]
-    set values [lindex [run_decks [list [list $folder $deck 1.8]] 1 [file join $root benches dc_figures.tcl]] 0]
+    set typical [corner_named [read_limits [file join $root signoff bias_$name.limits.toml]] tt]
+    set vdd [dict get $typical vdd]
+    set deck [bench_deck $kit [file join $root benches dc.sp] [cell_netlist $kit $design][bench_cells $kit $design] $typical 27 $vdd]
+    set folder [file join $work cell $name [format %.4f $length]]
+    set values [lindex [run_decks [list [list $folder $deck $vdd]] 1 [file join $root benches dc_figures.tcl]] 0]
     return [expr {[mean [dict get $values iout_ua]] * 1e-6}]
 }
 
@@ -343,21 +391,42 @@ proc cell_design {} {
     global choices
     set choice $choices(sky130)
     set length [lindex [dict get $choice nmos_lengths] end]
-    dict create ratio [dict get $choice ratio] nmos_w [expr {7.95 * $length}] nmos_l $length \
-        pmos_w 40 pmos_l 2 pmos_units [dict get $choice pmos_units] \
-        resistor_w [dict get $choice resistor_width] resistor_strips [dict get $choice resistor_strips] \
-        pullup_w [dict get $choice pullup_width] pullup_l [dict get $choice pullup_length] \
-        pullup_series [dict get $choice pullup_series] \
-        startup_w [dict get $choice startup_width] startup_l [dict get $choice startup_length]
+    dict merge [base_design $choice] [dict create nmos_w [expr {7.95 * $length}] nmos_l $length pmos_w 40 pmos_l 2]
 }
 
-foreach {name scale sense} {cell-from-high 0.68 high cell-from-low 1.5 low} {
-    test $name "the cell's iteration converges within 1 % from a current 40 % $sense" -body {
-        powkeel::use_kit sky130
+# The SG13G2 loop of its chosen topology, cascode row and bias resistor
+# included.
+proc sg13g2_design {} {
+    global choices root
+    source [file join $root sizing topologies.tcl]
+    set choice $choices(sg13g2)
+    set loop [dict get $topologies(sg13g2) [dict get $choice topology]]
+    set design [base_design $choice]
+    foreach key {nmos_w nmos_l pmos_w pmos_l cascode_w cascode_l bias_ohm} {
+        dict set design $key [dict get $loop $key]
+    }
+    dict set design cascode_fingers [dict get $choice cascode_fingers]
+    source [file join $root sizing sg13g2.fit.tcl]
+    dict set design bias_l [bias_length [array get fit] $design]
+    return $design
+}
+
+# R near 20 uA is 3721 ohm on SKY130 and 4628 ohm on SG13G2.  The scales
+# put the first current more than 40 % off with the kits' exponents of
+# about 1.38 and 1.49.
+foreach {name kit reference scale sense} {
+    cell-from-high sky130 3721 0.68 high
+    cell-from-low sky130 3721 1.5 low
+    sg13g2-from-high sg13g2 4628 0.77 high
+    sg13g2-from-low sg13g2 4628 1.45 low
+} {
+    test $name "the $kit cell's iteration converges within 1 % from a current 40 % $sense" -body {
+        powkeel::use_kit $kit
         unset -nocomplain fit
-        source [file join $root sizing sky130.fit.tcl]
-        set start [expr {3721.0 * $scale}]
-        set history [iterate_resistance [array get fit] [cell_design] $start 20e-6 0.01 8 [list cell_current [cell_design]]]
+        source [file join $root sizing $kit.fit.tcl]
+        set design [expr {$kit eq "sky130" ? [cell_design] : [sg13g2_design]}]
+        set start [expr {$reference * $scale}]
+        set history [iterate_resistance [array get fit] $design $start 20e-6 0.01 8 [list cell_current $kit $design]]
         set first [expr {abs([lindex $history 0 2] / 20e-6 - 1.0)}]
         set last [expr {abs([lindex $history end 2] / 20e-6 - 1.0)}]
         list [expr {$first >= 0.4 ? "40 % off" : "only $first off"}] [expr {$last <= 0.01}]
@@ -374,8 +443,9 @@ test rout-against-gds "a copy's rout agrees with 1 / gds within 10 %" -body {
     set corner [corner_named [read_limits [file join $root signoff bias_sky130.limits.toml]] tt]
     set bench [file join $root benches dc.sp]
     set control "op\nlet gds = [device_vector $kit x1.xp31 pmos gds] + [device_vector $kit x1.xp32 pmos gds]\necho \"gds = \$&gds\"\n"
-    set runs [list [list [file join $work rout bench] [bench_deck $kit $bench [cell_netlist $kit $design] $corner 27 1.8] 1.8] \
-        [list [file join $work rout gds] [bench_deck $kit $bench [cell_netlist $kit $design] $corner 27 1.8 $control] ""]]
+    set cells [cell_netlist $kit $design][bench_cells $kit $design]
+    set runs [list [list [file join $work rout bench] [bench_deck $kit $bench $cells $corner 27 1.8] 1.8] \
+        [list [file join $work rout gds] [bench_deck $kit $bench $cells $corner 27 1.8 $control] ""]]
     lassign [run_decks $runs 2 [file join $root benches dc_figures.tcl]] bench_values probe_values
     set rout [lindex [dict get $bench_values rout_mohm] 0]
     set hand [expr {1e-6 / [dict get $probe_values gds]}]

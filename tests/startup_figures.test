@@ -26,6 +26,7 @@ proc stand_in {reference steps {branch 0.5u}} {
     }
     append text "ISU VDD VSSSU dc $branch\n"
     append text "RVP VP VSS 1meg\nRVN VN VSS 1meg\n.ends\n.param rleak=1e7\n"
+    append text [bench_cells $::kit {load_w 4 load_l 1 live_vn 0.8 live_vsg 1.2}]
     return $text
 }
 

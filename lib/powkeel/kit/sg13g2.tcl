@@ -139,7 +139,8 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'}
         bcs {res bcs}
         wcs {res wcs}
     }
-    dict set sg13g2 spice corner_header {.lib %models%/cornerMOSlv.lib mos_%process%
-.lib %models%/cornerRES.lib res_%res%
+    dict set sg13g2 spice mismatch {{} _mismatch}
+    dict set sg13g2 spice corner_header {.lib %models%/cornerMOSlv.lib mos_%process%%mismatch%
+.lib %models%/cornerRES.lib res_%res%%mismatch%
 }
 }

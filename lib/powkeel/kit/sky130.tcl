@@ -121,7 +121,8 @@ namespace eval ::powkeel::kit {
         high {res high rescap res_high__cap_high}
         low {res low rescap res_low__cap_low}
     }
-    dict set sky130 spice corner_header {.param MC_MM_SWITCH=0
+    dict set sky130 spice mismatch {0 1}
+    dict set sky130 spice corner_header {.param MC_MM_SWITCH=%mismatch%
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1

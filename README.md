@@ -5,9 +5,8 @@ with common-centroid placement, end dummies tied to a rail, guard rings, and
 poly-resistor strips with dummy strips and Kelvin taps.
 We prove it with a self-biased beta-multiplier bias cell that gives four
 copies of a 20 uA reference, on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
-Both kits have the whole cell drawn, clean in DRC and LVS and extracted.
-SKY130 meets its specification after extraction. On SG13G2 the benches
-are not run yet, so its specification rows stay open.
+Both kits have the whole cell drawn, clean in DRC and LVS and extracted,
+and both meet their specification after extraction.
 
 The library paints every shape from layers with the rules of the current kit.
 It uses none of Magic's device generators and no kit cell.
@@ -51,10 +50,10 @@ items and repeats that line last.
 The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The
-runs of `signoff/bias_sky130.toml` and `signoff/cases_sg13g2.toml` end
-`SIGNOFF PASS`. Those of `signoff/bias_sg13g2.toml` and
-`signoff/cases_sky130.toml` end `SIGNOFF OPEN`, and every item that
-fails stands in `signoff/pending` with its reason.
+runs of `signoff/bias_sky130.toml`, `signoff/bias_sg13g2.toml` and
+`signoff/cases_sg13g2.toml` end `SIGNOFF PASS`. That of
+`signoff/cases_sky130.toml` ends `SIGNOFF OPEN`, and the item that fails
+there stands in `signoff/pending` with its reason.
 
 ## Cells
 
@@ -138,10 +137,17 @@ Sizing), and with them the array grew from 504 um2.
 ## DC bench
 
 `benches/dc.sp` runs on the extracted `powkeel_bias`. Each copy feeds a
-diode-connected 4/1 nfet_01v8, taken as the receiving mirror, through a
+diode-connected NMOS of the kit, taken as the receiving mirror, through a
 0 V ammeter. The deck prints each copy's `iout_ua` from an operating point
 and writes two sweeps, which `benches/dc_figures.tcl` reads after each run
 (the bench's `post` script).
+
+The benches name no device of a kit. The load is the subcircuit
+`bench_load`, and the start-up bench's nodeset takes the parameters
+`live_vn` and `live_vsg`. The sizing writes all three into
+`build/KIT/bench.spice` from `sizing/choices.tcl`, a 4/1 nfet_01v8 on
+SKY130 and a 4/1 sg13_lv_nmos on SG13G2, and each kit's configuration
+includes that file.
 
 | Figure | Definition |
 |---|---|
@@ -162,10 +168,12 @@ sweep, and each of those bad inputs. `tests/sizing.test` compares
 The own rows judge each copy's own current over 30 mismatch samples, mean
 minus or plus 3 sigma. Signoff takes one value a sample for a statistic,
 so the least copy is held to the lower limit and the greatest to the upper
-one. Two rows sit at the typical corner. Two sit at ss_rlow and ff_rhigh,
-hot and cold, at the low and high supply, which hold the crossings of the
-lowest and highest Iout that the sizing report names. `tests/figures.test`
-fails when the rows miss either crossing.
+one. Two rows sit at the typical corner. Two sit at the corners of the
+highest and lowest Iout, hot and cold, at the low and high supply, which
+hold the crossings that the sizing report names. These corners are
+ss_rlow and ff_rhigh on SKY130, and ss_rbcs and ff_rwcs on SG13G2, where
+rppd's best case is its lowest resistance. `tests/figures.test` fails
+when a kit's rows miss either crossing.
 
 ## Loop and start-up benches
 
@@ -189,7 +197,10 @@ T at low frequency is much larger than 1. No compensation capacitor is
 needed.
 
 The start-up bench first finds its reference point from a nodeset near the
-live state. It then sweeps VDD from 0 V in 200 steps and ramps VDD from
+live state, with the leakage resistor opened so that the zero state is no
+solution. On SG13G2 the nodeset alone led the reference into the zero
+state at some cold conditions. The bench then restores the resistor,
+sweeps VDD from 0 V in 200 steps and ramps VDD from
 0 V in 1 us and in 100 us, with Gear integration because trapezoidal steps
 rang on the extracted netlist. `benches/startup_figures.tcl` reads the
 files the deck writes.
@@ -211,31 +222,41 @@ file is missing or garbled or the sweep does not span 0 V to the supply.
 
 The leakage resistor stands for junction leakage that can hold the zero
 state in silicon. `sizing/startup.tcl` sizes it after the netlists are
-built. It takes the branch out of the core's schematic netlist, holds VN
-and sweeps it from 0 to 0.3 V, and reads the current that the core drives
-into VN. A resistor R holds a zero state wherever V / R exceeds that
-current, so the greatest V / I bounds R. The bench takes the largest
-value of a 1-2-5 series under the least bound at the fast corners and
-125 C, and the study checks it at all 63 conditions. Its report is
-committed as `sizing/sky130.startup.md` and compared by `signoff` like the
-sizing report. The benches include the value from
-`build/sky130/startup.spice`.
+built. It takes the branch out of a simulation netlist of the core's
+schematic, holds VN and sweeps it from 0 to 0.6 V, and reads the current
+that the core drives into VN. The LVS netlist of SG13G2 has bare M and R
+cards, which the kit's subcircuit models do not take, so the build writes
+the simulation netlist into `build/KIT/simulation/` on both kits. A
+resistor R holds a zero state wherever V / R exceeds that current, so the
+first peak of V / I bounds R. Where V / I rises all the way to the live
+state, no resistor holds a zero state. The bench takes the largest value
+of a 1-2-5 series under the least bound at the fast corners and 125 C,
+but never less than 10 Mohm, since a smaller resistor would draw more from
+VN than junction leakage can. The study then runs the core without its
+branch at all 63 conditions. Its report is committed as
+`sizing/KIT.startup.md` and compared by `signoff` like the sizing report.
+The benches include the value from `build/KIT/startup.spice`.
 
-On SKY130 the least bound at ff and 125 C is 17.4 Mohm, so the benches
-take 10 Mohm, and the least bound of all is 13.9 Mohm at sf, 125 C and
-1.98 V. Without its branch the core stays off through both ramps at every
-condition. Its supply sweep still ends at the live point everywhere,
-although the zero state is a solution at the full supply. The quasi-static
-row therefore cannot catch a missing branch, and the kick and ramp rows
-are the ones that do. These figures are those of the committed report,
-which the `rebuilt` check of the CI run below found equal to a fresh
-build.
+| Kit | Least bound at ff, 125 C | Leakage resistor | Zero state held | Both ramps stay off |
+|---|---|---|---|---|
+| SKY130 | 13.2 Mohm | 10 Mohm | 63 of 63 | 63 of 63 |
+| SG13G2 | none | 10 Mohm | 12 of 63 | 21 of 63, every condition at -40 C |
+
+On SKY130 the least bound of all is 11 Mohm at sf, 125 C and 1.98 V. On
+SG13G2 the core without its branch drives current into VN from 0 V up to
+its live state at nine conditions, all at 125 C, so no leakage holds the
+zero state there, and when warm it starts by itself. The ramp rows can
+catch a missing branch on SG13G2 only at -40 C, which the report lists,
+and the kick row catches it everywhere. On both kits the supply sweep ends
+at the live point where the zero state is a solution, so the quasi-static
+row cannot catch a missing branch. These figures are those of the
+committed reports.
 
 | Test file | What it runs |
 |---|---|
 | `tests/loop_figures.test` | the loop script on written files with known margins, and the bench's control section on a two-transconductor loop whose margin of 51.9 degrees is worked by hand |
 | `tests/startup_figures.test` | the start-up bench on a stand-in core of current sources with delayed steps of known settle time, and the script's failures |
-| `tests/startup.test` | the branch removal, the core's schematic with the inject device half on, the core without its branch at ss_rhigh, -40 C and 1.62 V, and the zero-state bound against 10 ms transients at half and twice the bound |
+| `tests/startup.test` | the branch removal, the bound's first peak on written sweeps, the core's schematic of each kit with the inject device half on, the core without its branch at ss_rhigh, -40 C and 1.62 V and on SG13G2 at tt, -40 C and 1.2 V, and the SKY130 zero-state bound against 10 ms transients at half and twice the bound |
 
 ## Matching check
 
@@ -329,15 +350,16 @@ with an n+ ring in place of the p+ ring. It checks each verdict as above.
 | `dummy_removed` | `tests/faults/dummy_removed.patch` erases the last end dummy of the NMOS array after the library has drawn it | the matching check |
 | `guard_ring_removed` | `tests/faults/guard_ring_removed.patch` erases the n+ taps of the PMOS array's ring | the matching check |
 
-Each is a `[[fault]]` of `signoff/bias_sky130.toml`, which applies the
-patch to a copy and rebuilds it. The first four rebuild with
-`make KIT=sky130 build` and simulate the row on the extracted copy. The
-last two rebuild the layouts and run `make KIT=sky130 matching`, which
-must pass on a clean copy and fail on the patched one with the line that
-the entry's `says` names. The figures each fault gave are under CI
-figures. The same two patches apply to the shared layout sources on
-SG13G2, where `signoff/bias_sg13g2.toml` lists them with
-`make KIT=sg13g2 matching`.
+Each is a `[[fault]]` of both `signoff/bias_sky130.toml` and
+`signoff/bias_sg13g2.toml`, which apply the patch to a copy and rebuild
+it. Every patch changes the sources of both kits where they differ, so
+`k_equals_1` also leaves one cascode unit over the one N2 unit on SG13G2,
+and `startup_open` cuts the inject drain in both line groups of the core.
+The first four rebuild with `make KIT=... build` and simulate the row on
+the extracted copy. The last two rebuild the layouts and run
+`make KIT=... matching`, which must pass on a clean copy and fail on the
+patched one with the line that the entry's `says` names. The figures each
+fault gave are under CI figures.
 
 ## Library cases
 
@@ -434,20 +456,25 @@ model files of each corner of the locked limits, two decks at a time
 2. The NMOS lengths of the choices are tried shortest first, at a fixed
    W/L. The first whose simulated line regulation is 2.25 % (three quarters
    of the limit) or less at all 21 corners and temperatures is taken.
-3. All 63 conditions of `iout_all` give the lowest and highest Iout. With
-   both scaled with the typical current, the target is the typical current
-   with the best smallest relative margin to the limits of `iout_typ` and
-   `iout_all`.
+3. All 63 conditions of `iout_all` give the lowest and highest Iout, and
+   30 mismatch samples at the typical corner, with the seeds that a
+   sign-off run uses, give the least copy's mean minus 3 sigma and the
+   greatest copy's mean plus 3 sigma, as the own mismatch rows read them.
+   With all of these scaled with the typical current, the target is the
+   typical current with the best smallest relative margin to the limits of
+   `iout_typ`, `iout_all` and the own mismatch rows.
 4. The secant goes on to the target, the strips are rounded to 10 nm, and
    the cell is simulated once more, at tt and at all 63 conditions.
 
 The sizing writes its report to `build/KIT/sizing/report.md`, with every
-step, the chosen sizes, the predicted extremes, the line-regulation budget
-(lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD at the worst crossing, and
-VDS - VDSAT of every device at 1.62 V. The report is committed as
-`sizing/sky130.report.md` (`make report` copies it), and `signoff` fails
-its `rebuilt` check when the two differ. `beta.tcl -hand` writes the hand
-sizes and a short report that simulates only the start-up branch.
+step, the chosen sizes, the predicted extremes and their crossings, the
+line-regulation budget (lambda_N2 + 2 lambda_P2 + lambda_copy) dVDD at the
+worst crossing, and VDS - VDSAT of every device at the lowest supply. With
+a cascode row, N2's lambda is that of the stack, N2's divided by gm / gds
+of its cascode. The report is committed as `sizing/KIT.report.md`
+(`make report` copies it), and `signoff` fails its `rebuilt` check when
+the two differ. `beta.tcl -hand` writes the hand sizes and a short report
+that simulates only the start-up branch.
 
 The report ends with the start-up branch. An operating point of the
 flat cell runs at all 63 conditions of `startup_branch_current`, and the
@@ -458,17 +485,28 @@ SKY130 the greatest is 0.636 uA at ff_rlow, -40 C and 1.98 V.
 place, refuses missing and garbled figures, and compares the pull-up
 current with a run of the pull-up alone at the SU that the study read.
 
-On SKY130 the report chooses 4 um NMOS units. At 2 um the worst line
-regulation was 2.93 %, at 3 um 2.35 % and at 4 um 2.06 %, all at sf and
--40 C. The highest and lowest Iout scale with the typical current by 1.61
-and 0.67, so the typical limits bind and the target is 19.80 uA. These
-figures are those of the committed report, written by `make report` on
-the sizing code of commit 43d9fc4.
+These figures are those of the committed reports.
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| NMOS units | 4 um long, the first of 2, 3 and 4 um at 2.25 % or less | 16/4 of the chosen loop |
+| Worst line regulation | 2.06 % at sf, -40 C | 1.62 % at ss_rbcs, -40 C |
+| Own mismatch rows, least and greatest copy | 93.3 % and 108.1 % of typical | 96.4 % and 103.2 % of typical |
+| Target | 19.81 uA, centred between the two mismatch rows at the typical corner | 19.87 uA, centred between the least copy at the typical corner and the greatest at the highest Iout |
+| Smallest margin | 2.7 % | 6.4 % |
+| R | 3435 ohm | 4645 ohm |
+| Lowest Iout | 13.29 uA at ff_rhigh, -40 C, 1.62 V | 12.51 uA at ff_rwcs, -40 C, 1.08 V |
+| Highest Iout | 31.78 uA at ss_rlow, 125 C, 1.98 V | 36.24 uA at ss_rbcs, 125 C, 1.32 V |
+
+On SKY130 the own mismatch rows add little to the target, which stays
+where the typical limits put it, so R moved by less than an ohm and the
+strips are as before.
 
 `tests/sizing.test` runs the secant on a known power law and on the cell
-itself from currents 40 % high and 40 % low, and checks the target against
-hand calculations with each limit binding in turn. `tests/figures.test`
-compares the report's predicted extremes with the extracted cell at the
+of each kit from currents 40 % high and 40 % low, checks the target
+against hand calculations with each limit binding in turn, and the
+mismatch spread against a hand calculation of two samples. `tests/figures.test`
+compares each kit's predicted extremes with the extracted cell at the
 same crossings (within 10 %) and its line-regulation budget with the
 extracted figure at the worst crossing (within 35 %).
 
@@ -501,9 +539,10 @@ The kit's Magic start-up file sets the units to microns, so the library
 gives Magic's box in internal units (`box_nm`) and reads it back with
 `box_read`.
 
-The benches do not run on SG13G2 yet, so `make KIT=sg13g2` writes the
-hand sizes of `beta.tcl -hand` for the loop that the line-regulation study
-chose (below), with the report committed as `sizing/sg13g2.report.md`. `sg13_lv_nmos` has so low a threshold that
+`make KIT=sg13g2` sizes the loop that the line-regulation study chose
+(below) as SKY130's is sized, with the report committed as
+`sizing/sg13g2.report.md`. The loop fixes the unit sizes, so the sizing
+tries one NMOS length and iterates R. `sg13_lv_nmos` has so low a threshold that
 a diode at the fit's weak-inversion current of 10 nA keeps less than
 4 UT across it, so the fit lifts the drain 0.2 V above the gate. The fit
 committed in `sizing/sg13g2.fit.tcl` gives these figures.
@@ -526,7 +565,7 @@ within 15 %.
 | N2 | 4 | 16/4 |
 | cascode row | 1 over N1, 4 over N2, four fingers each | 40/1 |
 | P1 to P6 | 2 each | 40/2 |
-| R | 2 strips | 2/19.21, 5034 ohm by hand |
+| R | 2 strips | 2/17.70, 4645 ohm |
 | bias resistor of the cascode gates | 2 strips | 2/15.21, 4000 ohm |
 | pull-up | 2 in series | 0.3/12 |
 | sense, inject | 1 each | 4/1 |
@@ -628,17 +667,16 @@ over the gap between it and the NMOS array, on a metal3 line between two
 metal2 stubs. The top cell's area is given under CI figures.
 
 `signoff run signoff/bias_sg13g2.toml` passes drc (the kit's KLayout
-deck), lvs and pex with wire resistance on all four cells, its rebuilt
-check of the sizing report and its two layout faults, and ends `SIGNOFF
-OPEN`. Its specification rows stand in `signoff/pending` until the
-benches run on SG13G2. The matching check passes on the core and the top
-cell, with four rings and four matched rows in each.
+deck), lvs and pex with wire resistance on all four cells, every row of
+the specification after extraction, its rebuilt check of both reports and
+its six faults, and ends `SIGNOFF PASS`. The matching check passes on the
+core and the top cell, with four rings and four matched rows in each.
 
 The start-up branch was sized per design-review finding 13. The library
 contacts no finger narrower than 0.3 um on SG13G2, so the pull-up is two
 0.3/12 gates in series in place of a 0.15/12 gate. The sizing report's
 table gives 0.759 uA at most, at ff_rwcs, -40 C and 1.32 V, and the 4/1
-sense device holds SU at 11.7 mV at most at -40 C and 1.32 V.
+sense device holds SU at 9.9 mV at most at -40 C and 1.32 V.
 
 `make KIT=sg13g2 klayout-lvs` runs the kit's `run_lvs.py` in deep mode on
 every built SG13G2 cell against its xschem netlist, through

@@ -34,12 +34,16 @@ Each step is a secant in log Iout against log R, with the exponent of the last t
 | 1 | 3721 | 6.872 | 17.77 |  |
 | 2 | 3439 | 6.259 | 19.78 | 1.36 |
 | 3 | 3411 | 6.199 | 20.00 | 1.377 |
-| 4 | 3436 | 6.254 | 19.80 | 1.377 |
+| 4 | 3435 | 6.251 | 19.81 | 1.377 |
 | quantised | 3435 | 6.25 | 19.81 | |
 
 ## Target
 
-At 20.00 uA typical the sweep of all corners, temperatures and supplies gave 13.41 uA at ff_rhigh, -40 C, 1.62 V and 32.11 uA at ss_rlow, 125 C, 1.98 V. With both extremes scaled with the typical current, 19.80 uA gives the best smallest margin to the limits of iout_typ and iout_all, 10.0 %.
+At 20.00 uA typical the sweep of all corners, temperatures and supplies gave 13.41 uA at ff_rhigh, -40 C, 1.62 V and 32.11 uA at ss_rlow, 125 C, 1.98 V.
+
+Over 30 mismatch samples at the typical corner, with the seeds of a sign-off run, the least copy read 93.33 % and the greatest 108.06 % of the typical current as mean minus and plus 3 sigma. These shares are taken as the same at the extremes.
+
+With both extremes scaled with the typical current, 19.81 uA gives the best smallest margin to the limits of iout_typ, iout_all and the own mismatch rows, 2.7 %.
 
 ## Predicted extremes
 

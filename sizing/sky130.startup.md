@@ -1,19 +1,19 @@
 # Start-up without the branch on sky130
 
-This report is written by sizing/startup.tcl from benches/startup.sp, the schematic netlist of powkeel_bias_core and signoff/bias_sky130.limits.toml. The start-up branch (every device on SU, PU, VSSSU) is taken out of the netlist.
+This report is written by sizing/startup.tcl from benches/startup.sp, the simulation netlist of the schematic of powkeel_bias_core and signoff/bias_sky130.limits.toml. The start-up branch (every device on SU, PU, VSSSU) is taken out of the netlist.
 
 ## Leakage resistor
 
-With VN held and swept from 0 to 0.3 V, the core drives a current I into VN. A leakage resistor R from VN to VSS holds a zero state wherever V / R exceeds I, so the greatest V / I is the largest R that can hold one. At the fast corners and 125 C it is 17.4 Mohm at the least, and the benches take 10 Mohm.
+With VN held and swept from 0 to 0.6 V, the core drives a current I into VN. A leakage resistor R from VN to VSS holds a zero state wherever V / R exceeds I, so the first peak of V / I is the largest R that can hold one. At the fast corners and 125 C it is 13.2 Mohm at the least. The benches take 10 Mohm.
 
 | Corner | Largest R (Mohm) | At VN (mV) |
 |---|---|---|
-| ff_rlow, 125 C, 1.62 V | 18.2 | 52 |
-| ff_rlow, 125 C, 1.8 V | 17.8 | 52 |
-| ff_rlow, 125 C, 1.98 V | 17.4 | 52 |
-| ff_rhigh, 125 C, 1.62 V | 18.2 | 52 |
-| ff_rhigh, 125 C, 1.8 V | 17.8 | 52 |
-| ff_rhigh, 125 C, 1.98 V | 17.4 | 52 |
+| ff_rlow, 125 C, 1.62 V | 13.6 | 68 |
+| ff_rlow, 125 C, 1.8 V | 13.4 | 68 |
+| ff_rlow, 125 C, 1.98 V | 13.2 | 68 |
+| ff_rhigh, 125 C, 1.62 V | 13.6 | 68 |
+| ff_rhigh, 125 C, 1.8 V | 13.4 | 68 |
+| ff_rhigh, 125 C, 1.98 V | 13.2 | 68 |
 
 ## Every corner with 10 Mohm
 
@@ -21,14 +21,16 @@ Each row gives, over every temperature and supply, the least bound on R, the lea
 
 | Corner | Least bound (Mohm) | Live (uA) | After the sweep (uA) | After 1 us (uA) | After 100 us (uA) |
 |---|---|---|---|---|---|
-| tt | 23.4 | 15.8 | 25 | 3.27e-05 | 2.81e-05 |
-| ss_rhigh | 31.6 | 13.5 | 21.2 | 3.75e-05 | 3.22e-05 |
-| ff_rlow | 17.4 | 19.4 | 30.9 | 3.08e-05 | 2.77e-05 |
-| ss_rlow | 31.6 | 19.8 | 31.7 | 3.75e-05 | 3.22e-05 |
-| ff_rhigh | 17.4 | 13.2 | 20.7 | 3.08e-05 | 2.77e-05 |
-| sf | 13.9 | 15.8 | 25 | 3.34e-05 | 3.01e-05 |
-| fs | 39.6 | 15.9 | 25 | 3.6e-05 | 3.19e-05 |
+| tt | 16.5 | 15.9 | 25 | 0.000591 | 0.000599 |
+| ss_rhigh | 20.5 | 13.6 | 21.2 | 0.000593 | 0.000597 |
+| ff_rlow | 13.2 | 19.5 | 31 | 0.000588 | 0.000604 |
+| ss_rlow | 20.5 | 19.9 | 31.7 | 0.000593 | 0.000597 |
+| ff_rhigh | 13.2 | 13.3 | 20.7 | 0.000588 | 0.000604 |
+| sf | 11 | 15.9 | 25 | 0.000588 | 0.000593 |
+| fs | 24 | 16 | 25 | 0.000595 | 0.000609 |
 
-The least bound of all is 13.9 Mohm at sf, 125 C, 1.98 V. The zero state is held at 63 of 63 conditions, and both ramps end with every copy under 1 % of its live current at 63 of 63.
+The least bound of all is 11 Mohm at sf, 125 C, 1.98 V.
+
+The zero state is held at 63 of 63 conditions, and both ramps end with every copy under 1 % of its live current at 63 of 63.
 
 The supply sweep ends above 1 % of the live current at 63 of 63 conditions, although the zero state is a solution at the full supply wherever the bound exceeds the resistor. The quasi-static row therefore cannot show a missing branch, and the kick and ramp rows must.
