@@ -287,7 +287,7 @@ proc folder_name {parts} {
 proc typical_current {design length} {
     global kit bench typical room nominal jobs figures
     dict set design resistor_l $length
-    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $typical $room $nominal]
+    set deck [bench_deck $kit $bench [bench_netlist $kit $design] $typical $room $nominal]
     set values [lindex [run_decks [list [list [folder_name [list typical [format %.4f $length]]] $deck $nominal]] 1 $figures] 0]
     return [expr {[mean [dict get $values iout_ua]] * 1e-6}]
 }
@@ -302,7 +302,7 @@ proc sweep {design tag temps supplies} {
         foreach temp $temps {
             foreach vdd $supplies {
                 set corner_name [dict get $corner name]
-                set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $corner $temp $vdd]
+                set deck [bench_deck $kit $bench [bench_netlist $kit $design] $corner $temp $vdd]
                 lappend runs [list [folder_name [list $tag $corner_name $temp $vdd]] $deck $vdd]
                 lappend where [list $corner_name $temp $vdd]
             }
@@ -363,7 +363,7 @@ set high [extreme $spread iout_ua greatest]
 set samples [dict get $choice mismatch_samples]
 set runs {}
 for {set seed 1} {$seed <= $samples} {incr seed} {
-    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] $typical $room $nominal "" $seed]
+    set deck [bench_deck $kit $bench [bench_netlist $kit $design] $typical $room $nominal "" $seed]
     lappend runs [list [folder_name [list mismatch $seed]] $deck $nominal]
 }
 set least {}
@@ -443,7 +443,7 @@ foreach {device path} $devices {
 }
 proc probe {design corner_name temp vdd tag} {
     global kit bench control limits
-    set deck [bench_deck $kit $bench [cell_netlist $kit $design][bench_cells $kit $design] [corner_named $limits $corner_name] $temp $vdd $control]
+    set deck [bench_deck $kit $bench [bench_netlist $kit $design] [corner_named $limits $corner_name] $temp $vdd $control]
     return [list [folder_name [list $tag $corner_name $temp $vdd]] $deck ""]
 }
 lassign $line_worst - line_corner line_temp line_vdd

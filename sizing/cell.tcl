@@ -214,6 +214,11 @@ proc bench_cells {kit design} {
     return $text
 }
 
+# The flat cell and the kit's cells of the benches, as a bench runs on them.
+proc bench_netlist {kit design} {
+    return [cell_netlist $kit $design][bench_cells $kit $design]
+}
+
 # BENCH DECKS
 # A bench's netlist part, without its title line, and its control section
 # from .control to the end.
@@ -469,20 +474,18 @@ proc row_conditions {limits row} {
 }
 
 # A deck of the flat cell at one corner and temperature, with VDD at vdd
-# and each copy feeding a diode-connected NMOS of the load size through a
-# 0 V ammeter, up to its control section.
+# and each copy feeding bench_load through a 0 V ammeter, up to its
+# control section.
 proc loaded_deck {kit design corner temp vdd title} {
-    set nmos [dict get $kit spice nmos]
-    set size "W=[spice_length $kit [dict get $design load_w]] L=[spice_length $kit [dict get $design load_l]]"
     set deck "$title\n"
     append deck [corner_header $kit $corner]
     append deck ".temp $temp\n"
     append deck "VDD vdd 0 $vdd\n"
     append deck "X1 vdd 0 iout1 iout2 iout3 iout4 powkeel_bias\n"
-    append deck [cell_netlist $kit $design]
+    append deck [bench_netlist $kit $design]
     for {set copy 1} {$copy <= 4} {incr copy} {
         append deck "VAM$copy iout$copy load$copy 0\n"
-        append deck "XL$copy load$copy load$copy 0 0 $nmos $size\n"
+        append deck "XL$copy load$copy load$copy 0 0 bench_load\n"
     }
     return $deck
 }

@@ -14,15 +14,15 @@ proc study_devices {design} {
         }
         lappend devices NC2 x1.xnc21 nmos
     }
-    lappend devices load xl1 nmos
+    lappend devices load xl1.xm1 nmos
     return $devices
 }
 
 # DECK
-# Each copy feeds a diode-connected NMOS of the load size through a 0 V
-# ammeter.  The operating point at operating, or else at the first supply,
-# gives every device's figures, and a sweep over the supplies, which are
-# evenly spaced, gives each copy's current.
+# Each copy feeds bench_load through a 0 V ammeter.  The operating point
+# at operating, or else at the first supply, gives every device's figures,
+# and a sweep over the supplies, which are evenly spaced, gives each copy's
+# current.
 proc study_deck {kit design corner temp supplies {operating ""}} {
     if {$operating eq ""} {
         set operating [lindex $supplies 0]

@@ -381,7 +381,7 @@ proc cell_current {name design length} {
     dict set design resistor_l $length
     set typical [corner_named [read_limits [file join $root signoff bias_$name.limits.toml]] tt]
     set vdd [dict get $typical vdd]
-    set deck [bench_deck $kit [file join $root benches dc.sp] [cell_netlist $kit $design][bench_cells $kit $design] $typical 27 $vdd]
+    set deck [bench_deck $kit [file join $root benches dc.sp] [bench_netlist $kit $design] $typical 27 $vdd]
     set folder [file join $work cell $name [format %.4f $length]]
     set values [lindex [run_decks [list [list $folder $deck $vdd]] 1 [file join $root benches dc_figures.tcl]] 0]
     return [expr {[mean [dict get $values iout_ua]] * 1e-6}]
@@ -443,7 +443,7 @@ test rout-against-gds "a copy's rout agrees with 1 / gds within 10 %" -body {
     set corner [corner_named [read_limits [file join $root signoff bias_sky130.limits.toml]] tt]
     set bench [file join $root benches dc.sp]
     set control "op\nlet gds = [device_vector $kit x1.xp31 pmos gds] + [device_vector $kit x1.xp32 pmos gds]\necho \"gds = \$&gds\"\n"
-    set cells [cell_netlist $kit $design][bench_cells $kit $design]
+    set cells [bench_netlist $kit $design]
     set runs [list [list [file join $work rout bench] [bench_deck $kit $bench $cells $corner 27 1.8] 1.8] \
         [list [file join $work rout gds] [bench_deck $kit $bench $cells $corner 27 1.8 $control] ""]]
     lassign [run_decks $runs 2 [file join $root benches dc_figures.tcl]] bench_values probe_values
