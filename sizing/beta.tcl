@@ -554,7 +554,8 @@ set extra [list \
     predicted_low_ua [format %.4g [lindex $predicted_low 0]] predicted_low_at [lrange $predicted_low 1 3] \
     predicted_high_ua [format %.4g [lindex $predicted_high 0]] predicted_high_at [lrange $predicted_high 1 3] \
     line_worst_pct [format %.4g [lindex $line_worst 0]] line_worst_at [lrange $line_worst 1 3] \
-    line_budget_pct [format %.4g $budget]]
+    line_budget_pct [format %.4g $budget] \
+    mismatch_low_share [format %.4g $spread_low] mismatch_high_share [format %.4g $spread_high]]
 if {[catch {write_sizes $final_resistance $extra} message]} {
     puts stderr $message
     exit 1

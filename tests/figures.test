@@ -15,6 +15,24 @@ proc values_path {kit} {
     return [file join $root build signoff bias_$kit spec values.csv]
 }
 
+# The fields of one CSV line.  A field in double quotes may hold commas.
+proc csv_fields {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[regexp {^"([^"]*)"(,|$)(.*)$} $rest -> field comma rest]} {
+            lappend fields $field
+        } elseif {[regexp {^([^,"]*)(,|$)(.*)$} $rest -> field comma rest]} {
+            lappend fields $field
+        } else {
+            error "figures: the line \"$line\" cannot be read"
+        }
+        if {$comma eq ""} {
+            return $fields
+        }
+    }
+}
+
 proc signed_off {kit row where {values_path ""}} {
     if {$values_path eq ""} {
         set values_path [values_path $kit]
@@ -30,7 +48,10 @@ proc signed_off {kit row where {values_path ""}} {
     }
     set found {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [csv_fields $line]
         if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
             if {[lindex $fields 4] ne "layout"} {
                 error "figures: $row at $where was not simulated on the extracted cell"
@@ -90,6 +111,20 @@ foreach kit $kits {
         within [tcl::mathfunc::max {*}$values] [dict get $sizes line_budget_pct] 0.35
     } -result agree
 
+    # MISMATCH SHARES
+    # The sizing's mismatch shares on the schematic against the own rows
+    # at the typical corner on the extracted cell, each as its distance
+    # from the mean of iout_typ.  Signoff gives a 3 sigma row as mean minus
+    # and plus 3 sigma, and the row judges the least or the greatest.
+    test mismatch-shares-$kit "the sizing's mismatch shares on $kit agree with the extracted cell within 30 %" -body {
+        set sizes [sizes $kit]
+        set typical [mean [signed_off $kit iout_typ tt]]
+        set low [tcl::mathfunc::min {*}[signed_off $kit iout_mismatch_typ_low "tt, 3sigma of 30 samples"]]
+        set high [tcl::mathfunc::max {*}[signed_off $kit iout_mismatch_typ_high "tt, 3sigma of 30 samples"]]
+        list [within [expr {1.0 - $low / $typical}] [expr {1.0 - [dict get $sizes mismatch_low_share]}] 0.3] \
+            [within [expr {$high / $typical - 1.0}] [expr {[dict get $sizes mismatch_high_share] - 1.0}] 0.3]
+    } -result {agree agree}
+
     # OWN ROWS
     # The own mismatch rows at the extremes must hold the crossings that the
     # sizing names.
@@ -112,6 +147,19 @@ foreach kit $kits {
 test reader-no-place "a place that the run did not simulate fails" -body {
     signed_off sky130 iout_all "nocorner temp=27 vdd=1.8"
 } -returnCodes error -match glob -result "*holds no iout_all*"
+
+test reader-quoted "a place in quotes with a comma in it is read" -body {
+    set path [file join $root build tests figures quoted.csv]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "row,where,value,unit,netlist\niout_typ,tt,20.1,uA,layout\nrow_low,\"tt, 3sigma of 30 samples\",19.7,uA,layout"
+    close $handle
+    list [signed_off sky130 row_low "tt, 3sigma of 30 samples" $path] [signed_off sky130 iout_typ tt $path]
+} -result {19.7 20.1}
+
+test reader-garbled "a line with an open quote fails" -body {
+    csv_fields {row,"tt, 3sigma,19.7}
+} -returnCodes error -match glob -result "*cannot be read*"
 
 test reader-missing "a missing values file fails" -body {
     signed_off sky130 iout_all "tt temp=27 vdd=1.8" [file join $root build no_such_values.csv]

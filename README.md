@@ -128,10 +128,9 @@ VSS stays the only net that taps the substrate.
 
 `signoff run signoff/bias_sky130.toml` passes drc, lvs and pex on all four
 cells, with wire resistance in the extraction (`parasitics = "rc"`). The
-area is given under CI figures. It misses the 2500 um2 stretch row, and
-the two arrays alone take 1985 and 1328 um2 in the CI run of commit
-c07745b, so no floorplan meets the row
-at these sizes. The NMOS units are 4 um long for line regulation (see
+area is given under Results. It misses the 2500 um2 stretch row, and
+the two arrays alone take 1985.2 and 1327.7 um2 in the CI run named
+there, so no floorplan meets the row at these sizes. The NMOS units are 4 um long for line regulation (see
 Sizing), and with them the array grew from 504 um2.
 
 ## DC bench
@@ -327,8 +326,7 @@ The centroid distance was worked by hand for `ABBACC`. A unit of two
 unit pitch is 3.27 um. A and B both sit 1.5 pitches from the first unit
 and C 4.5 pitches, so the farthest centroids lie 9.81 um apart. The check
 printed 9.810 um for that case, and `centroid-far-last` holds it to the
-distance worked from the library's record of the drawing, a test that
-passed in the CI run of commit edda562 under CI figures.
+distance worked from the library's record of the drawing.
 
 The SG13G2 table, `checks/kit/sg13g2.toml`, differs in one respect.
 Transistors and taps are both drawn on Activ, so the taps are joined to
@@ -359,7 +357,7 @@ The first four rebuild with `make KIT=... build` and simulate the row on
 the extracted copy. The last two rebuild the layouts and run
 `make KIT=... matching`, which must pass on a clean copy and fail on the
 patched one with the line that the entry's `says` names. The figures each
-fault gave are under CI figures.
+fault gave are under Results.
 
 ## Library cases
 
@@ -423,8 +421,7 @@ The same four cases, at the same sizes, are drawn on SG13G2 into
 | `case_nmos_1_8` | 163.8 um2 | 0.006 % | ss, -40 C | 4.82 % |
 | `case_pmos_six` | 640.6 um2 | 0.115 % (G) | ff, -40 C | 0.43 % (B) |
 
-These figures come from the two-kit CI run of commit 2abee52 under CI
-figures. The 1:8 case has gates of 0.48 um, whose metal1 pads first
+These figures come from the two-kit CI run of commit 2abee52. The 1:8 case has gates of 0.48 um, whose metal1 pads first
 failed M1.d at 0.0884 um2 in a run of the working tree before commit
 3e902b9. The pads now grow to the area minimum. The planted rail case
 is not listed for SG13G2, since its patch draws the SKY130 metal2
@@ -507,8 +504,9 @@ of each kit from currents 40 % high and 40 % low, checks the target
 against hand calculations with each limit binding in turn, and the
 mismatch spread against a hand calculation of two samples. `tests/figures.test`
 compares each kit's predicted extremes with the extracted cell at the
-same crossings (within 10 %) and its line-regulation budget with the
-extracted figure at the worst crossing (within 35 %).
+same crossings (within 10 %), its line-regulation budget with the
+extracted figure at the worst crossing (within 35 %), and its mismatch
+shares with the own rows at the typical corner (within 30 %).
 
 ## SG13G2
 
@@ -664,7 +662,7 @@ The floorplan is that of SKY130. The bias strips sit beside R under the
 NMOS array, with a column of metal3 lines of their own for VNC, VN and
 VSS. The PMOS track of P2's drain carries VNC. The start-up row takes VN
 over the gap between it and the NMOS array, on a metal3 line between two
-metal2 stubs. The top cell's area is given under CI figures.
+metal2 stubs. The top cell's area is given under Results.
 
 `signoff run signoff/bias_sg13g2.toml` passes drc (the kit's KLayout
 deck), lvs and pex with wire resistance on all four cells, every row of
@@ -727,114 +725,49 @@ than 0.88 um, a second pass of the step and a missing GDS.
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
 | `doc/` | the design review table and the SG13G2 line-regulation report |
 
+## Results
+
+The figures below come from the CI run named under CI figures, read from
+`build/signoff/bias_KIT/spec/table.md` of each kit. Every row is judged on
+the extracted cells with wire resistance.
+
+| Row | Limit | SKY130 worst | Where | SG13G2 worst | Where |
+|---|---|---|---|---|---|
+| iout_typ | 18 to 22 uA | 19.926 uA | tt | 20.416 uA | tt |
+| iout_all | 10 to 40 uA | 13.351 uA | ff_rhigh, -40 C, 1.62 V | 12.943 uA | ff_rwcs, -40 C, 1.08 V |
+| line_regulation | 3 % at most | 2.069 % | sf, -40 C | 1.718 % | ss_rbcs, -40 C |
+| phase_margin | 60 deg at least | 108.12 deg | ff_rhigh, -40 C, 1.98 V | 102.99 deg | ss_rwcs, -40 C, 1.32 V |
+| startup_1us | 10 us at most | 0.182 us | sf, -40 C, 1.62 V | 0.361 us | ss_rwcs, 125 C, 1.08 V |
+| startup_100us | 10 us at most | 0 us | every condition | 0 us | every condition |
+| startup_branch_current | 1 uA at most | 0.635 uA | ff_rhigh, -40 C, 1.98 V | 0.758 uA | ff_rwcs, -40 C, 1.32 V |
+| startup_quasistatic | 10 to 40 uA | 13.274 uA | ff_rhigh, -40 C, 1.62 V | 12.903 uA | ff_rwcs, -40 C, 1.08 V |
+| startup_kick | 1 uA at least | 134.0 uA | ss_rhigh, 125 C, 1.62 V | 223.0 uA | ff_rbcs, 125 C, 1.08 V |
+| iout_mismatch_typ_low | 18 uA at least | 18.678 uA | tt, mean - 3 sigma | 19.702 uA | tt, mean - 3 sigma |
+| iout_mismatch_typ_high | 22 uA at most | 21.251 uA | tt, mean + 3 sigma | 21.023 uA | tt, mean + 3 sigma |
+| iout_mismatch_extremes_low | 10 uA at least | 12.361 uA | ff_rhigh, -40 C, 1.62 V | 12.361 uA | ff_rwcs, -40 C, 1.08 V |
+| iout_mismatch_extremes_high | 40 uA at most | 33.853 uA | ss_rlow, 125 C, 1.98 V | 37.652 uA | ss_rbcs, 125 C, 1.32 V |
+| copy_mismatch (stretch) | sigma 1 % at most | 0.630 % | tt, 30 samples | 0.295 % | tt, 30 samples |
+| output_resistance (stretch) | 5 Mohm at least | 3.03 Mohm, missed | ss_rlow | 1.09 Mohm, missed | ss_rbcs |
+| area (stretch) | 2500 um2 at most | 5202.5 um2, missed | powkeel_bias | 6562.5 um2, missed | powkeel_bias |
+
+The ranges over all conditions are 13.351 to 32.075 uA of iout_all on
+SKY130 and 12.943 to 36.906 uA on SG13G2. The sizing reports predicted
+13.29 to 31.78 uA and 12.51 to 36.24 uA at the same crossings on the
+schematic. The cascoded SG13G2 loop holds line regulation with more margin
+than SKY130's plain loop, but its higher Iout when hot leaves 5.9 % to
+the upper limit of the own mismatch row at ss_rbcs, 125 C and 1.32 V.
+
+Every fault was caught on both kits by the row or check it names.
+
+| Fault | Row or check | SKY130 | SG13G2 |
+|---|---|---|---|
+| `k_equals_1` | iout_typ | 3.35 uA | 1.72 uA |
+| `resistor_halved` | iout_typ | 60.3 uA | 60.7 uA |
+| `startup_open_kick` | startup_kick | under 1e-9 uA at all 63 conditions | 3.3e-5 to 2.3e-3 uA at all 63 conditions |
+| `startup_open_ramp` | startup_100us | 30 us, not settled, at all 63 conditions | 30 us, not settled, at -40 C |
+| `dummy_removed` | the matching check | exit code 2, with the line that `says` names | the same |
+| `guard_ring_removed` | the matching check | exit code 2, with the line that `says` names | the same |
+
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit 48d99df,
-with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
-the 8-core machine of this session. It passed in 1553 s, of which
-`make test` took 1552 s, with 336 own tests. It added the SG13G2 core and
-top cell, the EXTBlock step, the start-up branch table of both sizing
-reports and their tests.
-
-- `signoff/bias_sg13g2.toml` ended `SIGNOFF OPEN`, with drc, lvs and pex
-  passed on all four cells, its rebuilt check of the sizing report and its
-  two layout faults. `powkeel_bias` is 6678.4 um2. The kit's KLayout LVS
-  matched all four cells, and the matching check passed on them and on
-  the two start-up blocks.
-- `signoff/bias_sky130.toml` ended `SIGNOFF PASS`, with every row as in
-  the run of commit c07745b below.
-- `signoff/cases_sky130.toml` ended `SIGNOFF OPEN` with only the listed
-  `rail_narrow` miss, and `signoff/cases_sg13g2.toml` `SIGNOFF PASS`.
-
-The run before it was `.ci/run` on a clean clone of commit c07745b,
-with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
-the 8-core machine of this session. It passed, and `make test` took
-1301 s of it with 303 own tests. It added the line-regulation study's
-tests, which run the study once more, and the cascoded SG13G2 NMOS array.
-
-- `signoff/bias_sg13g2.toml` ended `SIGNOFF OPEN`, with drc, lvs, pex
-  and its two faults passed on the cascoded NMOS array of 1703.4 um2 and
-  the PMOS array of 2111.2 um2. The kit's KLayout LVS matched both, and
-  the matching check found two matched rows in the NMOS array, both
-  clean.
-- `signoff/bias_sky130.toml` ended `SIGNOFF PASS`. The ring's right side
-  now clears the last dummy by the ring clearance, as the left side
-  already did, so `powkeel_bias` grew to 5202.5 um2 and the arrays to
-  1327.7 and 1985.2 um2. The rows of the table below came out the same,
-  except the rows that draw mismatch samples. copy_mismatch read 0.630 %.
-  iout_mismatch_typ_low and iout_mismatch_typ_high read 18.678 and
-  21.251 uA, and iout_mismatch_extremes_low and
-  iout_mismatch_extremes_high 12.361 and 33.853 uA.
-- `signoff/cases_sky130.toml` ended `SIGNOFF OPEN` with only the listed
-  `rail_narrow` miss, and `signoff/cases_sg13g2.toml` `SIGNOFF PASS`.
-
-The first run with both kits was `.ci/run` on a clean clone of commit
-2abee52, with an empty HOME and `CI=true`, under `taskset -c 0,1` on two
-cores of the 8-core machine of this session. It passed, and `make test`
-took 1123 s of it with 258 own tests. The two sign-off jobs shared the
-cores. Both SG13G2 runs took under a minute of sign-off time, and the
-SKY130 figures below came out again, to the rounding of their last digit.
-`signoff/bias_sg13g2.toml` ended `SIGNOFF OPEN`, with drc, lvs, pex and
-its two faults passed on the two arrays of 1417.4 and 2100.5 um2.
-`signoff/cases_sg13g2.toml` ended `SIGNOFF PASS`. The kit's KLayout LVS
-matched both arrays, and the matching check passed on the two arrays and
-four cases of SG13G2.
-
-The figures below come from the earlier run with SKY130 alone.
-`.ci/run` on a clean clone of commit edda562, with an empty HOME and
-`CI=true`, passed under `taskset -c 0,1`, on two cores of the 8-core
-machine of this session. `make test` took 1093 s of it. That run sized
-the cell, ran the start-up study, drew the cell with its blocks and the
-four library cases, ran the matching check on ten cells and ran 213 own
-tests. The sign-off of the bias cell ended `SIGNOFF PASS` after 400 s of
-specification runs and 544 s of fault runs, and that of the library cases
-`SIGNOFF OPEN`. The rows of `signoff/bias_sky130.toml` that it measured
-on the extracted cells are these.
-
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
-| iout_typ | 18 to 22 uA | 19.926 uA | tt | 19.926 to 19.953 uA |
-| iout_all | 10 to 40 uA | 13.351 uA | ff_rhigh, -40 C, 1.62 V | 13.351 to 32.075 uA |
-| line_regulation | 3 % at most | 2.069 % | sf, -40 C | 1.327 to 2.069 % |
-| phase_margin | 60 deg at least | 108.12 deg | ff_rhigh, -40 C, 1.98 V | 108.12 to 110.88 deg |
-| startup_1us | 10 us at most | 0.182 us | sf, -40 C, 1.62 V | 0 to 0.182 us |
-| startup_100us | 10 us at most | 0 us | every condition | |
-| startup_branch_current | 1 uA at most | 0.635 uA | ff_rhigh, -40 C, 1.98 V | 0.196 to 0.635 uA |
-| startup_quasistatic | 10 to 40 uA | 13.274 uA | ff_rhigh, -40 C, 1.62 V | 13.274 to 31.977 uA |
-| startup_kick | 1 uA at least | 134.0 uA | ss_rhigh, 125 C, 1.62 V | 134.0 to 411.4 uA |
-| iout_mismatch_typ_low | 18 uA at least | 18.803 uA | tt, mean - 3 sigma | |
-| iout_mismatch_typ_high | 22 uA at most | 21.05 uA | tt, mean + 3 sigma | |
-| iout_mismatch_extremes_low | 10 uA at least | 12.418 uA | ff_rhigh, -40 C, 1.62 V, mean - 3 sigma | |
-| iout_mismatch_extremes_high | 40 uA at most | 33.487 uA | ss_rlow, 125 C, 1.98 V, mean + 3 sigma | |
-| copy_mismatch (stretch) | sigma 1 % at most | 0.571 % | tt, 30 samples | |
-| output_resistance (stretch) | 5 Mohm at least | 3.03 Mohm, missed | ss_rlow | 3.03 to 4.63 Mohm |
-| area (stretch) | 2500 um2 at most | 5181.9 um2, missed | powkeel_bias | |
-
-Every fault was caught by the row or check it names.
-
-| Fault | Row or check | Figure |
-|---|---|---|
-| `k_equals_1` | iout_typ | 3.35 uA |
-| `resistor_halved` | iout_typ | 60.3 uA |
-| `startup_open_kick` | startup_kick | under 1e-10 uA at every condition |
-| `startup_open_ramp` | startup_100us | 30 us, not settled, at every condition |
-| `dummy_removed` | the matching check | exit code 2 from make, with the line that `says` names |
-| `guard_ring_removed` | the matching check | exit code 2 from make, with the line that `says` names |
-
-The matching check passed on all ten cells. The top cell and the core
-each hold 46 gates in four rings and four rows, three of them matched.
-The fourth is the pull-up, two gates in series.
-
-The sizing report predicts 31.78 and 13.29 uA at the crossings of the
-highest and lowest Iout, and a line-regulation budget of 2.414 % at sf and
--40 C.
-
-The CI budget assumes 2 cores. The sign-off of the bias cell ran 361 dc
-decks and 63 decks each of the loop, start-up and kick benches, and the
-fault entries 1, 1, 63 and 63 more after their rebuilds. The sizing ran
-220 decks and the start-up study 132, on the schematic netlist. In a
-`signoff sim` run of the start-up bench in this session, the 63 decks on
-the extracted core took 7.9 minutes of CPU time, about 7.5 s each, the
-most of any bench.
-The two fault entries of the matching check rebuild only the layouts and
-the library cases before the check runs.
+CI_RUN_TEXT
