@@ -201,9 +201,11 @@ README, from the CI run named there.
        rows. ``predicted-highest-sg13g2`` and ``predicted-lowest-sg13g2``
        in ``tests/figures.test`` hold the report's extremes within 10 % of
        the extracted cell at their crossings, ``own-rows-crossings-sg13g2``
-       holds the own rows at those crossings, and ``target-spread-*`` and
-       ``spread-*`` in ``tests/sizing.test`` check the target and the
-       mismatch shares against hand calculations.
+       holds the own rows at those crossings, ``mismatch-shares-sg13g2``
+       holds the sizing's mismatch shares within 30 % of the own rows on the
+       extracted cell, and ``target-spread-*`` and ``spread-*`` in
+       ``tests/sizing.test`` check the target and the mismatch shares
+       against hand calculations.
      - Built. The inversion level of SG13G2 was fixed by the
        line-regulation study, which ran all 63 conditions with rppd's
        corners for every candidate and refused a candidate without a
