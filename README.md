@@ -382,7 +382,7 @@ mismatch samples at tt and 27 C.
 | `case_nmos_1_8` | A 1, B 8 as `BBBBABBBB` | 1/0.48 | 180 uA | 0.016 % | 7.96 % |
 | `case_pmos_six` | A, B, C, E, F and G, two units each, as `GFECBAABCEFG` | 10/1 | 240 uA | 0.147 % (G) | 1.18 % (B) |
 
-The figures come from `.ci/run` on a clean clone of commit 2bdfef5. The
+The figures come from the CI run named under CI figures. The
 worst ratio error of every case lies at ff and -40 C, and every error is
 positive. The centre of a rail fed from both ends sits furthest from its
 supply, and the diode A sits at the centre, so the outer devices run fast.
@@ -416,12 +416,12 @@ The same four cases, at the same sizes, are drawn on SG13G2 into
 
 | Cell | Area | Worst ratio error | Where | Mismatch sigma |
 |---|---|---|---|---|
-| `case_nmos_1_1` | 148.9 um2 | 0.011 % | ff, -40 C | 2.15 % |
-| `case_nmos_1_4` | 566.9 um2 | 0.017 % | ss, -40 C | 0.64 % |
-| `case_nmos_1_8` | 163.8 um2 | 0.006 % | ss, -40 C | 4.82 % |
-| `case_pmos_six` | 640.6 um2 | 0.115 % (G) | ff, -40 C | 0.43 % (B) |
+| `case_nmos_1_1` | 151.8 um2 | 0.011 % | ff, -40 C | 2.15 % |
+| `case_nmos_1_4` | 570.6 um2 | 0.017 % | ss, -40 C | 0.64 % |
+| `case_nmos_1_8` | 166.1 um2 | 0.006 % | ss, -40 C | 4.82 % |
+| `case_pmos_six` | 645.6 um2 | 0.115 % (G) | ff, -40 C | 0.43 % (B) |
 
-These figures come from the two-kit CI run of commit 2abee52. The 1:8 case has gates of 0.48 um, whose metal1 pads first
+These figures come from the CI run named under CI figures. The 1:8 case has gates of 0.48 um, whose metal1 pads first
 failed M1.d at 0.0884 um2 in a run of the working tree before commit
 3e902b9. The pads now grow to the area minimum. The planted rail case
 is not listed for SG13G2, since its patch draws the SKY130 metal2
@@ -770,4 +770,24 @@ Every fault was caught on both kits by the row or check it names.
 
 ## CI figures
 
-CI_RUN_TEXT
+The latest timed run was `.ci/run` on a clean clone of commit 73aa184,
+with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
+the 8-core machine of this session. It passed in 2482 s, of which
+`make test` took 2481 s, with 358 own tests passed. Both kits ran whole:
+their benches, own rows and six faults each, and their library cases.
+
+The two sign-off jobs shared the two cores, so each time below is that of
+a job running beside the other.
+
+| Configuration | Ending | drc, lvs, pex | spec | faults |
+|---|---|---|---|---|
+| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 18, 7, 26 s | 1195 s | 780 s |
+| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 19, 6, 23 s | 616 s | 563 s |
+| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 8, 3, 5 s | 16 s | 75 s |
+| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 40, 4, 7 s | 45 s | none listed |
+
+The matching check was clean on all ten cells of each kit. The top cell
+and the core hold 46 gates in four rings on SKY130 and 68 gates in four
+rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells. The
+run left 18.6 minutes of the 60-minute budget. The SG13G2 rows took
+about half the spec time of the same rows on SKY130.
