@@ -280,6 +280,11 @@ proc extreme {results figure sense} {
     return $best
 }
 
+# A plain decimal number, so that nan and inf are refused.
+proc finite {value} {
+    return [expr {[regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value] && [string is double -strict $value]}]
+}
+
 proc mean {values} {
     if {[llength $values] == 0} {
         error "sizing: no values to average"
@@ -523,7 +528,7 @@ proc branch_figures {values} {
             error "sizing: the start-up run printed no $name"
         }
         set value [lindex [dict get $values $name] end]
-        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value] || ![string is double -strict $value]} {
+        if {![finite $value]} {
             error "sizing: the start-up run printed $name as \"$value\""
         }
         dict set figures $key $value
@@ -629,9 +634,7 @@ proc zero_state_bound {rows} {
     set turned 0
     foreach row $rows {
         lassign $row voltage current
-        set number {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}
-        if {![regexp $number $voltage] || ![regexp $number $current]
-            || ![string is double -strict $voltage] || ![string is double -strict $current]} {
+        if {![finite $voltage] || ![finite $current]} {
             error "sizing: the zero-state sweep holds \"$row\""
         }
         if {$voltage <= 0} {

@@ -195,6 +195,12 @@ proc megohm {ohm} {
 proc ua {amperes} {
     return [format %.3g [expr {$amperes * 1e6}]]
 }
+# Whether both ramps of a result of ramps end with every copy off.
+proc stays_off {result} {
+    global off_share
+    return [expr {max([lindex $result 2], [lindex $result 3]) < $off_share * [lindex $result 0]}]
+}
+
 proc place {corner temp vdd} {
     return "$corner, $temp C, $vdd V"
 }
@@ -254,7 +260,7 @@ foreach corner [dict get $limits corners] {
         if {$value > $rleak} {
             incr held
         }
-        if {max([lindex $result 2], [lindex $result 3]) < $off_share * [lindex $result 0]} {
+        if {[stays_off $result]} {
             incr off
         }
     }
@@ -272,7 +278,7 @@ if {$off < $count} {
     lappend lines "" "The ramp rows can show a missing branch only where both ramps end off. These are the conditions." ""
     lappend lines "| Corner | Temperature (C) | Supply (V) |" "|---|---|---|"
     foreach place $places result $results {
-        if {max([lindex $result 2], [lindex $result 3]) < $off_share * [lindex $result 0]} {
+        if {[stays_off $result]} {
             lappend lines "| [join $place { | }] |"
         }
     }
