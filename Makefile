@@ -33,7 +33,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xs
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes startup report line-study netlists layouts cases matching klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean
+.PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean
 
 all: signoff
 
@@ -143,6 +143,14 @@ MATCHED := $(CELLS) powkeel_startup_nmos powkeel_startup_pmos
 matching: layouts cases
 	$(PYTHON_EXE) checks/matching.py --kit $(KIT) $(MATCHED:%=$(BUILD)/gds/%.gds) $(CASES:%=$(CASE_BUILD)/gds/%.gds)
 
+# LATCH-UP REACH
+# The kit's own LU.b passes an N+ area when any part of it reaches a tie,
+# so every built SG13G2 cell and case is also measured point by point.
+rules: layouts cases $(BLOCKS:%=$(BUILD)/mag/%.mag)
+	@test "$(KIT)" = sg13g2 || { echo "rules measures the SG13G2 kit's LU.b, use KIT=sg13g2" >&2; exit 2; }
+	$(PYTHON_EXE) checks/sg13g2_rules.py $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds) \
+		$(CASES:%=$(CASE_BUILD)/gds/%.gds)
+
 # KLAYOUT LVS
 # The kit's own LVS runs on the SG13G2 cells only.
 klayout-lvs: layouts netlists
@@ -169,6 +177,7 @@ signoff-cases: cases
 test: test-signoff
 	$(MAKE) KIT=sky130 matching
 	$(MAKE) KIT=sg13g2 matching
+	$(MAKE) KIT=sg13g2 rules
 	$(MAKE) KIT=sg13g2 klayout-lvs
 	$(MAKE) test-own
 

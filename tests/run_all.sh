@@ -51,6 +51,7 @@ run_suite startup tclsh tests/startup.test
 run_suite kit tclsh tests/kit.test
 run_suite klayout_lvs tclsh tests/klayout_lvs.test
 run_suite netlist tclsh tests/netlist.test
+run_suite sg13g2_rules tclsh tests/sg13g2_rules.test
 
 # Magic runs one test file at a time, since each file prints its own total.
 magic_rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
@@ -59,6 +60,7 @@ run_suite matching env TEST_FILE=tests/matching.magic.test magic -dnull -noconso
 sg13g2_rc="$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 run_suite layout_sg13g2 env TEST_FILE=tests/layout_sg13g2.magic.test magic -dnull -noconsole -rcfile "$sg13g2_rc" tests/run_magic.tcl
 run_suite matching_sg13g2 env TEST_FILE=tests/matching_sg13g2.magic.test magic -dnull -noconsole -rcfile "$sg13g2_rc" tests/run_magic.tcl
+run_suite rules_sg13g2 env TEST_FILE=tests/rules_sg13g2.magic.test magic -dnull -noconsole -rcfile "$sg13g2_rc" tests/run_magic.tcl
 
 echo "tests: $passed passed, $((failed + broken)) failed"
 [ "$failed" -eq 0 ] && [ "$broken" -eq 0 ]

@@ -870,7 +870,8 @@ proc ::powkeel::cascode_array {args} {
     }
 
     return [dict create tracks $lower_y cascode_tracks $upper_track_y outer [dict get $frame outer] \
-        hole [dict get $frame hole] items [dict get $lower_drawn placed] cascode_items [dict get $upper_drawn placed]]
+        hole [dict get $frame hole] items [dict get $lower_drawn placed] cascode_items [dict get $upper_drawn placed] \
+        cascode_y $upper_y]
 }
 
 # RESISTOR STRIPS

@@ -337,6 +337,64 @@ their last NMOS dummy, without the n+ taps of the PMOS ring, with a cut
 across the p+ ring one grid step wider than the 0.21 um Activ space, and
 with an n+ ring in place of the p+ ring. It checks each verdict as above.
 
+## Latch-up reach on SG13G2
+
+LU.b asks that every part of an N+ area outside an n-well lie within
+20 um of a substrate tie. The kit's DRC deck, which signoff runs, grows
+the ties by 20 um and fails an N+ area only when no part of it touches
+them (`7_2_latchup.drc`). A 60 um N+ strip with a tie 1 um from one end
+passed that rule with its far end 61 um from the tie. So
+`checks/sg13g2_rules.py` measures every part of each area, and the gap
+in the kit's rule stays open as `powkeel:sg13g2:kit_lu_b` in
+signoff/pending.
+
+- A tie is P+ Activ (Activ under pSD) outside NWell that holds a
+  contact. An N+ area is Activ outside pSD and NWell, gates included.
+  The layer numbers are those of the matching check's table,
+  `checks/kit/sg13g2.toml`.
+- Ties and areas are cut into boxes. The farthest point of each area from
+  its nearest tie is found by branch and bound to 1 nm, since the
+  distance to one box is greatest at a corner of any piece.
+- The cell is flattened from the top cell of the file, or from the cell
+  named as `FILE.gds:CELL`. A shape with a slanted edge is not measured
+  and fails the run.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | every cell passed, with a summary line giving its worst distance and where |
+| 1 | an N+ area lies more than 20 um from every tie, or a cell has N+ and no tie, with one line an area giving its farthest point in um |
+| 2 | a missing or unreadable GDS, an unknown cell, a layer table that is garbled or lacks a layer, a slanted shape or a crash |
+
+`make KIT=sg13g2 rules` runs it on every built cell and the four library
+cases, and `make test` fails when it fails. `tests/sg13g2_rules.test`
+draws its cases with KLayout from `tests/cases/latchup.py`.
+
+| Case | Verdict |
+|---|---|
+| an N+ area whose far edge is 19.9 um from the tie, also with the tie in a placed subcell | pass at 19.900 um |
+| the same at 20.1 um | that edge, 20.100 um |
+| N+ inside an n-well 39 um from the tie | not judged |
+| ties 13 um and 25 um away, the nearer on either side | pass at 13.000 um |
+| areas 3 um and 7 um from one tie, the farther on either side | pass, worst 7.000 um |
+| the 60 um strip | its far end, 61.000 um |
+| a P+ area without a contact 1 um away and a tie 26 um away | 26.000 um |
+| N+ in a cell without a tie | that area |
+| a slanted N+ edge, a missing or garbled GDS, an unknown cell, a table without NWell or not in TOML | exit code 2 |
+
+`tests/rules_sg13g2.magic.test` compares the figure with a hand
+calculation. The ring is the array's only tie, so a point of the hole
+lies as far from a tie as from the hole's nearest side, and over one
+diffusion box that distance is the lesser of its reach in x and in y. The
+library's record of the ring's hole and of every unit's diffusion gives
+the hand figure, which must agree with the check within 2 nm for the
+NMOS array case at 8/4 and for the cascoded NMOS array at its built
+sizes.
+
+The wide-metal spacing rules are the kit deck's M1.e, M1.f, M2.e to
+M5.f and TM2.bR. Their widths, runs and spaces in the deck's rule table
+are those of the kit's rules, and signoff's drc runs them on every cell
+and library case. The project has no measurement of its own for them.
+
 ## Faults
 
 | Fault | Patch | Caught by |
@@ -715,7 +773,7 @@ than 0.88 um, a second pass of the step and a missing GDS.
 | Folder | Contents |
 |---|---|
 | `lib/powkeel/` | the Tcl package and one kit table per kit |
-| `checks/` | the matching check and its layer table per kit |
+| `checks/` | the matching check and its layer table per kit, and the SG13G2 latch-up reach |
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
 | `scripts/` | the picture script, the EXTBlock step of the SG13G2 build and the wrapper of the SG13G2 kit's KLayout LVS |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
