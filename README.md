@@ -826,6 +826,17 @@ Every fault was caught on both kits by the row or check it names.
 | `dummy_removed` | the matching check | exit code 2, with the line that `says` names | the same |
 | `guard_ring_removed` | the matching check | exit code 2, with the line that `says` names | the same |
 
+The latch-up reach of the SG13G2 cells was read from
+`make KIT=sg13g2 rules` on the tree of commit 501afe0. The PMOS array,
+its start-up block and the resistor strips hold no N+ outside an n-well.
+
+| Cell | Worst LU.b distance |
+|---|---|
+| powkeel_nmos_array | 12.800 um |
+| powkeel_startup_nmos | 3.700 um |
+| powkeel_bias_core, powkeel_bias | 12.800 um, in the NMOS array |
+| case_nmos_1_1, case_nmos_1_4, case_nmos_1_8 | 3.420, 4.420 and 2.540 um |
+
 ## CI figures
 
 The latest timed run was `.ci/run` on a clean clone of commit 73aa184,
