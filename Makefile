@@ -7,7 +7,7 @@ SCHEMATICS := $(CELLS)
 # The cascoded SG13G2 loop has a bias resistor of its own.
 BLOCKS_sg13g2 := powkeel_bias_strips
 BLOCKS := powkeel_res_strips powkeel_startup_nmos powkeel_startup_pmos $(BLOCKS_$(KIT))
-CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six
+CASES := case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six case_nmos_1_3 case_pmos_1_7 case_cascode_1_3
 CASE_BUILD := $(BUILD)/cases
 PYTHON_EXE ?= python3
 

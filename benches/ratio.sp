@@ -40,6 +40,32 @@ EPG pg 0 p 0 1
 VPG pgd pg 0
 XP p pad pbd pcd ped pfd pgd vdd case_pmos_six
 
+* NMOS 1:3, UNITS IN HALVES
+I13 vdd a13 20u
+VA13 a13 a13d 0
+EB13 b13 0 a13 0 1
+VB13 b13 b13d 0
+X13 a13 a13d b13d 0 case_nmos_1_3
+
+* PMOS 1:7, UNITS IN HALVES
+IQ q 0 20u
+VQA qad q 0
+EQB qb 0 q 0 1
+VQB qbd qb 0
+XQ q qad qbd vdd case_pmos_1_7
+
+* CASCODED NMOS 1:3, BOTH ROWS IN HALVES
+* The cascode gates sit 0.6 V below the supply.  On SKY130 this keeps the
+* lower units and the cascodes saturated at every corner and temperature.
+* On SG13G2 the diode's 0.4 to 0.5 V cannot hold both saturated when hot,
+* and the row still measures the wiring, since DB is held at DA.
+VC3 c3 0 {vdd - 0.6}
+I33 vdd a33 20u
+VA33 a33 a33d 0
+EB33 b33 0 a33 0 1
+VB33 b33 b33d 0
+X33 a33 c3 a33d b33d 0 case_cascode_1_3
+
 .control
 op
 
@@ -52,9 +78,13 @@ let pmos_c_error_pct = 100 * (i(vpc) / i(vpa) - 1)
 let pmos_e_error_pct = 100 * (i(vpe) / i(vpa) - 1)
 let pmos_f_error_pct = 100 * (i(vpf) / i(vpa) - 1)
 let pmos_g_error_pct = 100 * (i(vpg) / i(vpa) - 1)
+let nmos_1_3_error_pct = 100 * (i(vb13) / (3 * i(va13)) - 1)
+let pmos_1_7_error_pct = 100 * (i(vqb) / (7 * i(vqa)) - 1)
+let cascode_1_3_error_pct = 100 * (i(vb33) / (3 * i(va33)) - 1)
 
 print nmos_1_1_error_pct nmos_1_4_error_pct nmos_1_8_error_pct
 print pmos_b_error_pct pmos_c_error_pct pmos_e_error_pct pmos_f_error_pct pmos_g_error_pct
+print nmos_1_3_error_pct pmos_1_7_error_pct cascode_1_3_error_pct
 echo "ratio_error_pct = $&nmos_1_1_error_pct"
 echo "ratio_error_pct = $&nmos_1_4_error_pct"
 echo "ratio_error_pct = $&nmos_1_8_error_pct"
@@ -63,5 +93,8 @@ echo "ratio_error_pct = $&pmos_c_error_pct"
 echo "ratio_error_pct = $&pmos_e_error_pct"
 echo "ratio_error_pct = $&pmos_f_error_pct"
 echo "ratio_error_pct = $&pmos_g_error_pct"
+echo "ratio_error_pct = $&nmos_1_3_error_pct"
+echo "ratio_error_pct = $&pmos_1_7_error_pct"
+echo "ratio_error_pct = $&cascode_1_3_error_pct"
 .endc
 .end

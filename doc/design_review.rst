@@ -12,7 +12,8 @@ worked its cases by hand and with short schematic runs. Findings 10 to 14
 come from its second round, whose reviewer simulated the SG13G2 direction
 and the library cases at schematic level. Findings 15 to 25 of the third
 round concern the datasheets, the crossing study, odd ratios in the
-library and the release, and have no row here yet. Finding 26 concerns the
+library and the release. Finding 20, the odd ratios, has its row, and
+the others have none yet. Finding 26 concerns the
 leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
 the plan, which read the plan and ran nothing. Both of its cases held for
 the plan when we worked them by hand, and both are now covered by runs on
@@ -257,6 +258,29 @@ README, from the CI run named there.
        bias cell's blocks, and judges rings, end dummies and the common
        centroid of devices on one gate net. ``signoff/cases_sg13g2.toml``
        runs the same cases on SG13G2.
+   * - 20
+     - The library refused every pattern with two odd unit counts, so 1:3,
+       1:5 and 1:7 mirrors could not be drawn, and its message said that no
+       one-row common centroid existed, which a row with dummies inside it
+       disproves.
+     - high
+     - Where two or more counts are odd, ``centroid_pattern`` splits every
+       unit into two halves of its fingers, each an island of its own, and
+       gives a palindrome of halves in lower case. ``mos_array`` and
+       ``cascode_array`` draw the halves right of the centre mirrored, with
+       the end dummies as before. What is still refused names the counts
+       and what can be drawn.
+     - ``case_nmos_1_3``, ``case_pmos_1_7`` and ``case_cascode_1_3`` in
+       ``signoff/cases_sky130.toml`` and ``signoff/cases_sg13g2.toml``,
+       held to the ``ratio_error`` row after extraction with wire
+       resistance, and ``checks/matching.py`` on their GDS.
+       ``ratio-row-1`` to ``ratio-row-8``, ``every-pair`` and the ``split-*``
+       cases in ``tests/centroid.test``, ``split-units``, ``split-facing``
+       and ``cascode-halves*`` in ``tests/layout.magic.test``, and
+       ``centroid-halves*`` in ``tests/matching.magic.test``.
+     - Built for both kits. Every 1:K up to 1:8 and every M:N with M + N up
+       to 12 gives coinciding centroids. The three cases pass DRC, LVS and
+       the ratio row on both kits, and the matching check passes on them.
    * - 26
      - On SG13G2 a leakage resistor of the order of SKY130's held the zero
        state of the branchless cell only at -40 C, and one that holds it

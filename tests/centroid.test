@@ -15,26 +15,30 @@ proc centroids_coincide {rows} {
     return ok
 }
 
+# Units of each device in a list of rows.  A lower-case letter is half a
+# unit of its device.
 proc count_units {rows} {
     set counts [dict create]
     foreach row $rows {
         foreach letter [split $row ""] {
-            dict incr counts $letter
+            dict incr counts [string toupper $letter] [expr {[string is lower $letter] ? 1 : 2}]
         }
+    }
+    dict for {device halves} $counts {
+        dict set counts $device [expr {$halves / 2.0 == $halves / 2 ? $halves / 2 : $halves / 2.0}]
     }
     return [lsort -stride 2 $counts]
 }
 
 # ONE TO K
 
-# Even K takes one unit of A in the middle of one row.  Odd K has no such
-# row with a single A, so it takes two units of A and 2K of B.
+# A single unit of A sits at the centre of a row of whole units when K is
+# even.  With K odd both counts are odd, and the row is one of halves.
 for {set k 1} {$k <= 8} {incr k} {
-    set a [expr {$k % 2 ? 2 : 1}]
     test ratio-row-$k "1:$k in one row has a common centroid" -body {
-        set rows [powkeel::centroid_pattern [list A $a B [expr {$a * $k}]]]
-        list [llength $rows] [centroids_coincide $rows] [count_units $rows]
-    } -result [list 1 ok [list A $a B [expr {$a * $k}]]]
+        set rows [powkeel::centroid_pattern [list A 1 B $k]]
+        list [llength $rows] [centroids_coincide $rows] [count_units $rows] [string is lower [lindex $rows 0]]
+    } -result [list 1 ok [list A 1 B $k] [expr {$k % 2}]]
 
     test ratio-two-rows-$k "1:$k in two rows has a common centroid" -body {
         set rows [powkeel::centroid_pattern [list A 2 B [expr {2 * $k}]] 2]
@@ -45,6 +49,45 @@ for {set k 1} {$k <= 8} {incr k} {
 test ratio-four-order "1:4 puts N1 in the middle of N2" -body {
     powkeel::centroid_pattern {A 1 B 4}
 } -result BBABB
+
+# M TO N
+
+test every-pair "every M:N with M + N up to 12 has a common centroid of the asked units" -body {
+    set wrong {}
+    for {set m 1} {$m < 12} {incr m} {
+        for {set n 1} {$m + $n <= 12} {incr n} {
+            set rows [powkeel::centroid_pattern [list A $m B $n]]
+            set verdict [list [centroids_coincide $rows] [count_units $rows]]
+            if {$verdict ne [list ok [list A $m B $n]]} {
+                lappend wrong "$m:$n $rows $verdict"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# SPLIT UNITS
+
+test split-one-to-one "1:1 of single units is a row of halves with A inside" -body {
+    powkeel::centroid_pattern {A 1 B 1}
+} -result baab
+
+test split-one-to-three "1:3 spreads the halves of B around those of A" -body {
+    powkeel::centroid_pattern {A 1 B 3}
+} -result bbabbabb
+
+test split-three-to-five "3:5 interleaves the halves" -body {
+    powkeel::centroid_pattern {A 3 B 5}
+} -result babbababbababbab
+
+test split-three-devices "three devices, two of them odd, are drawn in halves" -body {
+    set rows [powkeel::centroid_pattern {A 1 B 2 C 3}]
+    list [centroids_coincide $rows] [count_units $rows] {*}$rows
+} -result {ok {A 1 B 2 C 3} cbcabccbacbc}
+
+test whole-units-one-odd "one odd count keeps whole units, the odd device at the centre" -body {
+    powkeel::centroid_pattern {A 3 B 4}
+} -result BABABAB
 
 # SIX DEVICES OF TWO UNITS
 
@@ -64,17 +107,13 @@ test six-devices-two-rows "six devices of two units in two rows" -body {
 
 # NO COMMON CENTROID
 
-test one-to-one-single "1:1 with one unit each has no one-row common centroid" -body {
-    powkeel::centroid_pattern {A 1 B 1}
-} -returnCodes error -match glob -result "*no one-row common centroid*A, B*"
-
-test one-to-three-single "1:3 with one unit of A has no one-row common centroid" -body {
-    powkeel::centroid_pattern {A 1 B 3}
-} -returnCodes error -match glob -result "*no one-row common centroid*"
-
-test two-rows-odd "an odd count has no two-row common centroid" -body {
+test two-rows-odd "an odd count has no two-row common centroid, and one row is offered" -body {
     powkeel::centroid_pattern {A 1 B 4} 2
-} -returnCodes error -match glob -result "*no two-row common centroid*devices A have odd*"
+} -returnCodes error -match glob -result "*no two-row common centroid for \"A 1 B 4\": devices A have odd*one row can be drawn, as centroid_pattern {A 1 B 4} gives it*"
+
+test two-rows-two-odd "two odd counts in two rows name both devices" -body {
+    powkeel::centroid_pattern {A 1 B 3} 2
+} -returnCodes error -match glob -result "*devices A, B have odd unit counts*"
 
 # GARBLED REQUESTS
 
@@ -115,6 +154,14 @@ test centroid-off "an asymmetric row is seen off centre, in both orders" -body {
 test centroid-dummies "dummies do not move a centroid" -body {
     centroids_coincide {DBBABBD}
 } -result ok
+
+test centroid-inner-dummies "dummies inside a row can balance two odd counts" -body {
+    centroids_coincide {BDDABBD}
+} -result ok
+
+test centroid-halves-off "a row of halves with one half moved is seen off centre, in both orders" -body {
+    list [centroids_coincide {abbbbabb}] [centroids_coincide {bbabbbba}]
+} -result {{a off centre in abbbbabb} {b off centre in bbabbbba}}
 
 # KIT TABLE
 

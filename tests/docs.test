@@ -37,7 +37,7 @@ proc table_rows {path} {
     return $rows
 }
 
-set expected {1 2 3 4 5 6 7 8 9 10 11 12 13 14 26 S1 S2}
+set expected {1 2 3 4 5 6 7 8 9 10 11 12 13 14 20 26 S1 S2}
 
 # What is wrong with a review table, or ok.
 proc review_problems {path} {
@@ -92,7 +92,7 @@ test review-complete-case "a complete case table passes" -body {
 } -result ok
 
 test review-missing "a table without finding 3 fails" -body {
-    review_problems [write_case review_missing [case_table {1 2 4 5 6 7 8 9 10 11 12 13 14 26 S1 S2}]]
+    review_problems [write_case review_missing [case_table {1 2 4 5 6 7 8 9 10 11 12 13 14 20 26 S1 S2}]]
 } -result "no row for 3"
 
 test review-empty-cell "a row with an empty cell fails" -body {

@@ -103,6 +103,36 @@ test pmos-units "the written PMOS array holds six devices of two units and two d
     {VDD VP VN VDD sky130_fd_pr__pfet_01v8 10 1 4} \
     {VDD VP VPD VDD sky130_fd_pr__pfet_01v8 10 1 4}]
 
+# UNITS IN HALVES
+# With two odd counts each 4 um unit of two fingers is drawn as two
+# islands of one 2 um finger.
+
+test split-units "a 1:3 array in halves holds two halves of A, six of B and two dummies" -body {
+    tally [written_devices case_split_array draw_case_split_array]
+} -result [list \
+    {DA G VSS VSS sky130_fd_pr__nfet_01v8 2 1 2} \
+    {DB G VSS VSS sky130_fd_pr__nfet_01v8 2 1 6} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 2 1 2}]
+
+# R for a drain right of its gate, L for one left of it.
+proc drain_sides {items} {
+    set sides {}
+    foreach item $items {
+        if {[dict get $item item] eq "D"} {
+            continue
+        }
+        lassign [lindex [dict get $item unit gates] 0] left right
+        set drain [lindex [dict get $item drains] 0]
+        lappend sides "[dict get $item item][expr {$drain > $right ? "R" : "L"}]"
+    }
+    return $sides
+}
+
+test split-facing "the halves keep the pattern's order and face the row's centre with their drains" -body {
+    load case_split_facing -silent
+    drain_sides [dict get [draw_case_split_array] items]
+} -result {BR BR AR BR BL AL BL BL}
+
 # OWN GATES AND SERIES GATES
 
 test own-gates "each device of a row takes the gate its nets name" -body {
@@ -303,6 +333,24 @@ test riser-fits "a gate of the shortest length for its riser is drawn" -body {
         -nets {A {drain X source S} B {drain Y source S}}]
 } -result 4
 
+test mixed-halves "a pattern of whole units and halves fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 4 -l 1 -rows {bAb} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}
+} -returnCodes error -match glob -result "*pattern \"bAb\" mixes whole units (capitals) and half units (lower case)*"
+
+test odd-halves "a device with an odd number of halves fails" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type nfet -w 4 -l 1 -rows {bbaab} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}
+} -returnCodes error -match glob -result "*device B takes an odd count of halves, 3, in \"bbaab\", and a unit is drawn as two halves*"
+
+test series-halves "units of gates in series cannot be drawn in halves" -body {
+    load case_garbled -silent
+    powkeel::mos_array -type pfet -w 0.42 -l 4 -fingers 1 -series 2 -rows {baab} -gate G \
+        -nets {A {drain X source S} B {drain Y source S}}
+} -returnCodes error -match glob -result "*a unit of gates in series has one finger; a row of whole units takes at most one device with an odd unit count*"
+
 test two-rows "two rows are not drawn yet and say so" -body {
     load case_garbled -silent
     powkeel::mos_array -type nfet -w 4 -l 1 -rows {AB BA} -gate G \
@@ -365,6 +413,31 @@ test cascode-source "a cascode whose source is not its unit's drain fails" -body
         -cascode_w 8 -cascode_l 1 -cascode_rows {AB} -cascode_gate C \
         -cascode_nets {A {drain P source X} B {drain Q source S}}
 } -returnCodes error -result {cascode_array: the cascode of B has source S, not Y, the drain of its unit}
+
+test cascode-halves "a cascode array in halves holds every half and its cascode" -body {
+    tally [written_devices case_split_cascode draw_case_split_cascode]
+} -result [list \
+    {DA C XA VSS sky130_fd_pr__nfet_01v8 2 1 4} \
+    {DB C XB VSS sky130_fd_pr__nfet_01v8 2 1 12} \
+    {VSS G XA VSS sky130_fd_pr__nfet_01v8 4 4 2} \
+    {VSS G XB VSS sky130_fd_pr__nfet_01v8 4 4 6} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 2 1 2} \
+    {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 4 4 2}]
+
+test cascode-halves-above "each cascode half is centred over its own half to the grid" -body {
+    lassign [written_views case_split_cascode_place draw_case_split_cascode] - extraction
+    lassign [unit_centres $extraction {1 2}] lower upper
+    list [llength $lower] [llength $upper] \
+        [lmap a $lower b $upper {expr {abs($a - $b) <= [dict get $::powkeel::kit grid]}}]
+} -result {10 10 {1 1 1 1 1 1 1 1 1 1}}
+
+test cascode-halves-alone "a cascode row in halves over a row of whole units fails" -body {
+    load case_garbled -silent
+    powkeel::cascode_array -type nfet -w 8 -l 4 -rows {BAAB} -gate G -rail VSS \
+        -nets {A {drain X source S} B {drain Y source S}} \
+        -cascode_w 8 -cascode_l 1 -cascode_rows {baab} -cascode_gate C \
+        -cascode_nets {A {drain P source X} B {drain Q source Y}}
+} -returnCodes error -result {cascode_array: the cascode row alone is drawn in half units, in "BAAB" and "baab"}
 
 test cascode-option "a cascode array without its cascode row fails" -body {
     load case_garbled -silent

@@ -199,6 +199,26 @@ test centroid-far-first "a row whose outlying device comes first fails with the 
         [expr {[letter_spread $array {A B}] == 0}]
 } -result {1 1}
 
+# A row of halves weighs each half alike, whichever way it faces.
+test centroid-halves "a 1:3 row of halves passes" -body {
+    written m_halves {draw_matching_pattern bbabbabb}
+    verdict m_halves
+} -result [list 0 {} "gates 10, rings 1, rows 1, matched rows 1: clean"]
+
+# A's halves sit 2.5 island pitches from the first half and B's 23/6, so
+# the centroids lie 4/3 of an island pitch apart.  A half of one 1 um
+# finger with a 1 um gate is 1.58 um wide (two 0.29 um columns and the
+# gate), and the islands lie 0.4 um apart, so the pitch is 1.98 um by hand
+# and the distance 2.640 um.
+test centroid-halves-far "a row of halves with one half of A moved to the end fails by 4/3 of an island pitch" -body {
+    set array [written m_halves_far {draw_matching_pattern abbbbabb}]
+    set items [dict get $array items]
+    set pitch [expr {[dict get [lindex $items 2] x] - [dict get [lindex $items 1] x]}]
+    set expected "m_halves_far: devices with gates on G in one ring have centroids 2.640 um apart, the first gate at [item_gate $array 1 0]"
+    list [string equal [verdict m_halves_far] [list 1 [list $expected] "gates 10, rings 1, rows 1, matched rows 1: 1 violations"]] \
+        $pitch [letter_spread $array {A B}]
+} -result {1 1980 2.640}
+
 # RINGS
 
 test ring-gap "a ring cut one grid step wider than the tap space fails at every gate" -body {

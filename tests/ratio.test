@@ -75,34 +75,47 @@ proc largest {values} {
     return $result
 }
 
-set cases {case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six}
+set cases {case_nmos_1_1 case_nmos_1_4 case_nmos_1_8 case_pmos_six case_nmos_1_3 case_pmos_1_7 case_cascode_1_3}
 
 # SCHEMATIC NETLISTS
 test schematic-ratio "every device of the schematic cases is within 0.5 % of its ratio" -body {
     set values [dict get [ratio_bench schematic [lmap cell $cases {netlist $cell}]] ratio_error_pct]
     list [llength $values] [expr {[largest $values] < 0.5}]
-} -result {8 1}
+} -result {11 1}
 
 # One output unit of the 1:4 case left out gives 3/4 of the expected
 # current, a ratio error of -25 %, where a factor of 2 or a swapped ratio
 # would read -62.5 % or +33 %.
 test three-units "the 1:4 case with three output units reads -25 %" -body {
     set netlists [list [netlist case_nmos_1_1] [without_units case_nmos_1_4 XB4] \
-        [netlist case_nmos_1_8] [netlist case_pmos_six]]
+        {*}[lmap cell [lrange $cases 2 end] {netlist $cell}]]
     set error [dict get [ratio_bench three_units $netlists] nmos_1_4_error_pct]
     expr {abs($error + 25.0) < 0.5}
 } -result 1
 
+# One output unit left out of each case with units in halves.  By hand
+# 2/3 and 6/7 of the expected current read -33.3 % and -14.3 %, where a
+# figure taken from another case would read near 0 %.
+test one-unit-less "the 1:3, 1:7 and cascoded 1:3 cases with one output unit less read -33.3, -14.3 and -33.3 %" -body {
+    set netlists [lmap cell [lrange $cases 0 3] {netlist $cell}]
+    lappend netlists [without_units case_nmos_1_3 XB3] [without_units case_pmos_1_7 XB7] \
+        [without_units case_cascode_1_3 {XB3 XCB3}]
+    set figures [ratio_bench one_unit_less $netlists]
+    lmap name {nmos_1_3_error_pct pmos_1_7_error_pct cascode_1_3_error_pct} expected {-33.333 -14.286 -33.333} {
+        expr {abs([dict get $figures $name] - $expected) < 0.5}
+    }
+} -result {1 1 1}
+
 # INPUTS THAT MUST FAIL
 test missing-case "a run without the 1:8 case fails" -body {
-    ratio_bench missing [lmap cell {case_nmos_1_1 case_nmos_1_4 case_pmos_six} {netlist $cell}]
+    ratio_bench missing [lmap cell [lsearch -all -inline -not $cases case_nmos_1_8] {netlist $cell}]
 } -returnCodes error -match glob -result "*ngspice failed*"
 
 # With no diode the bench divides by a zero current, which ngspice reports
 # as an error while it goes on and exits 0.
 test no-diode "a 1:4 case with no diode unit gives no figure" -body {
     set netlists [list [netlist case_nmos_1_1] [without_units case_nmos_1_4 XA1] \
-        [netlist case_nmos_1_8] [netlist case_pmos_six]]
+        {*}[lmap cell [lrange $cases 2 end] {netlist $cell}]]
     ratio_bench no_diode $netlists
 } -returnCodes error -match glob -result "*ngspice in*divide*"
 

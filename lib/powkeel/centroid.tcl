@@ -86,6 +86,12 @@ proc ::powkeel::spread {counts} {
 # Returns a list of rows, each a string of device letters, whose device
 # centroids all coincide.  One row is a palindrome.  Two rows are point
 # symmetric, the second row being the first reversed.
+#
+# A palindrome of whole units holds at most one device with an odd unit
+# count, at its centre.  Where two or more counts are odd, every unit is
+# split into two halves of its fingers, each an island of its own, and the
+# row is a palindrome of halves.  A half is written as the lower case of its
+# device letter, so {A 1 B 3} gives bbabbabb.
 proc ::powkeel::centroid_pattern {counts {rows 1}} {
     check_counts $counts
     if {$rows ni {1 2}} {
@@ -93,18 +99,16 @@ proc ::powkeel::centroid_pattern {counts {rows 1}} {
     }
 
     set odd {}
-    set total 0
     foreach {device units} $counts {
-        incr total $units
         if {$units % 2} {
             lappend odd $device
         }
     }
 
-    if {$rows == 1} {
-        if {[llength $odd] > 1} {
-            error "centroid_pattern: no one-row common centroid for \"$counts\": devices [join $odd {, }] have odd unit counts"
-        }
+    if {$rows == 1 && [llength $odd] > 1} {
+        set outward [spread $counts]
+        set result [list [string tolower "[string reverse $outward]$outward"]]
+    } elseif {$rows == 1} {
         set half {}
         foreach {device units} $counts {
             if {$units / 2 > 0} {
@@ -117,7 +121,7 @@ proc ::powkeel::centroid_pattern {counts {rows 1}} {
         set result [list $pattern]
     } else {
         if {[llength $odd] > 0} {
-            error "centroid_pattern: no two-row common centroid for \"$counts\": devices [join $odd {, }] have odd unit counts"
+            error "centroid_pattern: no two-row common centroid for \"$counts\": devices [join $odd {, }] have odd unit counts; one row can be drawn, as centroid_pattern {$counts} gives it"
         }
         set half {}
         foreach {device units} $counts {

@@ -423,13 +423,19 @@ proc ::powkeel::array_options {arguments {command mos_array} {more {}}} {
 # ROW PIECES
 
 # The one row of a pattern, with every letter's nets checked and its gate
-# filled in from gate where the nets name none.  Returns the row and the
-# nets.
+# filled in from gate where the nets name none.  A row of lower-case
+# letters is a row of half units.  Returns the row in capitals, the nets
+# and whether the units are split.
 proc ::powkeel::row_nets {command rows nets gate} {
     if {[llength $rows] != 1} {
         error "$command: only one row is drawn, got [llength $rows] rows"
     }
     set row [lindex $rows 0]
+    set split [expr {$row ne "" && [string is lower $row]}]
+    if {!$split && ![string is upper $row]} {
+        error "$command: pattern \"$row\" mixes whole units (capitals) and half units (lower case)"
+    }
+    set row [string toupper $row]
     foreach letter [split $row ""] {
         if {$letter eq "D"} {
             error "$command: D in pattern \"$row\" is kept for the end dummies"
@@ -449,12 +455,20 @@ proc ::powkeel::row_nets {command rows nets gate} {
             dict set nets $letter gate $gate
         }
     }
-    return [list $row $nets]
+    if {$split} {
+        foreach letter [lsort -unique [split $row ""]] {
+            set halves [llength [lsearch -all [split $row ""] $letter]]
+            if {$halves % 2} {
+                error "$command: device $letter takes an odd count of halves, $halves, in \"[lindex $rows 0]\", and a unit is drawn as two halves"
+            }
+        }
+    }
+    return [list $row $nets $split]
 }
 
-# The finger, length and shape of a row's units, after the checks of unit
-# and gate riser.
-proc ::powkeel::row_shape {command type w l fingers series} {
+# The finger, length and shape of a row's units, or of their halves with
+# split, after the checks of unit and gate riser.
+proc ::powkeel::row_shape {command type w l fingers series {split 0}} {
     if {![string is integer -strict $series] || $series < 1} {
         error "$command: series must be a whole number of at least 1, got \"$series\""
     }
@@ -464,8 +478,11 @@ proc ::powkeel::row_shape {command type w l fingers series} {
     if {$series == 1 && $fingers % 2} {
         error "$command: units need an even finger count, got $fingers"
     }
+    if {$split && $series > 1} {
+        error "$command: a row of half units splits each unit into two halves of its fingers, and a unit of gates in series has one finger; a row of whole units takes at most one device with an odd unit count"
+    }
     lassign [check_unit $type $w $l $fingers] finger length
-    set shape [unit_shape $finger $length $fingers $series]
+    set shape [unit_shape $finger $length [expr {$split ? $fingers / 2 : $fingers}] $series]
 
     # The gate riser runs up between a source and a drain column, beside the
     # drain's via1 pad.
@@ -480,40 +497,56 @@ proc ::powkeel::row_shape {command type w l fingers series} {
 
 # Draws the units of items, D for a dummy, with their diffusion bottom at
 # y.  Each unit starts at the x of its item in places.  Returns the placed
-# items and the net of every column, keyed by the column's centre, and the
-# dummy ties.
-proc ::powkeel::draw_row {type w l fingers series finger items places y nets rail} {
+# items with their drain and source columns, the net of every column, keyed
+# by the column's centre, and the dummy ties.
+#
+# With split each item is half a unit, an island of half its fingers.  The
+# halves right of the row's centre are mirrored, so that a device's halves
+# face the centre alike on both sides, even where a half ends in a drain.
+proc ::powkeel::draw_row {type w l fingers series finger items places y nets rail {split 0}} {
+    set devices [llength [lsearch -all -not -exact $items D]]
+    set half [expr {$fingers / 2}]
     set placed {}
-    foreach item $items x $places {
-        if {$item eq "D"} {
-            set unit [mos_unit $type $x $y [expr {$finger / 1000.0}] $l 1]
-        } else {
-            set unit [mos_unit $type $x $y $w $l $fingers $series]
-        }
-        lappend placed [dict create item $item x $x unit $unit]
-    }
-
     set column_net [dict create]
     set dummy_ties {}
     set index 0
-    foreach entry $placed {
-        set item [dict get $entry item]
-        set centres [dict get $entry unit columns]
+    set device 0
+    foreach item $items x $places {
         if {$item eq "D"} {
+            set unit [mos_unit $type $x $y [expr {$finger / 1000.0}] $l 1]
+            set centres [dict get $unit columns]
             foreach centre $centres {
                 dict set column_net $centre $rail
             }
             set tie [expr {$index == 0 ? [lindex $centres 0] : [lindex $centres end]}]
-            lappend dummy_ties [list $tie [lindex [dict get $entry unit gates] 0]]
-        } else {
-            set i 0
-            foreach centre $centres {
-                set role [expr {$i % 2 ? "drain" : "source"}]
-                dict set column_net $centre [dict get $nets $item $role]
-                incr i
-            }
+            lappend dummy_ties [list $tie [lindex [dict get $unit gates] 0]]
+            lappend placed [dict create item $item x $x unit $unit]
+            incr index
+            continue
         }
+
+        set mirrored 0
+        if {$split} {
+            set unit [mos_unit $type $x $y [expr {$half * $finger / 1000.0}] $l $half]
+            set mirrored [expr {2 * $device >= $devices}]
+        } else {
+            set unit [mos_unit $type $x $y $w $l $fingers $series]
+        }
+        set roles [dict create drain {} source {}]
+        set centres [dict get $unit columns]
+        set last [expr {[llength $centres] - 1}]
+        set i 0
+        foreach centre $centres {
+            set from_source [expr {$mirrored ? $last - $i : $i}]
+            set role [expr {$from_source % 2 ? "drain" : "source"}]
+            dict set column_net $centre [dict get $nets $item $role]
+            dict lappend roles $role $centre
+            incr i
+        }
+        lappend placed [dict create item $item x $x unit $unit \
+            drains [dict get $roles drain] sources [dict get $roles source]]
         incr index
+        incr device
     }
     return [dict create placed $placed columns $column_net ties $dummy_ties]
 }
@@ -636,18 +669,19 @@ proc ::powkeel::row_tracks {row nets} {
 # Every unit is its own diffusion island, one island space from the next.
 # A source column shared by two units carries twice the current of an end
 # column, and its contact drop set the ratio error of the library cases, so
-# no column is shared.
+# no column is shared.  A pattern in lower case draws each letter as half a
+# unit, an island of half its fingers.
 proc ::powkeel::mos_array {args} {
     set options [array_options $args]
     dict with options {}
     set type ${-type}
     set rail ${-rail}
     set series ${-series}
-    lassign [row_nets mos_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets
+    lassign [row_nets mos_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets split
     if {${-dummies} ni {0 1}} {
         error "mos_array: -dummies takes 0 or 1, got \"${-dummies}\""
     }
-    lassign [row_shape mos_array $type ${-w} ${-l} ${-fingers} $series] finger length shape
+    lassign [row_shape mos_array $type ${-w} ${-l} ${-fingers} $series $split] finger length shape
 
     # PLACEMENT
     set items [split $row ""]
@@ -663,7 +697,7 @@ proc ::powkeel::mos_array {args} {
         set right [expr {$x + $width}]
         set x [expr {$right + [rule island_space]}]
     }
-    set drawn [draw_row $type ${-w} ${-l} ${-fingers} $series $finger $items $places 0 $nets $rail]
+    set drawn [draw_row $type ${-w} ${-l} ${-fingers} $series $finger $items $places 0 $nets $rail $split]
 
     # TRACKS
     lassign [row_tracks $row $nets] above below
@@ -713,11 +747,15 @@ proc ::powkeel::cascode_array {args} {
     dict with options {}
     set type ${-type}
     set rail ${-rail}
-    lassign [row_nets cascode_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets
+    lassign [row_nets cascode_array ${-rows} ${-nets} [expr {[info exists -gate] ? ${-gate} : ""}]] row nets split
     lassign [row_nets cascode_array ${-cascode_rows} ${-cascode_nets} \
-        [expr {[info exists -cascode_gate] ? ${-cascode_gate} : ""}]] upper upper_nets
+        [expr {[info exists -cascode_gate] ? ${-cascode_gate} : ""}]] upper upper_nets upper_split
 
     # MATCHED PATTERN
+    if {$upper_split != $split} {
+        set halves [expr {$split ? "the row" : "the cascode row"}]
+        error "cascode_array: $halves alone is drawn in half units, in \"[lindex ${-rows} 0]\" and \"[lindex ${-cascode_rows} 0]\""
+    }
     if {[string length $upper] != [string length $row]} {
         error "cascode_array: the cascode row \"$upper\" has [string length $upper] units and the row \"$row\" has [string length $row]"
     }
@@ -733,8 +771,8 @@ proc ::powkeel::cascode_array {args} {
         }
     }
 
-    lassign [row_shape cascode_array $type ${-w} ${-l} ${-fingers} ${-series}] finger length shape
-    lassign [row_shape cascode_array $type ${-cascode_w} ${-cascode_l} ${-cascode_fingers} 1] \
+    lassign [row_shape cascode_array $type ${-w} ${-l} ${-fingers} ${-series} $split] finger length shape
+    lassign [row_shape cascode_array $type ${-cascode_w} ${-cascode_l} ${-cascode_fingers} 1 $split] \
         upper_finger upper_length upper_shape
 
     # SLOTS
@@ -784,9 +822,9 @@ proc ::powkeel::cascode_array {args} {
     set upper_tracks [place_tracks $above {} {} [expr {$upper_y + [dict get $upper_shape poly_top]}] 0]
 
     # ROWS
-    set lower_drawn [draw_row $type ${-w} ${-l} ${-fingers} ${-series} $finger $items $lower_places 0 $nets $rail]
+    set lower_drawn [draw_row $type ${-w} ${-l} ${-fingers} ${-series} $finger $items $lower_places 0 $nets $rail $split]
     set upper_drawn [draw_row $type ${-cascode_w} ${-cascode_l} ${-cascode_fingers} 1 $upper_finger \
-        $items $upper_places $upper_y $upper_nets $rail]
+        $items $upper_places $upper_y $upper_nets $rail $split]
     set lower_y [dict merge [dict get $between_tracks y] [dict get $below_tracks y]]
     wire_row $lower_drawn $nets $lower_y $shape $finger 0
     set upper_track_y [dict get $upper_tracks y]
@@ -806,21 +844,7 @@ proc ::powkeel::cascode_array {args} {
         if {$item eq "D"} {
             continue
         }
-        set centres {}
-        set index 0
-        foreach centre [dict get $lower unit columns] {
-            if {$index % 2} {
-                lappend centres $centre
-            }
-            incr index
-        }
-        set index 0
-        foreach centre [dict get $upper unit columns] {
-            if {$index % 2 == 0} {
-                lappend centres $centre
-            }
-            incr index
-        }
+        set centres [concat [dict get $lower drains] [dict get $upper sources]]
         set y [dict get $between_tracks y [dict get $nets $item drain]]
         draw [layer metal1] [expr {[tcl::mathfunc::min {*}$centres] - $side}] [expr {$y - $pad}] \
             [expr {[tcl::mathfunc::max {*}$centres] + $side}] [expr {$y + $pad}]

@@ -19,6 +19,14 @@ proc draw_case_pmos_array {w l} {
         -ports {VDD VP VPD VN IOUT1 IOUT2 IOUT3 IOUT4}
 }
 
+# A 1:3 mirror, whose two odd counts are drawn as halves of units.
+proc draw_case_split_array {} {
+    powkeel::mos_array -type nfet -w 4 -l 1 -fingers 2 \
+        -rows [powkeel::centroid_pattern {A 1 B 3}] -gate G -rail VSS \
+        -nets {A {drain DA source VSS} B {drain DB source VSS}} \
+        -ports {G DA DB VSS}
+}
+
 # A start-up row: two devices with gates of their own, and dummies.
 proc draw_case_own_gates {} {
     powkeel::mos_array -type nfet -w 2 -l 1 -fingers 2 -rows {SI} -rail VSS \
@@ -76,4 +84,17 @@ proc unit_centres {extraction fingers} {
         lappend result $centres
     }
     return $result
+}
+
+# The same mirror with a cascode row, both rows in halves.  The cascode
+# units have four fingers, so each half is an island of two.
+proc draw_case_split_cascode {} {
+    set rows [powkeel::centroid_pattern {A 1 B 3}]
+    powkeel::cascode_array -type nfet -w 8 -l 4 -fingers 2 \
+        -rows $rows -gate G -rail VSS \
+        -nets {A {drain XA source VSS} B {drain XB source VSS}} \
+        -cascode_w 8 -cascode_l 1 -cascode_fingers 4 \
+        -cascode_rows $rows -cascode_gate C \
+        -cascode_nets {A {drain DA source XA} B {drain DB source XB}} \
+        -ports {G C DA DB VSS XA XB}
 }

@@ -174,7 +174,7 @@ proc draw_matching_open_gate {} {
 proc draw_matching_pattern {pattern} {
     set nets [dict create]
     set ports G
-    foreach letter [lsort -unique [split $pattern ""]] {
+    foreach letter [lsort -unique [split [string toupper $pattern] ""]] {
         dict set nets $letter [list drain D$letter source VSS]
         lappend ports D$letter
     }

@@ -20,6 +20,7 @@ file mkdir $folder
 # One subcircuit per case, with every unit its own device.  The end dummies
 # are left out, as LVS drops them as shorted devices.
 foreach {cell case} $library_cases {
+    unset -nocomplain cascode
     dict with case {}
     set model [dict get $kit spice [dict get {nfet nmos pfet pmos} $type]]
     set rail [case_rail $type]
@@ -28,7 +29,13 @@ foreach {cell case} $library_cases {
     append text ".subckt $cell [case_ports $cell]\n"
     foreach {letter units} $counts {
         for {set unit 1} {$unit <= $units} {incr unit} {
-            append text "X$letter$unit D$letter G $rail $rail $model $size\n"
+            if {[info exists cascode]} {
+                set upper "W=[spice_length $kit [dict get $cascode w]] L=[spice_length $kit [dict get $cascode l]]"
+                append text "X$letter$unit X$letter G $rail $rail $model $size\n"
+                append text "XC$letter$unit D$letter C X$letter $rail $model $upper\n"
+            } else {
+                append text "X$letter$unit D$letter G $rail $rail $model $size\n"
+            }
         }
     }
     append text ".ends\n"
