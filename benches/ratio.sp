@@ -56,9 +56,10 @@ XQ q qad qbd vdd case_pmos_1_7
 
 * CASCODED NMOS 1:3, BOTH ROWS IN HALVES
 * The cascode gates sit 0.6 V below the supply.  On SKY130 this keeps the
-* lower units and the cascodes saturated at every corner and temperature.
-* On SG13G2 the diode's 0.4 to 0.5 V cannot hold both saturated when hot,
-* and the row still measures the wiring, since DB is held at DA.
+* lower units and the cascodes saturated at the nine conditions of the
+* row.  On SG13G2 the diode's 0.4 to 0.5 V leaves one of the two short of
+* saturation at most of them, and the row still measures the wiring, since
+* DB is held at DA.
 VC3 c3 0 {vdd - 0.6}
 I33 vdd a33 20u
 VA33 a33 a33d 0

@@ -254,7 +254,7 @@ README, from the CI run named there.
      - Built for SKY130. With wire resistance the first arrays read up to
        0.66 % and the row failed, which led to unshared source columns and
        wide source tracks. The planted rail case reads below 0.5 % and stands as
-       a listed miss. The matching check passes on the four cases and the
+       a listed miss. The matching check passes on the case cells and the
        bias cell's blocks, and judges rings, end dummies and the common
        centroid of devices on one gate net. ``signoff/cases_sg13g2.toml``
        runs the same cases on SG13G2.

@@ -439,6 +439,14 @@ test cascode-halves-alone "a cascode row in halves over a row of whole units fai
         -cascode_nets {A {drain P source X} B {drain Q source Y}}
 } -returnCodes error -result {cascode_array: the cascode row alone is drawn in half units, in "BAAB" and "baab"}
 
+test cascode-halves-below "a row in halves under a cascode row of whole units fails" -body {
+    load case_garbled -silent
+    powkeel::cascode_array -type nfet -w 8 -l 4 -rows {baab} -gate G -rail VSS \
+        -nets {A {drain X source S} B {drain Y source S}} \
+        -cascode_w 8 -cascode_l 1 -cascode_rows {BAAB} -cascode_gate C \
+        -cascode_nets {A {drain P source X} B {drain Q source Y}}
+} -returnCodes error -result {cascode_array: the row alone is drawn in half units, in "baab" and "BAAB"}
+
 test cascode-option "a cascode array without its cascode row fails" -body {
     load case_garbled -silent
     powkeel::cascode_array -type nfet -w 8 -l 4 -rows {AB} -gate G -rail VSS \

@@ -8,6 +8,7 @@ file mkdir $work
 
 source [file join $root lib powkeel powkeel.tcl]
 source [file join $root sizing spice.tcl]
+source [file join $root sizing cell.tcl]
 powkeel::use_kit sky130
 
 exec tclsh [file join $root tests cases netlist.tcl] sky130 [file join $work netlist]
@@ -36,19 +37,25 @@ proc without_units {cell units} {
     return $path
 }
 
-# Runs benches/ratio.sp at the typical corner on the given netlists and
-# returns every printed figure as a list of its values.  A figure line that
-# holds no number is an error, and spice_run fails on ngspice's errors.
-proc ratio_bench {name netlists} {
+# Runs benches/ratio.sp on the given netlists and returns every printed
+# figure as a list of its values.  A figure line that holds no number is an
+# error, and spice_run fails on ngspice's errors.  The lines of extra go in
+# after the operating point.
+proc ratio_bench {name netlists {corner tt} {temp 27} {vdd 1.8} {extra ""}} {
     global root work
     set handle [open [file join $root benches ratio.sp]]
     set bench [split [read $handle] \n]
     close $handle
-    set deck "[lindex $bench 0]\n[spice_library $::powkeel::kit tt]\n.param vdd=1.8\n"
+    set deck "[lindex $bench 0]\n[spice_library $::powkeel::kit $corner]\n.temp $temp\n.param vdd=$vdd\n"
     foreach path $netlists {
         append deck ".include $path\n"
     }
-    append deck [join [lrange $bench 1 end] \n]
+    foreach line [lrange $bench 1 end] {
+        append deck $line \n
+        if {$line eq "op"} {
+            append deck $extra
+        }
+    }
 
     set folder [file join $work $name]
     spice_run $folder $deck {}
@@ -57,7 +64,7 @@ proc ratio_bench {name netlists} {
     close $handle
     set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+_pct)\s*=(.*)$} $line -> figure value]} {
+        if {[regexp {^\s*(\w+_(pct|v))\s*=(.*)$} $line -> figure - value]} {
             if {![string is double -strict [string trim $value]]} {
                 error "ratio_bench: $figure has no value in $folder: \"$line\""
             }
@@ -105,6 +112,41 @@ test one-unit-less "the 1:3, 1:7 and cascoded 1:3 cases with one output unit les
         expr {abs([dict get $figures $name] - $expected) < 0.5}
     }
 } -result {1 1 1}
+
+# HEADROOM OF THE CASCODED CASE
+# The corners and temperatures of the case configuration at which A's
+# lower unit and its cascode both have VDS above the models' saturation
+# voltage, as "corner temp".
+proc saturated_conditions {name vdd} {
+    global root work
+    powkeel::use_kit $name
+    set kit $::powkeel::kit
+    set folder [file join $work headroom_$name]
+    exec tclsh [file join $root tests cases netlist.tcl] $name [file join $folder netlist]
+    set netlists [glob [file join $folder netlist *.spice]]
+    set lower [device_vector $kit x33.xa1 nmos vdsat]
+    set upper [device_vector $kit x33.xca1 nmos vdsat]
+    set extra "let lower_v = v(x33.xa) - $lower\nlet cascode_v = v(a33) - v(x33.xa) - $upper\nprint lower_v cascode_v\n"
+    set saturated {}
+    foreach corner {tt ss ff} {
+        foreach temp {-40 27 125} {
+            set figures [ratio_bench [file join headroom_$name $corner$temp] $netlists $corner $temp $vdd $extra]
+            if {min([dict get $figures lower_v], [dict get $figures cascode_v]) > 0} {
+                lappend saturated "$corner $temp"
+            }
+        }
+    }
+    powkeel::use_kit sky130
+    return $saturated
+}
+
+test cascode-saturated-sky130 "on SKY130 the cascoded case keeps A's lower unit and cascode saturated at all nine conditions" -body {
+    llength [saturated_conditions sky130 1.8]
+} -result 9
+
+test cascode-short-sg13g2 "on SG13G2 the cascoded case keeps both saturated only at the ff and tt corners at -40 C" -body {
+    lsort [saturated_conditions sg13g2 1.2]
+} -result {{ff -40} {tt -40}}
 
 # INPUTS THAT MUST FAIL
 test missing-case "a run without the 1:8 case fails" -body {

@@ -293,7 +293,7 @@ layers come from one table per kit, `checks/kit/sky130.toml`.
 | 2 | a cell or the table could not be judged: a missing or unreadable file, an unknown kit, a layout without gates, more than one top cell, or a crash |
 
 `make matching` runs the check on the four cells of the sign-off, the two
-start-up blocks and the four library cases. The resistor strips hold no
+start-up blocks and the seven library cases. The resistor strips hold no
 gate, so they are judged inside the core and the top cell.
 
 `tests/matching.magic.test` draws small arrays with the library, spoils
@@ -365,7 +365,7 @@ signoff/pending.
 | 1 | an N+ area lies more than 20 um from every tie, or a cell has N+ and no tie, with one line an area giving its farthest point in um |
 | 2 | a missing or unreadable GDS, an unknown cell, a layer table that is garbled or lacks a layer, a slanted shape or a crash |
 
-`make KIT=sg13g2 rules` runs it on every built cell and the four library
+`make KIT=sg13g2 rules` runs it on every built cell and the seven library
 cases, and `make test` fails when it fails. `tests/sg13g2_rules.test`
 draws its cases with KLayout from `tests/cases/latchup.py`.
 
@@ -417,9 +417,71 @@ the extracted copy. The last two rebuild the layouts and run
 patched one with the line that the entry's `says` names. The figures each
 fault gave are under Results.
 
+## Common-centroid placement
+
+`powkeel::centroid_pattern` takes the devices of a mirror, each a capital
+letter with its unit count, and returns the row that `mos_array` and
+`cascode_array` draw. The centroid of every device lies at the centre of
+the row, and `centroid_of` reads 0 for each.
+
+Where at most one count is odd, the row is a palindrome of whole units
+with the odd device at its centre. `{A 1 B 4}` gives `BBABB`, the NMOS
+array of the bias cell, and `{A 3 B 4}` gives `BABABAB`.
+
+Where two or more counts are odd, no palindrome of whole units exists,
+since only one device can sit at the centre. Every unit of the array is
+then split into two halves of its fingers, each a diffusion island of its
+own, and the row is a palindrome of halves. A half is written as the
+lower-case letter of its device.
+
+| Counts | Row |
+|---|---|
+| `{A 1 B 1}` | `baab` |
+| `{A 1 B 3}` | `bbabbabb` |
+| `{A 3 B 5}` | `babbababbababbab` |
+| `{A 1 B 2 C 3}` | `cbcabccbacbc` |
+
+- A unit keeps its width, length and finger width. A unit of two fingers
+  becomes two one-finger islands of the same shape as the end dummies,
+  and every row still begins and ends with a one-finger dummy tied to the
+  rail.
+- A one-finger half has its source on one side and its drain on the
+  other. The halves left of the centre have the source on the left and
+  those right of it are mirrored, so every drain faces the centre and each
+  device has as many halves facing one way as the other.
+- `cascode_array` takes the same row of halves for both rows and centres
+  each cascode half over its half.
+- A split unit has a drain column in each half, so it is one column and
+  one island space wider than a whole unit.
+
+Two other layouts can balance odd counts, and we chose neither. Dummies
+inside one row (`BDDABBD` for 1:3) need three dummy units in the row for
+every 1:K with K odd and one unit of A, leave the devices with unlike
+neighbours, and cannot place 1:1 of single units at all. Two
+cross-coupled rows need every device to have as many units in each row,
+which for an odd count again means splitting units, and `mos_array` draws
+one row.
+
+A request that is still refused fails with a message that names the
+pattern or the counts and says what can be drawn. A unit of gates in
+series has one finger and cannot be halved. A pattern that mixes capitals
+and lower case, or gives a device an odd number of halves, is refused.
+Two rows with an odd count are refused, and the message offers the
+one-row pattern.
+
+`tests/centroid.test` checks every 1:K up to 1:8 and every M:N with M + N
+up to 12 for coinciding centroids and the asked unit counts, and the rows
+above for their order. `tests/layout.magic.test` counts the devices of a
+written 1:3 array and of its cascoded form from extraction, and checks
+in the library's record which side of each half its drain lies on.
+`tests/matching.magic.test` runs the matching check on a row
+of halves and on one with a half of A moved to the end. By hand the moved
+half puts the centroids 4/3 of an island pitch apart, 2.640 um for 1 um
+fingers of 1 um gates, and the check printed 2.640 um.
+
 ## Library cases
 
-The library is proved apart from the bias cell on four mirrors of its own
+The library is proved apart from the bias cell on seven mirrors of its own
 sizes and ratios. `tests/cases/library.tcl` draws them and
 `tests/cases/netlist.tcl` types out their netlists, both into
 `build/sky130/cases/` (`make cases`). `signoff/cases_sky130.toml` signs them
@@ -439,11 +501,35 @@ mismatch samples at tt and 27 C.
 | `case_nmos_1_4` | A 1, B 4 as `BBABB` | 8/4 | 100 uA | 0.029 % | 0.46 % |
 | `case_nmos_1_8` | A 1, B 8 as `BBBBABBBB` | 1/0.48 | 180 uA | 0.016 % | 7.96 % |
 | `case_pmos_six` | A, B, C, E, F and G, two units each, as `GFECBAABCEFG` | 10/1 | 240 uA | 0.147 % (G) | 1.18 % (B) |
+| `case_nmos_1_3` | A 1, B 3 in halves as `bbabbabb` | 4/1 | 80 uA | 0.006 % | 1.90 % |
+| `case_pmos_1_7` | A 1, B 7 in halves as `bbbbabbbbbbabbbb` | 10/1 | 160 uA | 0.014 % | 2.11 % |
+| `case_cascode_1_3` | A 1, B 3 in halves as `bbabbabb`, with a cascode half over each half | 8/4, cascode 8/1 | 80 uA | 0.013 % | 0.49 % |
 
-The figures come from the CI run named under CI figures. The
-worst ratio error of every case lies at ff and -40 C, and every error is
+The figures come from the CI run named under CI figures. The worst ratio
+error of every case lies at -40 C, at ff for every case but the 1:7 PMOS
+case, whose tt and ff figures agree to 1e-5 %, and every error is
 positive. The centre of a rail fed from both ends sits furthest from its
 supply, and the diode A sits at the centre, so the outer devices run fast.
+
+The 1:3, 1:7 and cascoded 1:3 cases have two odd counts, so their units
+are drawn in halves. Their worst errors are 0.014 % or less on both kits.
+The cascoded case takes its diode from the cascode drain, with the
+cascode gates 0.6 V below the supply. On SKY130 that keeps A's lower unit
+and its cascode saturated at the nine conditions, by the models'
+saturation voltage at the operating point of the schematic netlist. On
+SG13G2 the diode's 0.4 to 0.5 V leaves one of them short of saturation at
+seven of the nine, all but ff and tt at -40 C. B's drain is held at A's,
+so the row still measures the wiring there. `tests/ratio.test` holds
+both findings.
+
+The 1:3 and 1:7 cases have a diode of one unit, so by Pelgrom their
+sigma should be 1.15 and 1.07 times that of the 1:1 NMOS case and of
+device B of the six-device case. That is 2.51 % and 1.26 % on SKY130 and
+2.48 % and 0.46 % on SG13G2. Thirty samples give a sigma only to about
+13 %, and the SKY130 1:3 figure lies below that band and both 1:7
+figures above it. The models draw each device's mismatch from its size
+alone, and a half has the fingers of a whole unit, so the placement
+cannot move these figures. The stretch rows print them as measured.
 
 On the first extraction the row failed at 0.66 % (PMOS device G, ff,
 -40 C). Those arrays shared a source column between neighbours and drew the
@@ -468,7 +554,7 @@ puts the source of A 0.15 mV above the mean source of B. With gm/I of 6.4 /V for
 the unit at 20 uA (an ngspice operating point, tt, 27 C) that is 0.096 %,
 against 0.092 % simulated at tt and 27 C.
 
-The same four cases, at the same sizes, are drawn on SG13G2 into
+The same seven cases, at the same sizes, are drawn on SG13G2 into
 `build/sg13g2/cases/` and signed off by `signoff/cases_sg13g2.toml` at
 1.2 V, with the same bench and rows. That run ends `SIGNOFF PASS`.
 
@@ -478,6 +564,9 @@ The same four cases, at the same sizes, are drawn on SG13G2 into
 | `case_nmos_1_4` | 570.6 um2 | 0.017 % | ss, -40 C | 0.64 % |
 | `case_nmos_1_8` | 166.1 um2 | 0.006 % | ss, -40 C | 4.82 % |
 | `case_pmos_six` | 645.6 um2 | 0.115 % (G) | ff, -40 C | 0.43 % (B) |
+| `case_nmos_1_3` | 175.4 um2 | 0.002 % | ss, -40 C | 2.33 % |
+| `case_pmos_1_7` | 449.2 um2 | 0.008 % | ss, -40 C | 0.69 % |
+| `case_cascode_1_3` | 852.4 um2 | 0.010 % | ff, -40 C | 0.53 % |
 
 These figures come from the CI run named under CI figures. The 1:8 case has gates of 0.48 um, whose metal1 pads first
 failed M1.d at 0.0884 um2 in a run of the working tree before commit
@@ -836,27 +925,29 @@ its start-up block and the resistor strips hold no N+ outside an n-well.
 | powkeel_startup_nmos | 3.700 um |
 | powkeel_bias_core, powkeel_bias | 12.800 um, in the NMOS array |
 | case_nmos_1_1, case_nmos_1_4, case_nmos_1_8 | 3.420, 4.420 and 2.540 um |
+| case_nmos_1_3, case_cascode_1_3 | 3.420 and 7.260 um, from the rules run of the CI run of 60230d9 |
 
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit 73aa184,
+The latest timed run was `.ci/run` on a clean clone of commit 60230d9,
 with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
-the 8-core machine of this session. It passed in 2482 s, of which
-`make test` took 2481 s, with 358 own tests passed. Both kits ran whole:
-their benches, own rows and six faults each, and their library cases.
+the 8-core machine of this session. It passed, and `make test` took
+2229 s, with 401 own tests passed. Both kits ran whole: their benches,
+own rows and six faults each, and their seven library cases.
 
 The two sign-off jobs shared the two cores, so each time below is that of
 a job running beside the other.
 
 | Configuration | Ending | drc, lvs, pex | spec | faults |
 |---|---|---|---|---|
-| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 18, 7, 26 s | 1195 s | 780 s |
-| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 19, 6, 23 s | 616 s | 563 s |
-| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 8, 3, 5 s | 16 s | 75 s |
-| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 40, 4, 7 s | 45 s | none listed |
+| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 16, 6, 25 s | 1011 s | 762 s |
+| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 18, 15, 19 s | 557 s | 449 s |
+| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 9, 5, 7 s | 28 s | 84 s |
+| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 23, 6, 7 s | 49 s | none listed |
 
-The matching check was clean on all ten cells of each kit. The top cell
-and the core hold 46 gates in four rings on SKY130 and 68 gates in four
-rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells. The
-run left 18.6 minutes of the 60-minute budget. The SG13G2 rows took
-about half the spec time of the same rows on SKY130.
+The matching check was clean on all thirteen cells of each kit. The top
+cell and the core hold 46 gates in four rings on SKY130 and 68 gates in
+four rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells.
+The run left 22.9 minutes of the 60-minute budget. The three cases with
+units in halves added 12 s of spec time on SKY130 and 4 s on SG13G2,
+against the run of 73aa184, and their tests about 1 s.
