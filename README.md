@@ -505,8 +505,9 @@ mismatch samples at tt and 27 C.
 | `case_pmos_1_7` | A 1, B 7 in halves as `bbbbabbbbbbabbbb` | 10/1 | 160 uA | 0.014 % | 2.11 % |
 | `case_cascode_1_3` | A 1, B 3 in halves as `bbabbabb`, with a cascode half over each half | 8/4, cascode 8/1 | 80 uA | 0.013 % | 0.49 % |
 
-The figures come from the CI run named under CI figures. The worst ratio
-error of every case lies at -40 C, at ff for every case but the 1:7 PMOS
+The figures come from `signoff run signoff/cases_sky130.toml` in the CI
+run named under CI figures. The worst ratio error of every case lies at
+-40 C, at ff for every case but the 1:7 PMOS
 case, whose tt and ff figures agree to 1e-5 %, and every error is
 positive. The centre of a rail fed from both ends sits furthest from its
 supply, and the diode A sits at the centre, so the outer devices run fast.
@@ -925,14 +926,14 @@ its start-up block and the resistor strips hold no N+ outside an n-well.
 | powkeel_startup_nmos | 3.700 um |
 | powkeel_bias_core, powkeel_bias | 12.800 um, in the NMOS array |
 | case_nmos_1_1, case_nmos_1_4, case_nmos_1_8 | 3.420, 4.420 and 2.540 um |
-| case_nmos_1_3, case_cascode_1_3 | 3.420 and 7.260 um, from the rules run of the CI run of 60230d9 |
+| case_nmos_1_3, case_cascode_1_3 | 3.420 and 7.260 um, from `make KIT=sg13g2 rules` in the CI run of c4b9a2b |
 
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit 60230d9,
+The latest timed run was `.ci/run` on a clean clone of commit c4b9a2b,
 with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
 the 8-core machine of this session. It passed, and `make test` took
-2229 s, with 401 own tests passed. Both kits ran whole: their benches,
+2083 s, with 404 own tests passed. Both kits ran whole: their benches,
 own rows and six faults each, and their seven library cases.
 
 The two sign-off jobs shared the two cores, so each time below is that of
@@ -940,14 +941,12 @@ a job running beside the other.
 
 | Configuration | Ending | drc, lvs, pex | spec | faults |
 |---|---|---|---|---|
-| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 16, 6, 25 s | 1011 s | 762 s |
-| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 18, 15, 19 s | 557 s | 449 s |
-| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 9, 5, 7 s | 28 s | 84 s |
-| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 23, 6, 7 s | 49 s | none listed |
+| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 17, 5, 25 s | 971 s | 673 s |
+| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 22, 16, 21 s | 533 s | 425 s |
+| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 9, 5, 7 s | 27 s | 52 s |
+| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 23, 6, 7 s | 44 s | none listed |
 
 The matching check was clean on all thirteen cells of each kit. The top
 cell and the core hold 46 gates in four rings on SKY130 and 68 gates in
 four rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells.
-The run left 22.9 minutes of the 60-minute budget. The three cases with
-units in halves added 12 s of spec time on SKY130 and 4 s on SG13G2,
-against the run of 73aa184, and their tests about 1 s.
+The run left 25.3 minutes of the 60-minute budget.
