@@ -25,7 +25,7 @@ proc count_units {rows} {
         }
     }
     dict for {device halves} $counts {
-        dict set counts $device [expr {$halves / 2.0 == $halves / 2 ? $halves / 2 : $halves / 2.0}]
+        dict set counts $device [expr {$halves % 2 ? $halves / 2.0 : $halves / 2}]
     }
     return [lsort -stride 2 $counts]
 }
