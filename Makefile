@@ -33,11 +33,13 @@ XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xs
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean
+.PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean \
+	cace-install cace-templates cace-stage cace-netlists cace cace-ci
 
 all: signoff
 
-build: netlists layouts startup
+# A kit with CACE datasheets also generates its templates.
+build: netlists layouts startup $(if $(wildcard cace/templates/$(KIT)),cace-templates)
 
 # SIZING
 sizes: $(BUILD)/sizes.tcl
@@ -164,6 +166,82 @@ pictures: layouts
 		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=$(BUILD)/$$cell.png || exit 1; \
 	done
 
+# CACE
+# CACE runs in a virtual environment of its own, with every package pinned.
+# The templates are generated from the benches into the build, and the
+# sign-off configuration compares them with the committed ones.
+CACE_VENV := build/cace-venv
+CACE := $(CACE_VENV)/bin/cace
+CACE_VERSION := 2.13.0
+CACE_BUILD := $(BUILD)/cace
+CACE_JOBS ?= 2
+TEMPLATES := dc loop startup kick
+CACE_CELLS := powkeel_bias powkeel_bias_core
+
+# The CI pass runs the top cell's Iout at the crossing where corner,
+# temperature and supply all differ from their defaults.
+CACE_POINT_sky130 := -corner ff_rhigh -temperature -40 -vdd 1.62
+
+cace-install: $(CACE)
+
+$(CACE): cace/requirements.txt
+	rm -rf $(CACE_VENV)
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q --disable-pip-version-check -r cace/requirements.txt
+	@$(CACE) --version | grep -qx 'cace $(CACE_VERSION)' || { echo "CACE $(CACE_VERSION) is not what $(CACE) runs" >&2; rm -rf $(CACE_VENV); exit 1; }
+
+cace-templates: $(TEMPLATES:%=$(CACE_BUILD)/templates/%.sch)
+
+$(TEMPLATES:%=$(CACE_BUILD)/templates/%.sch) &: cace/templates.tcl $(TEMPLATES:%=benches/%.sp) signoff/bias_$(KIT).toml \
+	xschem/$(KIT)/powkeel_bias.sym xschem/$(KIT)/powkeel_bias_core.sym
+	tclsh cace/templates.tcl $(KIT) -out $(CACE_BUILD)/templates
+
+cace-stage: $(CACE_BUILD)/spiceinit
+
+$(CACE_BUILD)/spiceinit: cace/stage.tcl signoff/bias_$(KIT).limits.toml sizing/spice.tcl sizing/cell.tcl $(LIBRARY)
+	tclsh cace/stage.tcl $(KIT)
+
+# CACE takes a netlist in its rcx folder that is newer than the layout,
+# so the netlists that signoff extracted are copied there and CACE runs no
+# extraction.  It also refreshes its LVS netlist in layout/ on every rcx
+# run, which no datasheet here uses, so the same copy goes there.
+cace-netlists: build
+	signoff extract signoff/bias_$(KIT).toml $(CACE_CELLS)
+	@mkdir -p $(CACE_BUILD)/netlist/rcx $(CACE_BUILD)/netlist/layout
+	for cell in $(CACE_CELLS); do \
+		cp build/extracted/$$cell.spice $(CACE_BUILD)/netlist/rcx/$$cell.spice || exit 1; \
+		cp build/extracted/$$cell.spice $(CACE_BUILD)/netlist/layout/$$cell.spice || exit 1; \
+	done
+
+# Both datasheets on the schematic netlist and on the extracted one.  Each
+# run leaves CACE's summary.md in its folder under runs/.  CACE exits 0
+# when it cannot read a datasheet, so a run without a summary fails.
+cace: $(CACE) cace-stage cace-netlists
+	@test -f cace/powkeel_bias_$(KIT).yaml || { echo "no CACE datasheets for KIT=$(KIT) yet" >&2; exit 2; }
+	for cell in $(CACE_CELLS); do \
+		for source in schematic rcx; do \
+			runs=$(CACE_BUILD)/runs/$${cell}_$$source; \
+			rm -rf $$runs; \
+			$(CACE) cace/$${cell}_$(KIT).yaml -s $$source -j $(CACE_JOBS) --run-path $$runs \
+				--no-progress-bar >$$runs.log 2>&1 \
+				|| { tail -n 40 $$runs.log >&2; echo "CACE failed on $$cell, $$source netlist" >&2; exit 1; }; \
+			summary=$$(ls -d $$runs/RUN_*)/summary.md; \
+			test -f "$$summary" || { tail -n 40 $$runs.log >&2; echo "CACE wrote no summary for $$cell, $$source netlist" >&2; exit 1; }; \
+			echo "CACE: $$cell on the $$source netlist, $$summary"; \
+		done; \
+	done
+
+# The CI pass compares CACE with the sign-off run of the same build.
+cace-ci: $(CACE) cace-stage cace-netlists
+	@test -n "$(CACE_POINT_$(KIT))" || { echo "no CACE point for KIT=$(KIT) yet" >&2; exit 2; }
+	rm -rf $(CACE_BUILD)/runs/ci
+	$(CACE) cace/powkeel_bias_$(KIT).yaml -s rcx -p iout_lowest -j 1 --run-path $(CACE_BUILD)/runs/ci \
+		--no-progress-bar >$(CACE_BUILD)/ci.log 2>&1 \
+		|| { tail -n 40 $(CACE_BUILD)/ci.log >&2; echo "CACE failed in its CI pass" >&2; exit 1; }
+	tclsh cace/compare.tcl -run "$$(ls -d $(CACE_BUILD)/runs/ci/RUN_*)" -parameter iout_lowest \
+		-values build/signoff/bias_$(KIT)/spec/values.csv -row iout_all \
+		-extracted build/extracted/powkeel_bias.spice $(CACE_POINT_$(KIT))
+
 # SIGN-OFF
 signoff: build
 	signoff run signoff/bias_$(KIT).toml
@@ -175,6 +253,7 @@ signoff-cases: cases
 # The own tests come last, because some compare the sizing's predictions
 # with the sign-off run.
 test: test-signoff
+	$(MAKE) KIT=sky130 cace-ci
 	$(MAKE) KIT=sky130 matching
 	$(MAKE) KIT=sg13g2 matching
 	$(MAKE) KIT=sg13g2 rules

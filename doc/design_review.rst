@@ -12,8 +12,9 @@ worked its cases by hand and with short schematic runs. Findings 10 to 14
 come from its second round, whose reviewer simulated the SG13G2 direction
 and the library cases at schematic level. Findings 15 to 25 of the third
 round concern the datasheets, the crossing study, odd ratios in the
-library and the release. Finding 20, the odd ratios, has its row, and
-the others have none yet. Finding 26 concerns the
+library and the release. Findings 15, 17 and 18 on the CACE datasheets
+and finding 20 on the odd ratios have their rows, and the others have
+none yet. Finding 26 concerns the
 leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
 the plan, which read the plan and ran nothing. Both of its cases held for
 the plan when we worked them by hand, and both are now covered by runs on
@@ -258,6 +259,62 @@ README, from the CI run named there.
        bias cell's blocks, and judges rings, end dummies and the common
        centroid of devices on one gate net. ``signoff/cases_sg13g2.toml``
        runs the same cases on SG13G2.
+   * - 15
+     - CACE 2.13 stops on a ``.spice`` template, has no tool that runs an
+       arbitrary command, and reads results only as columns of a data file,
+       so the benches as they are could not run under it.
+     - high
+     - ``cace/templates.tcl`` makes one xschem template per bench from its
+       deck: the cell's symbol with the bench's nets, and a code block with
+       the deck's text under ``CACE{}`` names. The control section sends the
+       deck's echoed figures to a file and ends by running
+       ``cace/columns.tcl``, which runs the bench's figure script and writes
+       every figure as one row of columns.
+     - ``cace-runs-template`` in ``tests/cace.test``, where CACE runs the
+       dc template to a value for each copy. ``templates-instance-*`` check
+       that xschem writes each template's cell with the bench's nets, and
+       the ``columns-*`` and ``templates-*`` cases the refusals. The four
+       ``[[rebuilt]]`` entries of ``signoff/bias_sky130.toml`` hold the
+       committed templates to the generator's output.
+     - Built for SKY130. Both datasheets ran on both netlists in
+       ``make cace KIT=sky130``. SG13G2 follows in its own issue, and
+       ``powkeel:datasheet:cace_sg13g2`` stands for it.
+   * - 17
+     - CACE includes only the netlist of the datasheet's cell, and the
+       extracted ``powkeel_bias`` is flat with six ports, so the loop,
+       start-up and kick benches, which place the ten-port core, could not
+       run after layout from one datasheet.
+     - high
+     - Two datasheets per kit. ``cace/powkeel_bias_sky130.yaml`` carries
+       the dc bench on the top cell, and ``cace/powkeel_bias_core_sky130.yaml``
+       the loop, start-up and kick benches on the core, each with its own
+       symbol and the netlist that ``signoff extract`` wrote for it.
+     - ``make cace KIT=sky130``, which runs both datasheets on the
+       schematic and the extracted netlists. ``datasheet-*`` in
+       ``tests/cace.test`` check that each parameter's columns are those of
+       its bench and that every corner has models.
+     - Built for SKY130. The schematic and extracted columns differ where
+       extraction moves a figure, as the README's datasheet section shows.
+   * - 18
+     - At tt, 27 C and 1.8 V every condition is at its default, so a
+       template that mapped a corner to the wrong sections, set the
+       temperature where ngspice ignores it or fixed the supply would
+       still give the figure checked, and a netlist that CACE extracted
+       itself would pass.
+     - medium
+     - CI runs the ``iout_lowest`` parameter alone on the extracted netlist
+       at ff_rhigh, -40 C and 1.62 V, and ``cace/compare.tcl`` compares each
+       copy with the ``iout_all`` figure of the sign-off run of the same CI
+       run, within 0.5 %. It fails when CACE ran elsewhere, when the netlist
+       that CACE simulated is not byte for byte the one that
+       ``signoff extract`` wrote, and when CACE's log shows an extraction.
+     - ``make KIT=sky130 cace-ci`` in ``make test``, and the ``compare-*``
+       cases in ``tests/cace.test``: just past 0.5 % above and below, a
+       copy missing on either side, a garbled, short or headless values
+       file, a missing report, a netlist one byte longer, an extraction in
+       the log, another temperature and two runs.
+     - Built for SKY130. The CI pass agrees with the sign-off run within
+       0.004 % at every copy.
    * - 20
      - The library refused every pattern with two odd unit counts, so 1:3,
        1:5 and 1:7 mirrors could not be drawn, and its message said that no

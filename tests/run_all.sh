@@ -52,6 +52,7 @@ run_suite kit tclsh tests/kit.test
 run_suite klayout_lvs tclsh tests/klayout_lvs.test
 run_suite netlist tclsh tests/netlist.test
 run_suite sg13g2_rules tclsh tests/sg13g2_rules.test
+run_suite cace tclsh tests/cace.test
 
 # Magic runs one test file at a time, since each file prints its own total.
 magic_rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
