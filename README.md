@@ -25,6 +25,9 @@ build and sign off the SG13G2 cells, `make KIT=sg13g2 signoff-cases` for
 its library cases and `make KIT=sg13g2 klayout-lvs` for the kit's own
 LVS.
 
+The CACE datasheets of the SKY130 cell run with `make cace KIT=sky130`,
+as the section on datasheets below describes.
+
 `make test` builds and signs off the two kits as two make jobs that share
 the cores. Each job signs off `signoff/bias_KIT.toml` first and
 `signoff/cases_KIT.toml` after it. Then the matching check runs on every
@@ -46,6 +49,7 @@ items and repeats that line last.
 | Netgen and KLayout | LVS and DRC, both run by `signoff` |
 | Python 3.11 with KLayout's `klayout` module | the matching check and the SG13G2 kit's `run_lvs.py`, run with `$PYTHON_EXE` (default `python3`) |
 | tclsh 8.6 with tcltest | the sizing code and the tests |
+| CACE 2.13.0, from PyPI | the datasheets, in the virtual environment `build/cace-venv` with every package pinned in `cace/requirements.txt` |
 
 The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
@@ -69,7 +73,8 @@ there stands in `signoff/pending` with its reason.
 | `powkeel_startup_pmos` | the pull-up of SU, two gates in series with the gate on VSS, in an n+ ring to VDD | SU, VSS, VDD |
 
 `signoff/bias_KIT.toml` signs off the first four on each kit. The other
-blocks are checked as part of the core. On SKY130 R is two res_high_po
+blocks are checked as part of the core. On SKY130 the top cell and the
+core also have the xschem symbols that the CACE templates place. On SKY130 R is two res_high_po
 strips 1.41 um wide and the pull-up two 0.42/15 gates. SG13G2 draws every
 cell from the same sources, with a cascode row and two more nets in the
 NMOS array and the rppd strips of the bias resistor (see SG13G2).
@@ -256,6 +261,159 @@ committed reports.
 | `tests/loop_figures.test` | the loop script on written files with known margins, and the bench's control section on a two-transconductor loop whose margin of 51.9 degrees is worked by hand |
 | `tests/startup_figures.test` | the start-up bench on a stand-in core of current sources with delayed steps of known settle time, and the script's failures |
 | `tests/startup.test` | the branch removal, the bound's first peak on written sweeps, the core's schematic of each kit with the inject device half on, the core without its branch at ss_rhigh, -40 C and 1.62 V and on SG13G2 at tt, -40 C and 1.2 V, and the SKY130 zero-state bound against 10 ms transients at half and twice the bound |
+
+## Datasheets with CACE
+
+CACE (Circuit Automatic Characterization Engine) runs the benches of
+`benches/` on the SKY130 cell, on the schematic netlist and on the
+netlists that sign-off extracted. CACE includes only the netlist of the
+cell that a datasheet is named after, so the cell has two datasheets.
+`cace/powkeel_bias_sky130.yaml` carries the dc bench on the top cell, and
+`cace/powkeel_bias_core_sky130.yaml` the loop, start-up and kick benches on
+the core, whose ports VPD, VSSSU and VN those benches need. Neither has an
+entry for DRC, LVS, extraction or area, which `signoff` owns.
+
+| Parameter | Cell | Bench | Conditions |
+|---|---|---|---|
+| `iout` | powkeel_bias | dc | tt, ss_rlow and ff_rhigh, -40 to 125 C in 15 C steps, 1.62, 1.8 and 1.98 V |
+| `iout_lowest` | powkeel_bias | dc | ff_rhigh, -40 C and 1.62 V, where the sizing puts the least Iout |
+| `line_regulation` | powkeel_bias | dc | every corner, -40, 27 and 125 C, 1.8 V |
+| `copy_mismatch` | powkeel_bias | dc | tt, 27 C and 1.8 V, 30 mismatch samples with seeds 1 to 30 |
+| `output_resistance` | powkeel_bias | dc | every corner, 27 C, 1.8 V |
+| `loop_gain` | powkeel_bias_core | loop | every corner, -40, 27 and 125 C, all three supplies |
+| `startup` | powkeel_bias_core | startup | every corner, -40 and 125 C, all three supplies |
+| `startup_kick` | powkeel_bias_core | kick | every corner, -40, 27 and 125 C, all three supplies |
+
+### Templates from the benches
+
+CACE 2.13 substitutes conditions only in xschem templates and reads
+results only as columns of a data file. `cace/templates.tcl` therefore
+makes one template per bench in `cace/templates/KIT/`. Each holds the
+cell's symbol wired to the nets of the bench's instance line, and a code
+block with the rest of the deck. The block loads the models of
+`CACE{corner}`, sets the temperature, the supply and the seed, and
+includes the bench cells of the build and the cell's netlist. The deck's
+echoed figures go to `figures.txt`, and the control section ends by
+running `cace/columns.tcl`. That script runs the bench's figure script as
+`signoff` runs it and writes every figure as one row of columns, numbered
+by copy (`iout_ua_1` to `iout_ua_4`). It writes no row when a figure is
+missing, extra or not a number.
+
+The benches stay the one source of each measurement. After a change to a
+bench, `tclsh cace/templates.tcl sky130` rewrites the committed
+templates. The build writes them again into `build/sky130/cace/templates/`,
+and four `[[rebuilt]]` entries of `signoff/bias_sky130.toml` fail when the
+two differ.
+
+The columns keep the units that the benches print. CACE scales a limit
+by the unit of its spec, so no spec of these datasheets has a unit and
+each display name gives it. The stretch goals of copy mismatch and output
+resistance are named in the display and not given as limits, since CACE
+would either fail the run on a missed stretch goal or mark it passed.
+
+`cace/stage.tcl` writes the models of each corner of the limits into
+`build/sky130/cace/models/` with the project's `corner_header`, and with
+the suffix `_mm` those of a mismatch sample. `stage-models-*` in
+`tests/cace.test` compare each file with the lines that the last sign-off
+run loaded at that corner. The stage also writes a start-up file with one
+thread for each ngspice run.
+
+### Netlists
+
+CACE netlists the schematic itself on every run. It runs xschem in
+`xschem/sky130/`, where xschem reads `xschem/sky130/xschemrc`. That file
+takes the kit's set-up, adds our symbols and the sizes of the build, asks
+for a simulation netlist, and turns off the kit's waveform listener. For
+the extracted column, `make cace-netlists` runs
+`signoff extract signoff/bias_sky130.toml powkeel_bias powkeel_bias_core`
+and copies both netlists into CACE's `netlist/rcx/`, where CACE takes a
+netlist newer than the layout as it is. CACE also refreshes its LVS
+netlist in `netlist/layout/` on every rcx run, which none of our
+parameters uses, so the same copies go there and CACE runs no extraction
+at all.
+
+### Running it
+
+```sh
+make cace-install       # CACE 2.13.0 and its pinned packages into build/cace-venv
+make cace KIT=sky130    # both datasheets on the schematic and the extracted netlists
+```
+
+`make cace` builds what it needs and runs `signoff extract`, so it needs
+the tools of the ordinary build. The first install needs PyPI and a
+Python 3 with `venv` and `tkinter`, which CACE's plots import. Each run
+leaves CACE's `summary.md` in `build/sky130/cace/runs/CELL_SOURCE/RUN_*/`,
+with the table of every simulation and the plots of each parameter under
+`parameters/`. `CACE_JOBS` sets how many ngspice runs go at once (2 by
+default). A CACE run that fails or writes no summary fails the target.
+`.ci/run` installs CACE before it calls `make test`.
+
+### CI pass
+
+`make test` runs `make KIT=sky130 cace-ci` after the sign-off of both
+kits. It runs `iout_lowest` alone on the extracted netlist, at a point
+where corner, temperature and supply all differ from their defaults.
+`cace/compare.tcl` then compares each copy with the `iout_all` figure
+that the sign-off run of the same CI run gave there, within 0.5 %. It
+also fails when CACE ran the parameter at another point or more than
+once, when the netlist that CACE simulated is not byte for byte the one
+that `signoff extract` wrote, when CACE's log shows an extraction or does
+not show the rcx netlist taken as it was, and when a copy has no value on
+either side. The `compare-*` cases of `tests/cace.test` hold each of
+these, with a copy just over 0.5 % above and below the sign-off figure.
+A template that loaded the models of ff_rlow at this point read 46.8 %
+high.
+
+### Results
+
+The figures below come from `make cace KIT=sky130 CACE_JOBS=6` on the tree
+of commit 2fea948, read from the four summaries. The extracted column
+agrees with the results table of the sign-off run below. The copy
+mismatch sigma on the extracted netlist, 0.6298856 %, is that of the
+`copy_mismatch` row of a sign-off run of the same tree, 0.6298855 %,
+since both draw the same 30 samples, and this is the second simulation
+of the sigma script.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Iout, least and greatest over tt, ss_rlow and ff_rhigh | 13.30 to 31.81 uA | 13.35 to 32.08 uA |
+| Line regulation, worst copy | 2.063 % | 2.069 % |
+| Copy mismatch sigma (stretch goal 1 %) | 0.753 % | 0.630 % |
+| Output resistance, least copy (stretch goal 5 Mohm) | 3.00 Mohm | 3.03 Mohm |
+| Phase margin, least | 107.64 deg | 108.12 deg |
+| Unity-gain frequency | 4.15 to 5.29 MHz | 3.95 to 5.02 MHz |
+| Settle time, 1 us ramp, worst copy | 0.138 us | 0.182 us |
+| Settle time, 100 us ramp | 0 us | 0 us |
+| Start-up branch current, greatest | 0.634 uA | 0.635 uA |
+| Kick current, least | 143.6 uA | 134.0 uA |
+
+The copies of the schematic netlist are identical, so they read alike.
+The two netlists draw their 30 mismatch samples each over other device
+lists, and a sigma from 30 samples scatters by about 13 %, which is
+1 / sqrt(2 x 29). The 0.753 % of the schematic and the 0.630 % of the
+extracted netlist differ by about one and a half times the scatter of
+their difference.
+
+The netlist of the top cell that `signoff extract` writes is the one that
+the sign-off run simulated, line for line. That of the core names the
+pieces of some nets differently and joins a few wire resistors at other
+pieces. Over the 63 conditions of the loop bench the phase margin of
+CACE's run differs from that of the sign-off run of the same tree by
+0.002 deg at most, and the kick current is the same at all 63.
+
+### CACE traps
+
+- CACE exits 0 when it cannot read a datasheet. `make cace` fails a run
+  that leaves no summary, and the CI comparison fails without CACE's log.
+- CACE's plots fail on a template that does not name `CACE{simpath}`, so
+  the templates write their data file there.
+- xschem cuts a code block at an escaped double quote. The generator
+  drops the quotes of the echo lines and refuses any other double quote.
+- CACE appends a script's results to the column list it was given, so
+  each parameter has its own copy of the list.
+- CACE netlists the templates with the kit's xschemrc, so those netlist
+  runs still open the waveform listener on TCP port 2022. A run that
+  finds the port taken reports it and netlists without a listener.
 
 ## Matching check
 
@@ -869,6 +1027,7 @@ than 0.88 um, a second pass of the step and a missing GDS.
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
+| `cace/` | the CACE datasheets, their templates in `cace/templates/KIT/` with the script that generates them, the scripts that stage the models, write the columns and compare CACE with the sign-off run, and the pinned packages |
 | `signoff/` | the locked limits, the sign-off configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
 | `doc/` | the design review table and the SG13G2 line-regulation report |
