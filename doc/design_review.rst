@@ -313,8 +313,8 @@ README, from the CI run named there.
        copy missing on either side, a garbled, short or headless values
        file, a missing report, a netlist one byte longer, an extraction in
        the log, another temperature and two runs.
-     - Built for SKY130. The CI pass agrees with the sign-off run within
-       0.004 % at every copy.
+     - Built for SKY130. In the CI run of 8f7c9da the pass agreed with the
+       sign-off run within 0.004 % at every copy.
    * - 20
      - The library refused every pattern with two odd unit counts, so 1:3,
        1:5 and 1:7 mirrors could not be drawn, and its message said that no
