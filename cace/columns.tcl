@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing cell.tcl]
 
 # COLUMNS OF EACH BENCH
 # Each figure that a bench prints, with the count of values it prints.  A
@@ -47,7 +48,7 @@ proc read_figures {text source} {
             continue
         }
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
-            || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            || ![finite $value]} {
             fail "$source holds \"$line\", which is not a figure"
         }
         dict lappend figures $name $value

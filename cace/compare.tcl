@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing cell.tcl]
+
 set tolerance_pct 0.5
 set copies 4
 
@@ -43,10 +46,6 @@ proc csv_fields {line path} {
     }
 }
 
-proc number {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && [string is double -strict $text]}]
-}
-
 # ARGUMENTS
 set options [dict create]
 if {[llength $argv] % 2} {
@@ -85,7 +84,7 @@ foreach line [lrange $lines 1 end] {
     if {$row ne [dict get $options -row] || $place ne $where} {
         continue
     }
-    if {$netlist ne "layout" || ![number $value]} {
+    if {$netlist ne "layout" || ![finite $value]} {
         fail "$values_path gives [dict get $options -row] at $where as \"$value\" on the $netlist netlist"
     }
     lappend signed $value
@@ -143,7 +142,7 @@ if {[llength $names] != [llength $row]} {
 set measured {}
 for {set copy 1} {$copy <= $copies} {incr copy} {
     set index [lsearch -exact $names iout_ua_$copy]
-    if {$index < 0 || ![number [lindex $row $index]]} {
+    if {$index < 0 || ![finite [lindex $row $index]]} {
         fail "CACE gives no value of iout_ua_$copy for $parameter"
     }
     lappend measured [lindex $row $index]

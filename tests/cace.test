@@ -126,17 +126,11 @@ test columns-dc-script-fails "a figure script that fails writes no data file" -b
 
 # DATASHEETS
 # Every parameter's column list is that of its template's bench, every
-# spec names a column or a script's result, and every corner is one that
-# the stage writes models for.
+# spec names a column or a script's result, and every corner has models
+# from the stage.
 proc datasheet_problems {path} {
     global root
     set sheet [::yaml::yaml2dict -file $path]
-    set limits [slurp [file join $root signoff bias_sky130.limits.toml]]
-    set corners [regexp -all -inline {\[\[corner\]\]\s*name = "(\w+)"} $limits]
-    set known {}
-    foreach {match name} $corners {
-        lappend known $name ${name}_mm
-    }
     set problems {}
     dict for {name parameter} [dict get $sheet parameters] {
         set tool [dict get $parameter tool ngspice]
@@ -155,7 +149,7 @@ proc datasheet_problems {path} {
             }
         }
         foreach corner [dict get $parameter conditions corner enumerate] {
-            if {$corner ni $known} {
+            if {![file exists [file join $root build sky130 cace models $corner.spice]]} {
                 lappend problems "$name: corner $corner has no models"
             }
         }
