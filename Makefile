@@ -34,7 +34,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xs
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
 .PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean \
-	cace-install cace-templates cace-stage cace-netlists cace cace-ci
+	cace-install cace-templates cace-stage cace-netlists cace cace-ci datasheet datasheet-ngspice
 
 all: signoff
 
@@ -175,7 +175,7 @@ CACE := $(CACE_VENV)/bin/cace
 CACE_VERSION := 2.13.0
 CACE_BUILD := $(BUILD)/cace
 CACE_JOBS ?= 2
-TEMPLATES := dc loop startup kick
+TEMPLATES := dc psrr loop startup kick
 CACE_CELLS := powkeel_bias powkeel_bias_core
 
 # The CI pass runs the top cell's Iout at the crossing where corner,
@@ -216,13 +216,16 @@ cace-netlists: build
 # Both datasheets on the schematic netlist and on the extracted one.  Each
 # run leaves CACE's summary.md in its folder under runs/.  CACE exits 0
 # when it cannot read a datasheet, so a run without a summary fails.
+# gm R is read from the schematic netlist alone, since extraction
+# renumbers the devices.
 cace: $(CACE) cace-stage cace-netlists
 	@test -f cace/powkeel_bias_$(KIT).yaml || { echo "no CACE datasheets for KIT=$(KIT) yet" >&2; exit 2; }
 	for cell in $(CACE_CELLS); do \
 		for source in schematic rcx; do \
 			runs=$(CACE_BUILD)/runs/$${cell}_$$source; \
 			rm -rf $$runs; \
-			$(CACE) cace/$${cell}_$(KIT).yaml -s $$source -j $(CACE_JOBS) --run-path $$runs \
+			skip=$$(test $$source$$cell != rcxpowkeel_bias || echo "-sp gm_r"); \
+			$(CACE) cace/$${cell}_$(KIT).yaml -s $$source $$skip -j $(CACE_JOBS) --run-path $$runs \
 				--no-progress-bar >$$runs.log 2>&1 \
 				|| { tail -n 40 $$runs.log >&2; echo "CACE failed on $$cell, $$source netlist" >&2; exit 1; }; \
 			summary=$$(ls -d $$runs/RUN_*)/summary.md; \
@@ -241,6 +244,27 @@ cace-ci: $(CACE) cace-stage cace-netlists
 	tclsh cace/compare.tcl -run "$$(ls -d $(CACE_BUILD)/runs/ci/RUN_*)" -parameter iout_lowest \
 		-values build/signoff/bias_$(KIT)/spec/values.csv -row iout_all \
 		-extracted build/extracted/powkeel_bias.spice $(CACE_POINT_$(KIT))
+
+# DATASHEET
+# The document names the commit it was made on, with -dirty where the tree
+# held changes.  The fallback draws its plots where a Python with
+# matplotlib is found, and says so where none is.
+DATASHEET := $(BUILD)/datasheet
+DATASHEET_JOBS ?= 2
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
+DATASHEET_PYTHON ?= $(shell if [ -x $(CACE_VENV)/bin/python ]; then echo $(CACE_VENV)/bin/python; \
+	elif python3 -c 'import matplotlib' 2>/dev/null; then echo python3; else echo none; fi)
+
+datasheet: cace
+	tclsh datasheet/datasheet.tcl $(KIT) -cace $(CACE_BUILD)/runs -out doc/datasheet_$(KIT).md \
+		-data $(DATASHEET)/cace -plots doc/plots/$(KIT) -python $(CACE_VENV)/bin/python \
+		-commit "$(COMMIT)" -command "make datasheet KIT=$(KIT)"
+
+datasheet-ngspice: build $(CELLS:%=$(BUILD)/simulation/%.spice)
+	tclsh datasheet/ngspice.tcl $(KIT) -out $(DATASHEET)/ngspice/runs -jobs $(DATASHEET_JOBS)
+	tclsh datasheet/datasheet.tcl $(KIT) -ngspice $(DATASHEET)/ngspice/runs -out $(DATASHEET)/ngspice/datasheet_$(KIT).md \
+		-data $(DATASHEET)/ngspice/data -plots $(DATASHEET)/ngspice/plots -python $(DATASHEET_PYTHON) \
+		-commit "$(COMMIT)" -command "make datasheet-ngspice KIT=$(KIT)"
 
 # SIGN-OFF
 signoff: build

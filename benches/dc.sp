@@ -6,6 +6,8 @@ DC figures of the bias cell with four diode loads
 VDD vdd 0 {vdd}
 VSHIFT shift 0 0
 X1 vdd 0 iout1 iout2 iout3 iout4 powkeel_bias
+.param schematic=0
+.csparam schematic_netlist={schematic}
 
 * LOADS
 VAM1 iout1 load1 0
@@ -27,6 +29,21 @@ echo "iout_ua = $&iout1_ua"
 echo "iout_ua = $&iout2_ua"
 echo "iout_ua = $&iout3_ua"
 echo "iout_ua = $&iout4_ua"
+
+* GM R OF N1
+* Extraction renumbers the devices, so gm R is read only when the run is
+* told by schematic=1 that its netlist is the schematic.  The device names
+* are those of the SKY130 schematic.  R is taken as VRES over the current
+* of N2's units.
+if schematic_netlist > 0
+let gm_n1 = @m.x1.xcore.xnmos.xmn1.msky130_fd_pr__nfet_01v8[gm]
+let id_n2a = @m.x1.xcore.xnmos.xmn2a.msky130_fd_pr__nfet_01v8[id]
+let id_n2b = @m.x1.xcore.xnmos.xmn2b.msky130_fd_pr__nfet_01v8[id]
+let id_n2c = @m.x1.xcore.xnmos.xmn2c.msky130_fd_pr__nfet_01v8[id]
+let id_n2d = @m.x1.xcore.xnmos.xmn2d.msky130_fd_pr__nfet_01v8[id]
+let gm_r = gm_n1 * v(x1.xcore.vres) / (id_n2a + id_n2b + id_n2c + id_n2d)
+echo "gm_r = $&gm_r"
+end
 
 * SUPPLY SWEEP, 0.9 TO 1.1 TIMES NOMINAL
 let vnom = v(vdd)

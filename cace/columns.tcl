@@ -12,6 +12,13 @@ set columns {
     loop {pm_deg 1 unity_mhz 1}
     startup {istartup_ua 1 iout_sweep_ua 4 settle_1us_us 4 settle_100us_us 4}
     kick {ikick_ua 1}
+    psrr {psrr_1khz_pct_v 4 psrr_1mhz_pct_v 4 psrr_100mhz_pct_v 4}
+}
+
+# Figures that a bench prints on the schematic netlist alone, as its last
+# columns there.
+set schematic_columns {
+    dc {gm_r 1}
 }
 
 proc fail {message} {
@@ -20,14 +27,24 @@ proc fail {message} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh cace/columns.tcl BENCH VDD DATA\n       tclsh cace/columns.tcl -names BENCH"
+    puts stderr "usage: tclsh cace/columns.tcl BENCH VDD DATA SOURCE\n       tclsh cace/columns.tcl -names BENCH SOURCE\n       tclsh cace/columns.tcl -figures BENCH SOURCE"
     exit 2
 }
 
-proc column_names {bench} {
-    global columns
+# The figures of a bench, with their counts, on a netlist of CACE's
+# sources.
+proc bench_figures {bench source} {
+    global columns schematic_columns
+    set figures [dict get $columns $bench]
+    if {$source eq "schematic" && [dict exists $schematic_columns $bench]} {
+        lappend figures {*}[dict get $schematic_columns $bench]
+    }
+    return $figures
+}
+
+proc column_names {bench source} {
     set names {}
-    foreach {figure count} [dict get $columns $bench] {
+    foreach {figure count} [bench_figures $bench $source] {
         if {$count == 1} {
             lappend names $figure
         } else {
@@ -57,19 +74,24 @@ proc read_figures {text source} {
 }
 
 # ARGUMENTS
-if {[lindex $argv 0] eq "-names"} {
-    if {[llength $argv] != 2 || ![dict exists $columns [lindex $argv 1]]} {
+set sources {schematic layout pex rcx}
+if {[lindex $argv 0] in {-names -figures}} {
+    if {[llength $argv] != 3 || ![dict exists $columns [lindex $argv 1]] || [lindex $argv 2] ni $sources} {
         usage
     }
-    puts [column_names [lindex $argv 1]]
+    lassign $argv option bench source
+    puts [expr {$option eq "-names" ? [column_names $bench $source] : [bench_figures $bench $source]}]
     exit 0
 }
-if {[llength $argv] != 3} {
+if {[llength $argv] != 4} {
     usage
 }
-lassign $argv bench supply data
+lassign $argv bench supply data source
 if {![dict exists $columns $bench]} {
     fail "no columns are known for bench \"$bench\""
+}
+if {$source ni $sources} {
+    fail "\"$source\" is not a netlist source of CACE"
 }
 if {![string is double -strict $supply] || $supply <= 0} {
     fail "the supply \"$supply\" is not a voltage"
@@ -98,7 +120,7 @@ set figures [read_figures $text "the figures of $bench"]
 
 # ONE ROW
 set row {}
-foreach {figure count} [dict get $columns $bench] {
+foreach {figure count} [bench_figures $bench $source] {
     set values [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : {}}]
     if {[llength $values] != $count} {
         fail "$bench printed [llength $values] values of $figure, not $count"

@@ -68,7 +68,9 @@ default_conditions:
 # The columns are those of cace/columns.tcl, in the units that the bench
 # prints, so no spec carries a unit that CACE would scale.  Each parameter
 # has its own copy of the column list, since CACE appends a script's
-# results to the list it was given.
+# results to the list it was given.  The dc bench prints gm_r as its last
+# column on the schematic netlist alone, and CACE leaves a named column
+# that a run does not write without values.
 parameters:
   iout:
     display: Iout of each copy over temperature
@@ -100,7 +102,7 @@ parameters:
         variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
           line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
           iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
-          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4]
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
     conditions:
       corner:
         enumerate: [tt, ss_rlow, ff_rhigh]
@@ -117,6 +119,45 @@ parameters:
         xaxis: temperature
         yaxis: iout_ua_1
         grid: true
+
+  iout_typical:
+    display: Iout of each copy at tt, 27 C, 1.8 V
+    description: Operating point of the dc bench at the typical point
+    spec:
+      iout_ua_1: &iout_typical
+        display: Iout of copy 1 at the typical point (uA)
+        minimum:
+          value: 18
+        typical:
+          value: any
+        maximum:
+          value: 22
+      iout_ua_2:
+        <<: *iout_typical
+        display: Iout of copy 2 at the typical point (uA)
+      iout_ua_3:
+        <<: *iout_typical
+        display: Iout of copy 3 at the typical point (uA)
+      iout_ua_4:
+        <<: *iout_typical
+        display: Iout of copy 4 at the typical point (uA)
+    tool:
+      ngspice:
+        template: dc.sch
+        format: ascii
+        suffix: .data
+        spiceinit_path: build/sky130/cace/spiceinit
+        variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
+          line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
+          iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
+    conditions:
+      corner:
+        enumerate: [tt]
+      temperature:
+        enumerate: [27]
+      vdd:
+        enumerate: [1.8]
 
   # The sizing puts the least Iout at this crossing.  CI runs this
   # parameter alone on the extracted netlist and compares it with the
@@ -147,7 +188,7 @@ parameters:
         variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
           line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
           iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
-          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4]
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
     conditions:
       corner:
         enumerate: [ff_rhigh]
@@ -184,7 +225,7 @@ parameters:
         variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
           line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
           iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
-          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4]
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
     conditions:
       corner:
         enumerate: [tt, ss_rhigh, ff_rlow, ss_rlow, ff_rhigh, sf, fs]
@@ -213,7 +254,7 @@ parameters:
         variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
           line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
           iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
-          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4]
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
         collate: seed
         script: sigma.py
         script_variables: [copy_mismatch_sigma_pct]
@@ -262,11 +303,112 @@ parameters:
         variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
           line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
           iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
-          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4]
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
     conditions:
       corner:
         enumerate: [tt, ss_rhigh, ff_rlow, ss_rlow, ff_rhigh, sf, fs]
       temperature:
         enumerate: [27]
+      vdd:
+        enumerate: [1.8]
+
+  # Extraction renumbers the devices, so make cace skips this parameter
+  # on the extracted netlist.
+  gm_r:
+    display: gm R of N1
+    description: Transconductance of the diode N1 times R, from the operating point of the schematic netlist only
+    spec:
+      gm_r:
+        display: gm R of N1
+        minimum:
+          value: any
+        typical:
+          value: any
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: dc.sch
+        format: ascii
+        suffix: .data
+        spiceinit_path: build/sky130/cace/spiceinit
+        variables: [iout_ua_1, iout_ua_2, iout_ua_3, iout_ua_4,
+          line_reg_pct_1, line_reg_pct_2, line_reg_pct_3, line_reg_pct_4,
+          iout_least_ua, iout_greatest_ua, copy_mismatch_pct,
+          rout_mohm_1, rout_mohm_2, rout_mohm_3, rout_mohm_4, gm_r]
+    conditions:
+      corner:
+        enumerate: [tt, ss_rlow, ff_rhigh]
+      temperature:
+        minimum: -40
+        maximum: 125
+        step: linear
+        stepsize: 15
+      vdd:
+        enumerate: [1.8]
+    plot:
+      gm_r_temperature:
+        type: xyplot
+        xaxis: temperature
+        yaxis: gm_r
+        grid: true
+
+  supply_rejection:
+    display: Supply rejection of each copy
+    description: Change of each copy's current per volt of AC on VDD, in percent of its current
+    spec:
+      psrr_1khz_pct_v_1: &psrr_1khz
+        display: Copy 1 at 1 kHz (%/V)
+        typical:
+          value: any
+        maximum:
+          value: any
+      psrr_1khz_pct_v_2:
+        <<: *psrr_1khz
+        display: Copy 2 at 1 kHz (%/V)
+      psrr_1khz_pct_v_3:
+        <<: *psrr_1khz
+        display: Copy 3 at 1 kHz (%/V)
+      psrr_1khz_pct_v_4:
+        <<: *psrr_1khz
+        display: Copy 4 at 1 kHz (%/V)
+      psrr_1mhz_pct_v_1:
+        <<: *psrr_1khz
+        display: Copy 1 at 1 MHz (%/V)
+      psrr_1mhz_pct_v_2:
+        <<: *psrr_1khz
+        display: Copy 2 at 1 MHz (%/V)
+      psrr_1mhz_pct_v_3:
+        <<: *psrr_1khz
+        display: Copy 3 at 1 MHz (%/V)
+      psrr_1mhz_pct_v_4:
+        <<: *psrr_1khz
+        display: Copy 4 at 1 MHz (%/V)
+      psrr_100mhz_pct_v_1:
+        <<: *psrr_1khz
+        display: Copy 1 at 100 MHz (%/V)
+      psrr_100mhz_pct_v_2:
+        <<: *psrr_1khz
+        display: Copy 2 at 100 MHz (%/V)
+      psrr_100mhz_pct_v_3:
+        <<: *psrr_1khz
+        display: Copy 3 at 100 MHz (%/V)
+      psrr_100mhz_pct_v_4:
+        <<: *psrr_1khz
+        display: Copy 4 at 100 MHz (%/V)
+    tool:
+      ngspice:
+        template: psrr.sch
+        format: ascii
+        suffix: .data
+        spiceinit_path: build/sky130/cace/spiceinit
+        variables: [psrr_1khz_pct_v_1, psrr_1khz_pct_v_2, psrr_1khz_pct_v_3, psrr_1khz_pct_v_4,
+          psrr_1mhz_pct_v_1, psrr_1mhz_pct_v_2, psrr_1mhz_pct_v_3, psrr_1mhz_pct_v_4,
+          psrr_100mhz_pct_v_1, psrr_100mhz_pct_v_2, psrr_100mhz_pct_v_3, psrr_100mhz_pct_v_4]
+    conditions:
+      corner:
+        enumerate: [tt, ss_rhigh, ff_rlow, ss_rlow, ff_rhigh, sf, fs]
+      temperature:
+        enumerate: [-40, 27, 125]
       vdd:
         enumerate: [1.8]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set benches {dc loop startup kick}
+set benches {dc psrr loop startup kick}
 
 proc usage {} {
     puts stderr "usage: tclsh cace/templates.tcl KIT ?-out FOLDER?"
@@ -92,18 +92,29 @@ proc code_lines {kit bench body includes} {
         lappend lines ".include CACE{root}/$include"
     }
     lappend lines ".include CACE{DUT_path}"
+    set told [expr {[lsearch -regexp $body {^\.csparam\s+schematic_netlist\s*=}] >= 0}]
     set control 0
     set closed 0
     foreach line $body {
+        set after {}
         if {[regexp -nocase {^\.control\s*$} $line]} {
             set control 1
+            if {$told} {
+                set after [list \
+                    "* NETLIST SOURCE" \
+                    "* CACE names the netlist it runs, which stands in for the schematic=1 of a sign-off run." \
+                    "strcmp other_netlist CACE{netlist_source} schematic" \
+                    "if \$other_netlist = 0" \
+                    "let schematic_netlist = 1" \
+                    "end"]
+            }
         } elseif {[regexp -nocase {^\.endc\s*$} $line]} {
             if {!$control} {
                 fail "benches/$bench.sp closes a control section it did not open"
             }
             lappend lines \
                 "* CACE COLUMNS" \
-                "shell tclsh CACE{root}/cace/columns.tcl $bench CACE{vdd} CACE{simpath}/CACE{filename}_CACE{N}.data"
+                "shell tclsh CACE{root}/cace/columns.tcl $bench CACE{vdd} CACE{simpath}/CACE{filename}_CACE{N}.data CACE{netlist_source}"
             set closed 1
         } elseif {$control && [regexp {^echo\s+"(\w+\s*=\s*\$&\w+)"\s*$} $line -> figure]} {
             set line "echo $figure >> figures.txt"
@@ -111,7 +122,7 @@ proc code_lines {kit bench body includes} {
         if {[string first \" $line] >= 0} {
             fail "benches/$bench.sp holds a double quote outside an echo of a figure, which xschem cuts from a code block: $line"
         }
-        lappend lines $line
+        lappend lines $line {*}$after
     }
     if {!$closed} {
         fail "benches/$bench.sp has no control section"

@@ -12,7 +12,7 @@ worked its cases by hand and with short schematic runs. Findings 10 to 14
 come from its second round, whose reviewer simulated the SG13G2 direction
 and the library cases at schematic level. Findings 15 to 25 of the third
 round concern the datasheets, the crossing study, odd ratios in the
-library and the release. Findings 15, 17 and 18 on the CACE datasheets
+library and the release. Findings 15, 17, 18 and 19 on the datasheets
 and finding 20 on the odd ratios have their rows, and the others have
 none yet. Finding 26 concerns the
 leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
@@ -315,6 +315,28 @@ README, from the CI run named there.
        the log, another temperature and two runs.
      - Built for SKY130. In the CI run of 8f7c9da the pass agreed with the
        sign-off run within 0.004 % at every copy.
+   * - 19
+     - N2's source sits I R above its bulk, so both ends of the gm R band
+       carry the slope factor n. A correct cell read below the plan's floor
+       of 1.0, and a reading that lost n would have passed. The extracted
+       netlist renumbers the devices, so gm R cannot be read there.
+     - medium
+     - The band is 2 (1 - 1/sqrt K) / n to ln K / n, with n from
+       ``sizing/sky130.fit.tcl``, and ``datasheet/tables.tcl`` predicts gm R
+       from the sizing's inversion level with EKV's interpolation. The dc
+       bench reads gm R only when told ``schematic=1``, which CACE's
+       schematic runs and the fallback's give, and CACE skips the
+       ``gm_r`` parameter on the extracted netlist.
+     - ``gm-r-typical`` in ``tests/datasheet.test``, which runs the dc bench
+       on the schematic netlist at tt, 27 C and 1.8 V and holds gm R inside
+       the band and within 25 % of the prediction. With K = 4 the band is
+       the narrower of the two. ``gm-r-*`` cases hold
+       the check just past each end, a reading that lost n and a doubled
+       one. ``gm-r-not-extracted`` holds that the extracted run prints none.
+     - Built for SKY130. The schematic reads 0.907 against 0.755 predicted
+       and a band of 0.675 to 0.935, as ``doc/datasheet_sky130.md`` gives.
+       P1, the PMOS diode, reads nearly the same gm R, so a reading of P1
+       in place of N1 could not be told by value.
    * - 20
      - The library refused every pattern with two odd unit counts, so 1:3,
        1:5 and 1:7 mirrors could not be drawn, and its message said that no

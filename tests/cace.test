@@ -49,34 +49,34 @@ proc columns_run {name figures args} {
 }
 
 test columns-kick "one figure of the kick bench becomes one column" -body {
-    lassign [columns_run kick "ikick_ua = 4.25\n" kick 1.8 row.data] code output data
+    lassign [columns_run kick "ikick_ua = 4.25\n" kick 1.8 row.data rcx] code output data
     list $code $data
 } -result {0 4.25}
 
 test columns-missing "a figure missing from the run writes no data file" -body {
-    lassign [columns_run missing "" kick 1.8 row.data] code output data
+    lassign [columns_run missing "" kick 1.8 row.data rcx] code output data
     list $code $data [string match "*printed 0 values of ikick_ua*" $output]
 } -result {1 {no data file} 1}
 
 test columns-extra "a figure that has no column writes no data file" -body {
-    lassign [columns_run extra "ikick_ua = 4.25\nikick_other = 1\n" kick 1.8 row.data] code output data
+    lassign [columns_run extra "ikick_ua = 4.25\nikick_other = 1\n" kick 1.8 row.data rcx] code output data
     list $code $data
 } -result {1 {no data file}}
 
 test columns-garbled "a line that is not a figure writes no data file" -body {
-    lassign [columns_run garbled "ikick_ua = 4.25x\n" kick 1.8 row.data] code output data
+    lassign [columns_run garbled "ikick_ua = 4.25x\n" kick 1.8 row.data rcx] code output data
     list $code $data
 } -result {1 {no data file}}
 
 test columns-unknown-bench "a bench without columns is refused" -body {
-    lassign [columns_run unknown "x = 1\n" nobench 1.8 row.data] code output data
+    lassign [columns_run unknown "x = 1\n" nobench 1.8 row.data rcx] code output data
     list $code $data
 } -result {1 {no data file}}
 
 # Four copies at 20, 20.1, 20.2 and 20.3 uA, flat over the sweep, and an
 # output resistance of 4 Mohm, so the dc figure script gives known values.
 # The copy mismatch is -0.1 / (sqrt(2) 20.05) = -0.3527 %.
-proc dc_case {name iout_lines} {
+proc dc_case {name iout_lines {source rcx}} {
     global work
     set folder [file join $work columns $name]
     file mkdir $folder
@@ -99,7 +99,7 @@ proc dc_case {name iout_lines} {
         lappend rout [join $row " "]
     }
     write [file join $folder dc_rout.txt] [join $rout \n]\n
-    return [columns_run $name $iout_lines dc 1.8 row.data]
+    return [columns_run $name $iout_lines dc 1.8 row.data $source]
 }
 
 test columns-dc "the dc bench's echo lines and figure script give its 15 columns in order" -body {
@@ -111,6 +111,26 @@ test columns-dc "the dc bench's echo lines and figure script give its 15 columns
     list $code $values
 } -result {0 {20 20.1 20.2 20.3 0 0 0 0 20 20.3 -0.3527 4 4 4 4}}
 
+test columns-dc-schematic "on the schematic netlist the dc bench's gm R is its 16th column" -body {
+    lassign [dc_case dc_schematic "iout_ua = 20\niout_ua = 20.1\niout_ua = 20.2\niout_ua = 20.3\ngm_r = 0.9\n" schematic] code output data
+    list $code [llength $data] [lindex $data end]
+} -result {0 16 0.9}
+
+test columns-dc-schematic-without "a schematic run of the dc bench without gm R writes no data file" -body {
+    lassign [dc_case dc_schematic_without "iout_ua = 20\niout_ua = 20.1\niout_ua = 20.2\niout_ua = 20.3\n" schematic] code output data
+    list $code $data [string match "*printed 0 values of gm_r, not 1*" $output]
+} -result {1 {no data file} 1}
+
+test columns-dc-extracted-with "an extracted run of the dc bench that prints gm R writes no data file" -body {
+    lassign [dc_case dc_extracted_with "iout_ua = 20\niout_ua = 20.1\niout_ua = 20.2\niout_ua = 20.3\ngm_r = 0.9\n"] code output data
+    list $code $data [string match "*no column: gm_r*" $output]
+} -result {1 {no data file} 1}
+
+test columns-unknown-source "a netlist source that CACE does not have is refused" -body {
+    lassign [columns_run source "ikick_ua = 4.25\n" kick 1.8 row.data extracted] code output data
+    list $code $data [string match "*not a netlist source*" $output]
+} -result {1 {no data file} 1}
+
 test columns-dc-three-copies "three echoed copies of the four are refused" -body {
     lassign [dc_case three "iout_ua = 20\niout_ua = 20.1\niout_ua = 20.2\n"] code output data
     list $code $data [string match "*printed 3 values of iout_ua, not 4*" $output]
@@ -120,7 +140,7 @@ test columns-dc-script-fails "a figure script that fails writes no data file" -b
     global work
     set folder [file join $work columns script_fails]
     file mkdir $folder
-    lassign [columns_run script_fails "iout_ua = 20\niout_ua = 20\niout_ua = 20\niout_ua = 20\n" dc 1.8 row.data] code output data
+    lassign [columns_run script_fails "iout_ua = 20\niout_ua = 20\niout_ua = 20\niout_ua = 20\n" dc 1.8 row.data rcx] code output data
     list $code $data [string match "*figure script of dc failed*" $output]
 } -result {1 {no data file} 1}
 
@@ -135,7 +155,7 @@ proc datasheet_problems {path} {
     dict for {name parameter} [dict get $sheet parameters] {
         set tool [dict get $parameter tool ngspice]
         set bench [file rootname [dict get $tool template]]
-        set expected [exec tclsh [file join $root cace columns.tcl] -names $bench]
+        set expected [exec tclsh [file join $root cace columns.tcl] -names $bench schematic]
         if {[dict get $tool variables] ne $expected} {
             lappend problems "$name: columns differ from those of $bench"
         }
@@ -246,9 +266,32 @@ test templates-pin-count "a deck that gives the cell fewer nets than its symbol 
     list $code [string match "*9 nets, its symbol has 10 pins*" $output]
 } -result {1 1}
 
+# A deck that declares schematic_netlist is told by CACE which netlist it
+# runs, right after .control, and no other deck is.
+proc netlist_source_lines {bench} {
+    global root
+    set lines [split [slurp [file join $root cace templates sky130 $bench.sch]] \n]
+    set at [lsearch -exact $lines .control]
+    set told [expr {[lindex $lines $at+1] eq "* NETLIST SOURCE"
+        && [lindex $lines $at+3] eq {strcmp other_netlist CACE\{netlist_source\} schematic}
+        && [lindex $lines $at+4] eq {if $other_netlist = 0}
+        && [lindex $lines $at+5] eq {let schematic_netlist = 1}}]
+    set shell [lindex $lines [lsearch -glob $lines "shell tclsh *"]]
+    set tail {CACE\{netlist_source\}}
+    return [list $told [expr {[string range $shell end-[expr {[string length $tail] - 1}] end] eq $tail}]]
+}
+
+test templates-told-dc "the dc template sets schematic_netlist from CACE's netlist source" -body {
+    netlist_source_lines dc
+} -result {1 1}
+
+test templates-told-kick "the kick template is not told, and passes the source to its columns" -body {
+    netlist_source_lines kick
+} -result {0 1}
+
 # xschem writes each template's instance of the cell with the nets of the
 # bench's own instance line, in the same order.
-foreach bench {dc loop startup kick} {
+foreach bench {dc psrr loop startup kick} {
     test templates-instance-$bench "xschem writes the $bench template's cell with the bench's nets" -body {
         set folder [file join $work netlist $bench]
         file mkdir $folder

@@ -45,6 +45,7 @@ run_suite regulation tclsh tests/regulation.test
 run_suite dc_figures tclsh tests/dc_figures.test
 run_suite loop_figures tclsh tests/loop_figures.test
 run_suite startup_figures tclsh tests/startup_figures.test
+run_suite psrr_figures tclsh tests/psrr_figures.test
 run_suite ratio tclsh tests/ratio.test
 run_suite figures tclsh tests/figures.test
 run_suite startup tclsh tests/startup.test
@@ -53,6 +54,7 @@ run_suite klayout_lvs tclsh tests/klayout_lvs.test
 run_suite netlist tclsh tests/netlist.test
 run_suite sg13g2_rules tclsh tests/sg13g2_rules.test
 run_suite cace tclsh tests/cace.test
+run_suite datasheet tclsh tests/datasheet.test
 
 # Magic runs one test file at a time, since each file prints its own total.
 magic_rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"

@@ -25,8 +25,12 @@ build and sign off the SG13G2 cells, `make KIT=sg13g2 signoff-cases` for
 its library cases and `make KIT=sg13g2 klayout-lvs` for the kit's own
 LVS.
 
-The CACE datasheets of the SKY130 cell run with `make cace KIT=sky130`,
-as the section on datasheets below describes.
+The datasheet of the SKY130 cell is
+[`doc/datasheet_sky130.md`](doc/datasheet_sky130.md), with its figures
+over corners and temperature and its plots. `make datasheet KIT=sky130`
+writes it from CACE runs, and `make datasheet-ngspice KIT=sky130` writes
+the same tables without CACE, as the section on datasheets below
+describes.
 
 `make test` builds and signs off the two kits as two make jobs that share
 the cores. Each job signs off `signoff/bias_KIT.toml` first and
@@ -146,7 +150,8 @@ diode-connected NMOS of the kit, taken as the receiving mirror, through a
 and writes two sweeps, which `benches/dc_figures.tcl` reads after each run
 (the bench's `post` script).
 
-The benches name no device of a kit. The load is the subcircuit
+The benches name no device of a kit, apart from the dc bench's gm R
+lines, which read N1 and N2 of the SKY130 schematic. The load is the subcircuit
 `bench_load`, and the start-up bench's nodeset takes the parameters
 `live_vn` and `live_vsg`. The sizing writes all three into
 `build/KIT/bench.spice` from `sizing/choices.tcl`, a 4/1 nfet_01v8 on
@@ -160,6 +165,7 @@ includes that file.
 | `copy_mismatch_pct` | (I1 - I2) / (sqrt(2) I), with I the mean of copies 1 and 2 |
 | `iout_least_ua`, `iout_greatest_ua` | the least and greatest copy current, for the own mismatch rows |
 | `rout_mohm` | for each copy, the change of its drain voltage over the change of its current when the loads' return node steps by 50 mV either way |
+| `gm_r` | gm of N1 times VRES over the current of N2's units, printed only by a run that sets `schematic=1` on the schematic netlist |
 
 The script fails when a sweep is missing, garbled or short of the nominal
 point or the range, when a copy carries no current, and when a copy's
@@ -280,6 +286,9 @@ entry for DRC, LVS, extraction or area, which `signoff` owns.
 | `line_regulation` | powkeel_bias | dc | every corner, -40, 27 and 125 C, 1.8 V |
 | `copy_mismatch` | powkeel_bias | dc | tt, 27 C and 1.8 V, 30 mismatch samples with seeds 1 to 30 |
 | `output_resistance` | powkeel_bias | dc | every corner, 27 C, 1.8 V |
+| `iout_typical` | powkeel_bias | dc | tt, 27 C and 1.8 V |
+| `gm_r` | powkeel_bias | dc, schematic netlist only | tt, ss_rlow and ff_rhigh, -40 to 125 C in 15 C steps, 1.8 V |
+| `supply_rejection` | powkeel_bias | psrr | every corner, -40, 27 and 125 C, 1.8 V |
 | `loop_gain` | powkeel_bias_core | loop | every corner, -40, 27 and 125 C, all three supplies |
 | `startup` | powkeel_bias_core | startup | every corner, -40 and 125 C, all three supplies |
 | `startup_kick` | powkeel_bias_core | kick | every corner, -40, 27 and 125 C, all three supplies |
@@ -302,8 +311,16 @@ missing, extra or not a number.
 The benches stay the one source of each measurement. After a change to a
 bench, `tclsh cace/templates.tcl sky130` rewrites the committed
 templates. The build writes them again into `build/sky130/cace/templates/`,
-and four `[[rebuilt]]` entries of `signoff/bias_sky130.toml` fail when the
+and five `[[rebuilt]]` entries of `signoff/bias_sky130.toml` fail when the
 two differ.
+
+A deck that reads a figure on the schematic alone declares the vector
+`schematic_netlist` from its parameter `schematic`, 0 unless a run sets
+it. The generator puts four lines after such a deck's `.control` that set
+the vector where `CACE{netlist_source}` is `schematic`. The templates also
+pass the source to `cace/columns.tcl`, which then expects the dc bench's
+`gm_r` as its last column on the schematic netlist and refuses it on any
+other.
 
 The columns keep the units that the benches print. CACE scales a limit
 by the unit of its spec, so no spec of these datasheets has a unit and
@@ -364,42 +381,70 @@ these, with a copy just over 0.5 % above and below the sign-off figure.
 A template that loaded the models of ff_rlow at this point read 46.8 %
 high.
 
-### Results
+### The datasheet document
 
-The figures below come from `make cace KIT=sky130 CACE_JOBS=6` on the tree
-of commit 2fea948, read from the four summaries. The extracted column
-agrees with the results table of the sign-off run below. The copy
-mismatch sigma on the extracted netlist, 0.6298856 %, is that of the
-`copy_mismatch` row of a sign-off run of the same tree, 0.6298855 %,
-since both draw the same 30 samples, and this is the second simulation
-of the sigma script.
+`make datasheet KIT=sky130` runs `make cace` and then
+`datasheet/datasheet.tcl`, which reads every run folder of the four CACE
+runs and writes `doc/datasheet_sky130.md` with its plots in
+`doc/plots/sky130/`. The plots are drawn by `datasheet/plots.py` with the
+matplotlib of the CACE environment. The document names the commit and
+command that made it, and both are committed.
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| Iout, least and greatest over tt, ss_rlow and ff_rhigh | 13.30 to 31.81 uA | 13.35 to 32.08 uA |
-| Line regulation, worst copy | 2.063 % | 2.069 % |
-| Copy mismatch sigma (stretch goal 1 %) | 0.753 % | 0.630 % |
-| Output resistance, least copy (stretch goal 5 Mohm) | 3.00 Mohm | 3.03 Mohm |
-| Phase margin, least | 107.64 deg | 108.12 deg |
-| Unity-gain frequency | 4.15 to 5.29 MHz | 3.95 to 5.02 MHz |
-| Settle time, 1 us ramp, worst copy | 0.138 us | 0.182 us |
-| Settle time, 100 us ramp | 0 us | 0 us |
-| Start-up branch current, greatest | 0.634 uA | 0.635 uA |
-| Kick current, least | 143.6 uA | 134.0 uA |
+`make datasheet-ngspice KIT=sky130` is for a machine without CACE. It
+runs each parameter of the two datasheets at the same conditions through
+`signoff sim` (`datasheet/ngspice.tcl`), one run folder a parameter and
+netlist under `build/sky130/datasheet/ngspice/runs/`, and the same
+generator writes `build/sky130/datasheet/ngspice/datasheet_sky130.md`.
+Each folder also holds the `spec/values.csv` and `spec/table.md` of its
+run, but these hold only the specification's rows at their worst copy, so
+the generator reads every figure that each run printed. The schematic
+runs take the simulation netlists of `build/sky130/simulation/`, through
+the `schematics` entry of `[vars]`, since the LVS netlists that the
+sign-off's schematic checks use carry no junction areas. Plots are drawn
+where a Python with matplotlib is found. Use `make datasheet` for the
+committed document and `make datasheet-ngspice` where CACE cannot be
+installed. On the tree of the committed document both wrote the same
+document apart from its line that names the tool and command.
 
-The copies of the schematic netlist are identical, so they read alike.
-The two netlists draw their 30 mismatch samples each over other device
-lists, and a sigma from 30 samples scatters by about 13 %, which is
-1 / sqrt(2 x 29). The 0.753 % of the schematic and the 0.630 % of the
-extracted netlist differ by about one and a half times the scatter of
-their difference.
+The generator fails when a run folder cannot be read, when a run lacks a
+figure of its bench or prints one that its bench does not have, and when
+a parameter has no run for a row. `tests/datasheet.test` holds the
+readers of both kinds of run folder, the least and greatest picked with
+the runs in either order, the sample sigma, and each of those bad inputs.
+
+gm R of N1 is read on the schematic netlist alone, because extraction
+renumbers the devices. The dc bench reads it only when a run sets
+`schematic=1`, which CACE's schematic runs and the fallback's do, and
+`make cace` skips the `gm_r` parameter on the extracted netlist.
+`gm-r-typical` in `tests/datasheet.test` runs the dc bench on the
+schematic netlist at tt, 27 C and 1.8 V and holds gm R inside the hand
+band and within 25 % of the value that the sizing's inversion level
+predicts. The band catches a lost factor of 2, a lost n and a reading of
+N2 in place of N1. P1, the PMOS diode, reads nearly the same gm R as N1,
+so a reading of P1 could not be told by value.
+
+`benches/psrr.sp` puts 1 V of AC on VDD and `benches/psrr_figures.tcl`
+gives each copy's change of current per volt, in percent of its current,
+at 1 kHz, 1 MHz and 100 MHz. It is characterisation and no row of the
+specification, so a sign-off run leaves the bench out.
+`tests/psrr_figures.test` gives the script known answers, frequencies
+just inside and outside its one part in a million, and broken runs.
+`psrr-line` in `tests/datasheet.test` runs both benches on the extracted
+netlist at tt, 27 C and 1.8 V and holds each copy's slope at 1 kHz times
+0.18 V to its line regulation within 15 %.
+
+Two notes on the figures of the document. The copies of the schematic
+netlist are identical, so they read alike. The two netlists draw their 30
+mismatch samples each over other device lists, and a sigma from 30
+samples scatters by about 13 %, which is 1 / sqrt(2 x 29), so the copy
+mismatch sigmas of the two columns may differ by that much.
 
 The netlist of the top cell that `signoff extract` writes is the one that
 the sign-off run simulated, line for line. That of the core names the
 pieces of some nets differently and joins a few wire resistors at other
-pieces. Over the 63 conditions of the loop bench the phase margin of
-CACE's run differs from that of the sign-off run of the same tree by
-0.002 deg at most, and the kick current is the same at all 63.
+pieces. On the tree of commit 2fea948, over the 63 conditions of the loop
+bench, the phase margin of CACE's run differed from that of the sign-off
+run by 0.002 deg at most, and the kick current was the same at all 63.
 
 ### CACE traps
 
@@ -411,6 +456,11 @@ CACE's run differs from that of the sign-off run of the same tree by
   drops the quotes of the echo lines and refuses any other double quote.
 - CACE appends a script's results to the column list it was given, so
   each parameter has its own copy of the list.
+- CACE stops when `-sp` names a parameter that the datasheet lacks, so
+  `make cace` skips `gm_r` on the top cell's datasheet alone.
+- CACE reads a data file's columns by the position of the names in the
+  list, and fails on a column past its end, so the dc bench's parameters
+  name `gm_r` last and their rcx runs leave it without values.
 - CACE netlists the templates with the kit's xschemrc, so those netlist
   runs still open the waveform listener on TCP port 2022. A run that
   finds the port taken reports it and netlists without a listener.
@@ -1028,9 +1078,10 @@ than 0.88 um, a second pass of the step and a missing GDS.
 | `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
 | `cace/` | the CACE datasheets, their templates in `cace/templates/KIT/` with the script that generates them, the scripts that stage the models, write the columns and compare CACE with the sign-off run, and the pinned packages |
+| `datasheet/` | the generator of the datasheet document, its plots and the fallback's runs through `signoff sim` |
 | `signoff/` | the locked limits, the sign-off configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
-| `doc/` | the design review table and the SG13G2 line-regulation report |
+| `doc/` | the SKY130 datasheet with its plots, the design review table and the SG13G2 line-regulation report |
 
 ## Results
 
