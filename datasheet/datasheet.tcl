@@ -331,7 +331,7 @@ set from_slope [expr {$rejection * $step}]
 
 set lines {}
 lappend lines "# powkeel_bias on [string toupper $kit]" ""
-lappend lines "powkeel_bias is a self-biased beta-multiplier bias cell. An NMOS pair of one unit against $ratio, with the source resistor R under the $ratio units, a 1:1 PMOS mirror and a start-up branch set the current, and four PMOS copies source [format %g [expr {1e6 * [dict get $choice current]}]] uA each into the diode-connected NMOS of a receiving mirror." ""
+lappend lines "powkeel_bias is a self-biased beta-multiplier bias cell. An NMOS pair of ratio 1:$ratio with the source resistor R under the larger device, a 1:1 PMOS mirror and a start-up branch set the current, and four PMOS copies source [format %g [expr {1e6 * [dict get $choice current]}]] uA each into the diode-connected NMOS of a receiving mirror." ""
 lappend lines "This datasheet was written by datasheet/datasheet.tcl from runs of $tool. It was made by `[dict get $options -command]` on commit [dict get $options -commit]. Every figure below comes from that run, on the schematic netlist that xschem writes and on the extracted netlists that `signoff extract` writes for the sign-off." ""
 lappend lines "## Ports" ""
 lappend lines {*}$ports ""

@@ -396,11 +396,17 @@ proc row_cells {records row netlist} {
     switch -- [dict get $row pick] {
         least - greatest {
             lassign [pick $found $figure [dict get $row pick]] value record copy
+            if {[llength $found] > 1 && [pick $found $figure least] eq [pick $found $figure greatest]} {
+                return [list [number $value] "every run alike"]
+            }
             return [list [number $value] [where $record $copy]]
         }
         range {
             lassign [pick $found $figure least] low low_record low_copy
             lassign [pick $found $figure greatest] high high_record high_copy
+            if {$low == $high && [llength $found] == 1} {
+                return [list [number $low] "every copy alike at [where $low_record]"]
+            }
             if {[dict get $low_record folder] eq [dict get $high_record folder] && $low_copy ne ""} {
                 return [list "[number $low] to [number $high]" "copies $low_copy and $high_copy at [where $low_record]"]
             }

@@ -303,6 +303,16 @@ test row-unknown-pick "a row with an unknown pick fails" -body {
     fails {row_cells [list $hot] [dict replace $range_row pick mean] extracted} "*no pick*"
 } -result fails
 
+test row-alike "a least read alike in every run names no run" -body {
+    set first [dict replace $cold figures [dict create settle_100us_us 0]]
+    set second [dict replace $hot figures [dict create settle_100us_us 0]]
+    row_cells [list $first $second] {label "Settle" parameter iout figure settle_100us_us pick greatest unit us} extracted
+} -result {0 {every run alike}}
+
+test row-copies-alike "a range of one run whose copies read alike says so" -body {
+    row_cells [list [dict replace $hot figures [dict create iout_ua {20 20 20 20}]]] $range_row extracted
+} -result {20 {every copy alike at ff_rhigh, 125 C, 1.8 V}}
+
 test row-keep "a row kept to one corner reads that corner alone" -body {
     lindex [row_cells [list $hot $cold] [dict merge $range_row {keep {corner ff_rhigh}}] extracted] 0
 } -result {29.9 to 30.4}

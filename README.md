@@ -403,8 +403,12 @@ the `schematics` entry of `[vars]`, since the LVS netlists that the
 sign-off's schematic checks use carry no junction areas. Plots are drawn
 where a Python with matplotlib is found. Use `make datasheet` for the
 committed document and `make datasheet-ngspice` where CACE cannot be
-installed. On the tree of the committed document both wrote the same
-document apart from its line that names the tool and command.
+installed. On the tree of the committed document the two documents
+differed only in the line that names the tool and command, in the paths
+of the plots, and in the fourth digit of the extracted core's greatest
+unity-gain frequency. CACE runs the core netlist that `signoff extract`
+writes, and `signoff sim` the one that the sign-off run simulates, which
+differ as the notes below say.
 
 The generator fails when a run folder cannot be read, when a run lacks a
 figure of its bench or prints one that its bench does not have, and when
