@@ -332,7 +332,8 @@ set from_slope [expr {$rejection * $step}]
 set lines {}
 lappend lines "# powkeel_bias on [string toupper $kit]" ""
 lappend lines "powkeel_bias is a self-biased beta-multiplier bias cell. An NMOS pair of ratio 1:$ratio with the source resistor R under the larger device, a 1:1 PMOS mirror and a start-up branch set the current, and four PMOS copies source [format %g [expr {1e6 * [dict get $choice current]}]] uA each into the diode-connected NMOS of a receiving mirror." ""
-lappend lines "This datasheet was written by datasheet/datasheet.tcl from runs of $tool. It was made by `[dict get $options -command]` on commit [dict get $options -commit]. Every figure below comes from that run, on the schematic netlist that xschem writes and on the extracted netlists that `signoff extract` writes for the sign-off." ""
+set extracted_by [expr {[dict exists $options -cace] ? "that `signoff extract` writes" : "that `signoff sim` extracts as the sign-off run does"}]
+lappend lines "This datasheet was written by datasheet/datasheet.tcl from runs of $tool. It was made by `[dict get $options -command]` on commit [dict get $options -commit]. Every figure below comes from that run, on the simulation netlist that xschem writes from the schematic and on the extracted netlists $extracted_by." ""
 lappend lines "## Ports" ""
 lappend lines {*}$ports ""
 lappend lines "The cell runs from a nominal [format %g [dict get $tt vdd]] V supply, from [format %g [dict get $vdd_pin Vmin]] to [format %g [dict get $vdd_pin Vmax]] V, at -40 to 125 C. The core, powkeel_bias_core, adds the ports VPD, VP, VN and VSSSU, which the loop, start-up and kick benches reach. The top cell ties VPD to VP and VSSSU to VSS." ""
@@ -363,7 +364,7 @@ if {$python eq "none"} {
     }
 }
 lappend lines "## Netlists" ""
-lappend lines "The schematic column is the simulation netlist that xschem writes from xschem/$kit, with the junction areas that the kit's symbols give each device. The extracted column is the netlist with parasitics that `signoff extract` writes, the one that the sign-off judges. The fallback without CACE, `make datasheet-ngspice KIT=$kit`, runs the same benches at the same conditions through `signoff sim` on the same netlists and writes the same tables." ""
+lappend lines "The schematic column is the simulation netlist that xschem writes from xschem/$kit, with the junction areas that the kit's symbols give each device. The extracted column is the netlist of the layout with its wire resistance and capacitance, as the sign-off judges it. `make datasheet KIT=$kit` runs CACE, and the fallback without CACE, `make datasheet-ngspice KIT=$kit`, runs the same benches at the same conditions through `signoff sim` and writes the same tables." ""
 
 set handle [open $out.part w]
 puts -nonewline $handle [join $lines \n]

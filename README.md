@@ -404,11 +404,10 @@ sign-off's schematic checks use carry no junction areas. Plots are drawn
 where a Python with matplotlib is found. Use `make datasheet` for the
 committed document and `make datasheet-ngspice` where CACE cannot be
 installed. On the tree of the committed document the two documents
-differed only in the line that names the tool and command, in the paths
-of the plots, and in the fourth digit of the extracted core's greatest
-unity-gain frequency. CACE runs the core netlist that `signoff extract`
-writes, and `signoff sim` the one that the sign-off run simulates, which
-differ as the notes below say.
+differed only in the line that names the tool and command and in the
+paths of the plots. On the tree of commit 49f6af2 the greatest
+unity-gain frequency of the extracted core also differed, 5.021 against
+5.02 MHz, for the reason in the notes below.
 
 The generator fails when a run folder cannot be read, when a run lacks a
 figure of its bench or prints one that its bench does not have, and when
@@ -443,12 +442,14 @@ mismatch samples each over other device lists, and a sigma from 30
 samples scatters by about 13 %, which is 1 / sqrt(2 x 29), so the copy
 mismatch sigmas of the two columns may differ by that much.
 
-The netlist of the top cell that `signoff extract` writes is the one that
-the sign-off run simulated, line for line. That of the core names the
-pieces of some nets differently and joins a few wire resistors at other
-pieces. On the tree of commit 2fea948, over the 63 conditions of the loop
-bench, the phase margin of CACE's run differed from that of the sign-off
-run by 0.002 deg at most, and the kick current was the same at all 63.
+`signoff extract` does not write the same netlist on every run. Three
+runs of each cell on the tree of commit abb31c7 gave two versions of each,
+which name the pieces of some nets differently and join a few wire
+resistors at other pieces. CACE runs the netlists of one such run and
+`signoff sim` those of its own. On the tree of commit 2fea948, over the
+63 conditions of the loop bench, the phase margin of CACE's run differed
+from that of the sign-off run by 0.002 deg at most, and the kick current
+was the same at all 63.
 
 ### CACE traps
 
