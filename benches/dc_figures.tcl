@@ -8,12 +8,7 @@ lassign [run_arguments] folder nominal
 # LINE REGULATION
 set copies 4
 set line [read_columns [file join $folder dc_line.txt] [expr {2 * $copies}]]
-set nominal_row ""
-foreach row $line {
-    if {abs([lindex $row 0] - $nominal) <= 1e-4 * $nominal} {
-        set nominal_row $row
-    }
-}
+set nominal_row [row_at $line $nominal 1e-4]
 if {$nominal_row eq ""} {
     fail "the supply sweep has no point at $nominal V"
 }

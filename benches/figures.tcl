@@ -22,6 +22,18 @@ proc read_values {path vectors} {
     return $rows
 }
 
+# The last row whose first column lies within tolerance times value of
+# value, or the empty string.
+proc row_at {rows value tolerance} {
+    set found ""
+    foreach row $rows {
+        if {abs([lindex $row 0] - $value) <= $tolerance * abs($value)} {
+            set found $row
+        }
+    }
+    return $found
+}
+
 # The run's folder and nominal supply, from the arguments FOLDER VDD or
 # from SIGNOFF_DIR and SIGNOFF_VDD as signoff sets them.
 proc run_arguments {} {

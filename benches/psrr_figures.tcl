@@ -21,12 +21,7 @@ for {set copy 1} {$copy <= $copies} {incr copy} {
 # that no figure is read off a neighbouring point.
 set sweep [read_values [file join $folder psrr_ac.txt] $copies]
 foreach {frequency name} {1e3 psrr_1khz_pct_v 1e6 psrr_1mhz_pct_v 1e8 psrr_100mhz_pct_v} {
-    set found ""
-    foreach row $sweep {
-        if {abs([lindex $row 0] - $frequency) <= 1e-6 * $frequency} {
-            set found $row
-        }
-    }
+    set found [row_at $sweep $frequency 1e-6]
     if {$found eq ""} {
         fail "the AC sweep has no point at [format %g $frequency] Hz"
     }

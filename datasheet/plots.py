@@ -55,6 +55,11 @@ def save(figure, folder, name):
     plt.close(figure)
 
 
+def copy_curves(draw, x, table, column, path, label="copy {}"):
+    for copy in range(1, 5):
+        draw(x, numbers(table[column.format(copy)], path), label=label.format(copy))
+
+
 def by_corner(table, key, path):
     curves = {}
     for corner, temperature, value in zip(table["corner"], numbers(table["temperature_c"], path), numbers(table[key], path)):
@@ -80,8 +85,7 @@ def iout_vdd(data, plots):
     table = read_table(data, "iout_vdd")
     supply = numbers(table["vdd_v"], "iout_vdd")
     figure, axes = plt.subplots(figsize=SIZE)
-    for copy in range(1, 5):
-        axes.plot(supply, numbers(table[f"iout{copy}_ua"], "iout_vdd"), label=f"copy {copy}")
+    copy_curves(axes.plot, supply, table, "iout{}_ua", "iout_vdd")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("Iout (uA)")
     axes.grid(True)
@@ -112,8 +116,7 @@ def supply_rejection(data, plots):
     table = read_table(data, "supply_rejection")
     frequency = numbers(table["frequency_hz"], "supply_rejection")
     figure, axes = plt.subplots(figsize=SIZE)
-    for copy in range(1, 5):
-        axes.loglog(frequency, numbers(table[f"copy{copy}_pct_v"], "supply_rejection"), label=f"copy {copy}")
+    copy_curves(axes.loglog, frequency, table, "copy{}_pct_v", "supply_rejection")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Change of Iout (%/V)")
     axes.grid(True)
@@ -156,8 +159,7 @@ def startup_slowest(data, plots, where, settle):
     table = read_table(data, "startup_slowest")
     time = numbers(table["time_us"], "startup_slowest")
     figure, axes = plt.subplots(figsize=SIZE)
-    for copy in range(1, 5):
-        axes.plot(time, numbers(table[f"iout{copy}_ua"], "startup_slowest"), label=f"Iout {copy}")
+    copy_curves(axes.plot, time, table, "iout{}_ua", "startup_slowest", "Iout {}")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Iout (uA)")
     axes.grid(True)

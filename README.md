@@ -1147,10 +1147,10 @@ its start-up block and the resistor strips hold no N+ outside an n-well.
 
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit 8f7c9da,
+The latest timed run was `.ci/run` on a clean clone of commit 319718f,
 with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
 the 8-core machine of this session. It passed, and `make test` took
-2245 s, with 451 own tests passed. Both kits ran whole: their benches,
+2106 s, with 529 own tests passed. Both kits ran whole: their benches,
 own rows and six faults each, and their seven library cases.
 
 The two sign-off jobs shared the two cores, so each time below is that of
@@ -1158,16 +1158,18 @@ a job running beside the other.
 
 | Configuration | Ending | drc, lvs, pex | spec | faults |
 |---|---|---|---|---|
-| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 16, 6, 25 s | 974 s | 698 s |
-| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 19, 4, 21 s | 540 s | 426 s |
-| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 12, 7, 9 s | 36 s | 86 s |
-| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 20, 5, 6 s | 40 s | none listed |
+| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 14, 16, 24 s | 975 s | 680 s |
+| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 18, 8, 14 s | 533 s | 439 s |
+| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 8, 5, 6 s | 23 s | 58 s |
+| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 19, 4, 6 s | 41 s | none listed |
 
-The CACE pass took 11 s after both sign-off jobs, with `signoff extract`
+The supply-rejection bench is in `signoff/bias_sky130.toml` for the
+datasheet, and the sign-off runs leave it out, since no row uses it. The
+CACE pass took about 10 s after both sign-off jobs, with `signoff extract`
 and the staging. Each copy agreed with the sign-off run within 0.004 %.
 The installation of CACE into `build/cace-venv` came before `make test`.
 The matching check was clean on all thirteen cells of each kit. The top
 cell and the core hold 46 gates in four rings on SKY130 and 68 gates in
 four rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells.
-The whole of `.ci/run` took 2263 s, which left 22.3 minutes of the
+The whole of `.ci/run` took 2122 s, which left 24.6 minutes of the
 60-minute budget.
