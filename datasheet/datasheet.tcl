@@ -131,7 +131,7 @@ set predicted [gm_r_predicted $ratio $slope $level]
 set rows {
     {label "Iout of each copy, least" parameter iout figure iout_ua pick least limit {iout_all min} unit uA}
     {label "Iout of each copy, greatest" parameter iout figure iout_ua pick greatest limit {iout_all max} unit uA}
-    {label "Iout at tt, 27 C, 1.8 V" parameter iout_typical figure iout_ua pick range limit {iout_typ both} unit uA}
+    {label "Iout at the typical point" parameter iout_typical figure iout_ua pick range limit {iout_typ both} unit uA}
     {label "Line regulation" parameter line_regulation figure line_reg_pct pick greatest limit {line_regulation max} unit %}
     {label "Copy mismatch sigma" parameter copy_mismatch figure copy_mismatch_pct pick sigma limit {copy_mismatch max} unit %}
     {label "Output resistance" parameter output_resistance figure rout_mohm pick least limit {output_resistance min} unit Mohm}
@@ -276,14 +276,14 @@ if {[catch {
 # PLOTS
 set plots_folder [dict get $options -plots]
 set python [dict get $options -python]
-set plots {
-    iout_temperature "Iout against temperature at 1.8 V, the mean of the four copies, extracted netlist."
-    iout_vdd "Iout of each copy against VDD at tt and 27 C, extracted netlist."
-    gm_r_temperature "gm R of N1 against temperature at 1.8 V, schematic netlist, with the hand band and the value that the sizing's inversion level predicts."
-    supply_rejection "Supply rejection of each copy against frequency at tt, 27 C and 1.8 V, extracted netlist."
-    loop_gain "Loop gain magnitude and phase at tt, 27 C and 1.8 V, extracted netlist."
-    startup_slowest "Iout and VDD against time after the 1 us ramp at the slowest condition, extracted netlist."
-}
+set volts "[format %g $nominal] V"
+set plots [list \
+    iout_temperature "Iout against temperature at $volts, the mean of the four copies, extracted netlist." \
+    iout_vdd "Iout of each copy against VDD at tt and 27 C, extracted netlist." \
+    gm_r_temperature "gm R of N1 against temperature at $volts, schematic netlist, with the hand band and the value that the sizing's inversion level predicts." \
+    supply_rejection "Supply rejection of each copy against frequency at tt, 27 C and $volts, extracted netlist." \
+    loop_gain "Loop gain magnitude and phase at tt, 27 C and $volts, extracted netlist." \
+    startup_slowest "Iout and VDD against time after the 1 us ramp at the slowest condition, extracted netlist."]
 if {$python ne "none"} {
     file mkdir $plots_folder
     if {[catch {exec $python [file join $root datasheet plots.py] $data_folder $plots_folder \
