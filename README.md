@@ -403,13 +403,13 @@ the `schematics` entry of `[vars]`, since the LVS netlists that the
 sign-off's schematic checks use carry no junction areas. Plots are drawn
 where a Python with matplotlib is found. Use `make datasheet` for the
 committed document and `make datasheet-ngspice` where CACE cannot be
-installed. On the tree of the committed document both wrote the same
-tables. The documents differed in the line that names the tool, the
-command and the extraction and in the paths of the plots, and of the
-plots only the start-up plot differed, which is drawn from the core's
-extracted netlist. On the tree of commit 49f6af2 the greatest unity-gain
-frequency of the extracted core also differed, 5.021 against 5.02 MHz,
-for the reason in the notes below.
+installed. On the tree of the committed document, commit a417ea9, the
+two documents differed in the line that names the tool, the command and
+the extraction, in the paths of the plots, and in one figure, the
+greatest unity-gain frequency of the extracted core, 5.021 against
+5.02 MHz. Of the plots only the loop gain differed, which is also drawn
+from the core's extracted netlist. The reason is in the notes below. On
+the tree of commit 398c9cd every figure was the same.
 
 The generator fails when a run folder cannot be read, when a run lacks a
 figure of its bench or prints one that its bench does not have, and when

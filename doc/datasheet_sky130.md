@@ -2,7 +2,7 @@
 
 powkeel_bias is a self-biased beta-multiplier bias cell. An NMOS pair of ratio 1:4 with the source resistor R under the larger device, a 1:1 PMOS mirror and a start-up branch set the current, and four PMOS copies source 20 uA each into the diode-connected NMOS of a receiving mirror.
 
-This datasheet was written by datasheet/datasheet.tcl from runs of CACE 2.13.0. It was made by `make datasheet KIT=sky130` on commit 398c9cd. Every figure below comes from that run, on the simulation netlist that xschem writes from the schematic and on the extracted netlists that `signoff extract` writes.
+This datasheet was written by datasheet/datasheet.tcl from runs of CACE 2.13.0. It was made by `make datasheet KIT=sky130` on commit a417ea9. Every figure below comes from that run, on the simulation netlist that xschem writes from the schematic and on the extracted netlists that `signoff extract` writes.
 
 ## Ports
 
@@ -25,7 +25,7 @@ Each figure is the worst over the runs of its parameter, with the corner, temper
 |---|---|---|---|---|---|---|
 | Iout of each copy, least | uA | at least 10 | 13.3 | ff_rhigh, -40 C, 1.62 V, copy 1 | 13.35 | ff_rhigh, -40 C, 1.62 V, copy 1 |
 | Iout of each copy, greatest | uA | at most 40 | 31.81 | ss_rlow, 125 C, 1.98 V, copy 1 | 32.08 | ss_rlow, 125 C, 1.98 V, copy 4 |
-| Iout at tt, 27 C, 1.8 V | uA | 18 to 22 | 19.83 | every copy alike at tt, 27 C, 1.8 V | 19.93 to 19.95 | copies 1 and 4 at tt, 27 C, 1.8 V |
+| Iout at the typical point | uA | 18 to 22 | 19.83 | every copy alike at tt, 27 C, 1.8 V | 19.93 to 19.95 | copies 1 and 4 at tt, 27 C, 1.8 V |
 | Line regulation | % | at most 3 | 2.063 | sf, -40 C, 1.8 V, copy 1 | 2.069 | sf, -40 C, 1.8 V, copy 4 |
 | Copy mismatch sigma | % | at most 1 (stretch goal) | 0.7531 | sigma of 30 samples at tt, 27 C, 1.8 V | 0.6299 | sigma of 30 samples at tt, 27 C, 1.8 V |
 | Output resistance | Mohm | at least 5 (stretch goal) | 3.004 | ss_rlow, 27 C, 1.8 V, copy 1 | 3.027 | ss_rlow, 27 C, 1.8 V, copy 4 |
@@ -34,7 +34,7 @@ Each figure is the worst over the runs of its parameter, with the corner, temper
 | Supply rejection at 1 MHz | %/V | none | 20.68 | ss_rhigh, -40 C, 1.8 V, copy 1 | 26.67 | ss_rhigh, -40 C, 1.8 V, copy 4 |
 | Supply rejection at 100 MHz | %/V | none | 145.9 | ss_rhigh, -40 C, 1.8 V, copy 1 | 144.5 | ss_rhigh, -40 C, 1.8 V, copy 4 |
 | Phase margin | deg | at least 60 | 107.6 | ss_rhigh, -40 C, 1.98 V | 108.1 | ff_rhigh, -40 C, 1.98 V |
-| Unity-gain frequency | MHz | none | 4.147 to 5.294 | least at ss_rhigh, 27 C, 1.62 V, greatest at ff_rlow, -40 C, 1.98 V | 3.95 to 5.02 | least at ss_rhigh, 27 C, 1.62 V, greatest at ff_rlow, -40 C, 1.98 V |
+| Unity-gain frequency | MHz | none | 4.147 to 5.294 | least at ss_rhigh, 27 C, 1.62 V, greatest at ff_rlow, -40 C, 1.98 V | 3.95 to 5.021 | least at ss_rhigh, 27 C, 1.62 V, greatest at ff_rlow, -40 C, 1.98 V |
 | Settle time, 1 us ramp | us | at most 10 | 0.1375 | sf, -40 C, 1.62 V, copy 1 | 0.1825 | sf, -40 C, 1.62 V, copy 1 |
 | Settle time, 100 us ramp | us | at most 10 | 0 | every run alike | 0 | every run alike |
 | Start-up branch current | uA | at most 1 | 0.6341 | ff_rlow, -40 C, 1.98 V | 0.635 | ff_rhigh, -40 C, 1.98 V |
