@@ -409,7 +409,7 @@ the extraction, in the paths of the plots, and in one figure, the
 greatest unity-gain frequency of the extracted core, 5.021 against
 5.02 MHz. Of the plots only the loop gain differed, which is also drawn
 from the core's extracted netlist. The reason is in the notes below. On
-the tree of commit 398c9cd every figure was the same.
+the tree of commit 398c9cd every figure of the tables was the same.
 
 The generator fails when a run folder cannot be read, when a run lacks a
 figure of its bench or prints one that its bench does not have, and when
