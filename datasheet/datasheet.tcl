@@ -301,7 +301,6 @@ if {$python ne "none"} {
 set out [dict get $options -out]
 set top [::yaml::yaml2dict -file [lindex $sheets 0]]
 set core [::yaml::yaml2dict -file [lindex $sheets 1]]
-set tt [corner_named $limits tt]
 
 set ports {}
 lappend ports "| Port | Type | Direction | Description |"
@@ -312,11 +311,11 @@ dict for {name pin} [dict get $top pins] {
 set vdd_pin [dict get $top pins VDD]
 
 proc row_figure {records parameter netlist keep figure} {
-    set found [records_of $records $parameter $netlist $keep]
-    if {[llength $found] != 1 || ![dict exists [lindex $found 0] figures $figure]} {
-        error "$parameter on the $netlist netlist has no single run at $keep with $figure"
+    set record [one_record $records $parameter $netlist $keep]
+    if {![dict exists $record figures $figure]} {
+        error "$parameter on the $netlist netlist gives no $figure at $keep"
     }
-    return [dict get [lindex $found 0] figures $figure]
+    return [dict get $record figures $figure]
 }
 
 if {[catch {
@@ -336,7 +335,7 @@ set extracted_by [expr {[dict exists $options -cace] ? "that `signoff extract` w
 lappend lines "This datasheet was written by datasheet/datasheet.tcl from runs of $tool. It was made by `[dict get $options -command]` on commit [dict get $options -commit]. Every figure below comes from that run, on the simulation netlist that xschem writes from the schematic and on the extracted netlists $extracted_by." ""
 lappend lines "## Ports" ""
 lappend lines {*}$ports ""
-lappend lines "The cell runs from a nominal [format %g [dict get $tt vdd]] V supply, from [format %g [dict get $vdd_pin Vmin]] to [format %g [dict get $vdd_pin Vmax]] V, at -40 to 125 C. The core, powkeel_bias_core, adds the ports VPD, VP, VN and VSSSU, which the loop, start-up and kick benches reach. The top cell ties VPD to VP and VSSSU to VSS." ""
+lappend lines "The cell runs from a nominal [format %g $nominal] V supply, from [format %g [dict get $vdd_pin Vmin]] to [format %g [dict get $vdd_pin Vmax]] V, at -40 to 125 C. The core, powkeel_bias_core, adds the ports VPD, VP, VN and VSSSU, which the loop, start-up and kick benches reach. The top cell ties VPD to VP and VSSSU to VSS." ""
 lappend lines "## Results" ""
 lappend lines "Each figure is the worst over the runs of its parameter, with the corner, temperature, supply and copy where it was read. A limit is that of the specification in signoff/bias_$kit.limits.toml, and a row without one is characterisation." ""
 lappend lines {*}$table ""

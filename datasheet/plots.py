@@ -60,22 +60,23 @@ def copy_curves(draw, x, table, column, path, label="copy {}"):
         draw(x, numbers(table[column.format(copy)], path), label=label.format(copy))
 
 
-def by_corner(table, key, path):
+# One curve a corner of a figure against temperature.
+def corner_curves(axes, table, key, path):
     curves = {}
     for corner, temperature, value in zip(table["corner"], numbers(table["temperature_c"], path), numbers(table[key], path)):
         curves.setdefault(corner, []).append((temperature, value))
-    return {corner: sorted(points) for corner, points in curves.items()}
+    for corner, points in curves.items():
+        axes.plot(*zip(*sorted(points)), CORNER_STYLES.get(corner, "-."), marker="o", markersize=3, label=corner)
+    axes.set_xlabel("Temperature (C)")
+    axes.grid(True)
 
 
 # IOUT AGAINST TEMPERATURE
 def iout_temperature(data, plots):
     table = read_table(data, "iout_temperature")
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, points in by_corner(table, "iout_ua", "iout_temperature").items():
-        axes.plot(*zip(*points), CORNER_STYLES.get(corner, "-."), marker="o", markersize=3, label=corner)
-    axes.set_xlabel("Temperature (C)")
+    corner_curves(axes, table, "iout_ua", "iout_temperature")
     axes.set_ylabel("Iout (uA)")
-    axes.grid(True)
     axes.legend()
     save(figure, plots, "iout_temperature")
 
@@ -99,14 +100,11 @@ def gm_r_temperature(data, plots):
     band = read_table(data, "gm_r_band")
     strong, weak, predicted = (numbers(band[key], "gm_r_band")[0] for key in ("strong", "weak", "predicted"))
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, points in by_corner(table, "gm_r", "gm_r_temperature").items():
-        axes.plot(*zip(*points), CORNER_STYLES.get(corner, "-."), marker="o", markersize=3, label=corner)
+    corner_curves(axes, table, "gm_r", "gm_r_temperature")
     axes.axhline(strong, color="grey", linestyle="--", linewidth=0.8, label="strong inversion")
     axes.axhline(weak, color="grey", linestyle="-.", linewidth=0.8, label="weak inversion")
     axes.axhline(predicted, color="grey", linestyle=":", linewidth=0.8, label="sizing's level")
-    axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("gm R of N1")
-    axes.grid(True)
     axes.legend(fontsize="small")
     save(figure, plots, "gm_r_temperature")
 

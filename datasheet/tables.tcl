@@ -269,12 +269,7 @@ proc sample_sigma {records figure} {
     if {[llength $values] < 2} {
         error "$figure has [llength $values] samples, a sigma needs two or more"
     }
-    set mean [mean $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
+    return [sample_deviation $values]
 }
 
 proc number {value} {

@@ -292,6 +292,19 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# The sample deviation, as the sign-off's sigma statistic takes it.
+proc sample_deviation {values} {
+    if {[llength $values] < 2} {
+        error "sizing: a deviation needs two or more values, not [llength $values]"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
 # RESISTOR
 # fit is a dict of the fit file's values.
 proc strip_length {fit design resistance} {
@@ -398,11 +411,7 @@ proc mismatch_spread {least greatest typical} {
     set shares {}
     foreach values [list $least $greatest] sense {-1 1} {
         set average [mean $values]
-        set sum 0.0
-        foreach value $values {
-            set sum [expr {$sum + ($value - $average) ** 2}]
-        }
-        set sigma [expr {sqrt($sum / ([llength $values] - 1))}]
+        set sigma [sample_deviation $values]
         if {$sigma == 0} {
             error "sizing: every mismatch sample reads the same, so mismatch does not act"
         }
