@@ -34,7 +34,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xs
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
 .PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean \
-	cace-install cace-templates cace-stage cace-netlists cace cace-ci datasheet datasheet-ngspice
+	cace-install cace-templates cace-stage cace-netlists cace cace-ci datasheet datasheet-ngspice crossings
 
 all: signoff
 
@@ -265,6 +265,15 @@ datasheet-ngspice: build $(CELLS:%=$(BUILD)/simulation/%.spice)
 	tclsh datasheet/datasheet.tcl $(KIT) -ngspice $(DATASHEET)/ngspice/runs -out $(DATASHEET)/ngspice/datasheet_$(KIT).md \
 		-data $(DATASHEET)/ngspice/data -plots $(DATASHEET)/ngspice/plots -python $(DATASHEET_PYTHON) \
 		-commit "$(COMMIT)" -command "make datasheet-ngspice KIT=$(KIT)"
+
+# CROSSING STUDY
+# The shortest benches once at every pair of transistor and resistor
+# corners and five temperatures, outside CI.  The note is committed.
+CROSSING_JOBS ?= 2
+
+crossings: build cases
+	tclsh studies/crossings.tcl $(KIT) -doc doc/crossings_$(KIT).md -out $(BUILD)/crossings -jobs $(CROSSING_JOBS) \
+		-commit "$(COMMIT)" -command "make crossings KIT=$(KIT)"
 
 # SIGN-OFF
 signoff: build

@@ -12,9 +12,9 @@ worked its cases by hand and with short schematic runs. Findings 10 to 14
 come from its second round, whose reviewer simulated the SG13G2 direction
 and the library cases at schematic level. Findings 15 to 25 of the third
 round concern the datasheets, the crossing study, odd ratios in the
-library and the release. Findings 15, 17, 18 and 19 on the datasheets
-and finding 20 on the odd ratios have their rows, and the others have
-none yet. Finding 26 concerns the
+library and the release. Findings 15, 17, 18 and 19 on the datasheets,
+findings 16 and 25 on the crossing study and finding 20 on the odd ratios
+have their rows, and the others have none yet. Finding 26 concerns the
 leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
 the plan, which read the plan and ran nothing. Both of its cases held for
 the plan when we worked them by hand, and both are now covered by runs on
@@ -279,6 +279,24 @@ README, from the CI run named there.
      - Built for SKY130. Both datasheets ran on both netlists in
        ``make cace KIT=sky130``. SG13G2 follows in its own issue, and
        ``powkeel:datasheet:cace_sg13g2`` stands for it.
+   * - 16
+     - The crossing study swept the dc bench from 0.9 to 1.1 times the
+       supply of each run, so runs at the low and high supply gave a line
+       regulation around the wrong point (2.80 % at sf, -40 C and 1.62 V,
+       against 2.07 % around 1.8 V), and it ran the nominal supply only at
+       0 and 85 C.
+     - high
+     - The study runs the dc bench at the three supplies at every pair of
+       corners and at -40, 0, 27, 85 and 125 C, and takes line regulation
+       from the runs at nominal supply only.
+     - ``nominal-refused`` and ``nominal-missing`` in
+       ``tests/crossings.test``, where a line regulation from a run off
+       nominal supply is not taken and a crossing without its nominal run
+       is a miss. ``doc/crossings_sky130.md`` names the nominal supply in
+       every line-regulation column.
+     - Built for SKY130 with ``make crossings KIT=sky130``. The SG13G2
+       study follows in its own issue, and ``powkeel:study:crossings_sg13g2``
+       stands for it.
    * - 17
      - CACE includes only the netlist of the datasheet's cell, and the
        extracted ``powkeel_bias`` is flat with six ports, so the loop,
@@ -360,6 +378,18 @@ README, from the CI run named there.
      - Built for both kits. Every 1:K up to 1:8 and every M:N with M + N up
        to 12 gives coinciding centroids. The three cases pass DRC, LVS and
        the ratio row on both kits, and the matching check passes on them.
+   * - 25
+     - Every locked row but iout_typ names its own temperatures, so a
+       corner added to hold a miss found at 0 or 85 C would run only at
+       -40, 27 and 125 C, and a regression there would pass CI.
+     - medium
+     - A mended crossing is held by a row of the project's own that repeats
+       the missed row's limit, with ``corners`` and ``at`` naming the
+       crossing.
+     - The worst-figure table of ``doc/crossings_sky130.md``, which counts
+       the misses of each row over every crossing.
+     - No crossing missed on SKY130, so no row of this kind exists yet.
+       The SG13G2 study follows in its own issue.
    * - 26
      - On SG13G2 a leakage resistor of the order of SKY130's held the zero
        state of the branchless cell only at -40 C, and one that holds it

@@ -55,6 +55,7 @@ run_suite netlist tclsh tests/netlist.test
 run_suite sg13g2_rules tclsh tests/sg13g2_rules.test
 run_suite cace tclsh tests/cace.test
 run_suite datasheet tclsh tests/datasheet.test
+run_suite crossings tclsh tests/crossings.test
 
 # Magic runs one test file at a time, since each file prints its own total.
 magic_rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"

@@ -32,6 +32,11 @@ writes it from CACE runs, and `make datasheet-ngspice KIT=sky130` writes
 the same tables without CACE, as the section on datasheets below
 describes.
 
+The crossing study of the SKY130 cell is
+[`doc/crossings_sky130.md`](doc/crossings_sky130.md). `make crossings
+KIT=sky130` runs it once, outside CI, as the section on it below
+describes.
+
 `make test` builds and signs off the two kits as two make jobs that share
 the cores. Each job signs off `signoff/bias_KIT.toml` first and
 `signoff/cases_KIT.toml` after it. Then the matching check runs on every
@@ -1086,9 +1091,10 @@ than 0.88 um, a second pass of the step and a missing GDS.
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
 | `cace/` | the CACE datasheets, their templates in `cace/templates/KIT/` with the script that generates them, the scripts that stage the models, write the columns and compare CACE with the sign-off run, and the pinned packages |
 | `datasheet/` | the generator of the datasheet document, its plots and the fallback's runs through `signoff sim` |
-| `signoff/` | the locked limits, the sign-off configurations and the open items |
+| `studies/` | the crossing study, which runs `signoff sim` and writes its note in `doc/` |
+| `signoff/` | the locked limits, the sign-off configurations, the crossing study's configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
-| `doc/` | the SKY130 datasheet with its plots, the design review table and the SG13G2 line-regulation report |
+| `doc/` | the SKY130 datasheet with its plots, the SKY130 crossing study, the design review table and the SG13G2 line-regulation report |
 
 ## Results
 
