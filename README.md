@@ -1078,6 +1078,51 @@ KLayout that every body and its heads lie 0.18 um inside EXTBlock, and it
 refuses a strip under the kit's 0.5 um, a strip one grid step narrower
 than 0.88 um, a second pass of the step and a missing GDS.
 
+## Crossing study
+
+CI runs the seven corners of the limits at the temperatures that each row
+names. The crossing study runs the shortest bench of each block once,
+outside CI, at every pair of the five transistor corners with the three
+resistor corners, at -40, 0, 27, 85 and 125 C, with `signoff sim` on the
+extracted cells. `signoff/crossings_sky130.toml` includes the bias
+configuration and adds its eight missing pairs, and
+`signoff/crossings_cases_sky130.toml` adds twelve to the case
+configuration.
+
+| Bench | Conditions | Row |
+|---|---|---|
+| dc | every pair and temperature, at the three supplies | iout_all, and line_regulation from the nominal runs |
+| kick | every pair, at -40 and 125 C and the low and high supply | startup_kick |
+| startup | ss with each resistor corner at -40 C and ff at 125 C, at the three supplies | startup_1us |
+| ratio | every pair, at -40 and 125 C | ratio_error of the library cases |
+
+`make crossings KIT=sky130` runs the five `signoff sim` calls through
+`studies/crossings.tcl`, which writes
+[`doc/crossings_sky130.md`](doc/crossings_sky130.md) from each call's
+`spec/values.csv`. The note gives each row's worst figure, its crossing
+and its margin, then a table of every crossing. A run that gives no value
+stands in the tables as a miss. The dc bench sweeps 0.9 to 1.1 times its
+own supply, so the study takes line regulation from the 1.8 V runs only
+and leaves out the figures that the other runs print.
+
+The note was written on commit 64d4e1f, and no row missed at any of its
+crossings. The worst line regulation, 2.0793 % at sf_rhigh and -40 C, lies
+at a pair that CI does not run, 0.01 points above the worst of the CI run
+named under CI figures. The 1.62 V runs printed up to 3.2476 % around
+their own supply at sf_rlow and -40 C, which is the false miss that the
+nominal runs avoid. The lowest Iout and the least kick current equal those
+of the CI run, and the 1 us settle time stays under CI's worst at sf, which
+the study does not ramp. No crossing was added to the CI configurations,
+since none missed. The library cases read the same at each resistor
+corner, since they hold no resistor.
+
+`tests/crossings.test` gives the note's script cases with the worst value
+in either order, values just past each limit, a line regulation off the
+nominal supply, a crossing without a value, and missing or garbled values
+files. It also checks that the committed note holds every crossing of the
+plan, and compares its Iout, line regulation and kick current with the
+last sign-off run at the 112 conditions that both ran, within 0.5 %.
+
 ## Layout of the repository
 
 | Folder | Contents |
