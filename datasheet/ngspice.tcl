@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 package require yaml
+source [file join $root sizing cell.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh datasheet/ngspice.tcl KIT -out FOLDER ?-jobs N?"
@@ -86,22 +87,14 @@ proc sim_arguments {parameter settings} {
 }
 
 # SIGNOFF SIM LOG
-# signoff sim exits 1 where a row misses its limit at a condition that the
-# row does not name, which characterisation runs on purpose, so its exit
-# status is not read.  A run that ended must print its closing line, and
-# a run that ngspice voided fails.  The datasheet generator then holds
+# A run that ngspice voided fails.  The datasheet generator then holds
 # each run to every figure of its bench.
 proc check_log {log} {
-    set handle [open $log]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {![string match "Not a sign-off.*" [lindex $lines end]]} {
-        fail "signoff sim did not finish, see $log"
+    if {[catch {sim_log_failures $log} failures]} {
+        fail $failures
     }
-    foreach line $lines {
-        if {[string match "*ngspice: Error*" $line] || [string match "*gave no value*" $line]} {
-            fail "a run failed, see $log: $line"
-        }
+    if {[llength $failures]} {
+        fail "a run failed, see $log: [lindex $failures 0]"
     }
 }
 

@@ -32,6 +32,25 @@ proc script_options {arguments defaults flags} {
     return $options
 }
 
+# SIGNOFF SIM LOG
+# signoff sim exits 1 where a row misses its limit at a condition that the
+# row does not name, which characterisation and the studies do on purpose,
+# so its exit status is not read.  A call that ended prints its closing
+# line.  Returns the lines that tell of a run that ngspice voided or that
+# gave no value.
+proc sim_log_failures {log} {
+    if {![file readable $log]} {
+        error "$log is missing"
+    }
+    set handle [open $log]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {![string match "Not a sign-off.*" [lindex $lines end]]} {
+        error "signoff sim did not finish, see $log"
+    }
+    return [lsearch -all -inline -regexp $lines {ngspice: Error|gave no value}]
+}
+
 # LIMITS FILE
 # Reads the [[corner]] and [[spec]] tables of a limits or sign-off file.
 # Values are strings, numbers, booleans, one-line lists, and "at" tables of

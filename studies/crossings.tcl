@@ -38,10 +38,7 @@ if {[catch {study_setup $kit} setup]} {
 set plan [dict get $setup plan]
 
 # RUNS
-# signoff sim exits 1 where a row misses at conditions that it does not
-# name, which the study runs on purpose, so its exit status is not read.
-# A call that ended prints its closing line.  A run without figures is
-# left to the tables, which mark it as a miss.
+# A run without figures is left to the tables, which mark it as a miss.
 set out [dict get $options -out]
 if {![dict get $options -keep-runs]} {
     file delete -force $out
@@ -53,16 +50,11 @@ if {![dict get $options -keep-runs]} {
             set log $folder.log
             puts "crossings: [dict get $set bench] at [llength [dict get $group corners]] corners, log in $log"
             catch {exec {*}[group_command $set $group $folder [dict get $options -jobs]] >$log 2>@1}
-            set handle [open $log]
-            set lines [split [string trim [read $handle]] \n]
-            close $handle
-            if {![string match "Not a sign-off.*" [lindex $lines end]]} {
-                fail "signoff sim did not finish, see $log"
+            if {[catch {sim_log_failures $log} failures]} {
+                fail $failures
             }
-            foreach line $lines {
-                if {[string match "*ngspice: Error*" $line] || [string match "*gave no value*" $line]} {
-                    puts "crossings: $line"
-                }
+            foreach line $failures {
+                puts "crossings: $line"
             }
             incr index
         }

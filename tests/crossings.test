@@ -190,6 +190,32 @@ test values-unit "a value in another unit fails" -body {
     case_study unit [concat [lrange [full_lines] 1 end] [list "iout_all,tt temp=-40.0 vdd=1.62,2e-5,A,layout"]]
 } -returnCodes error -match glob -result "*gives iout_all in A, not uA"
 
+# SIGNOFF SIM LOG
+proc case_log {name text} {
+    global work
+    set path [file join $work $name.log]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+test log-clean "a finished call without failed runs gives no lines" -body {
+    sim_log_failures [case_log clean "dc tt temp=27.0 vdd=1.8: iout_ua=19.9\nNot a sign-off. Extracted netlists; runs in out/spec"]
+} -result {}
+
+test log-failed-runs "the lines of voided runs and of runs without a value are returned" -body {
+    sim_log_failures [case_log failed "dc tt: ngspice: Error on line 3\nrow iout_all: dc ss gave no value\nNot a sign-off. Extracted netlists"]
+} -result {{dc tt: ngspice: Error on line 3} {row iout_all: dc ss gave no value}}
+
+test log-unfinished "a call without its closing line fails" -body {
+    sim_log_failures [case_log unfinished "dc tt temp=27.0 vdd=1.8: iout_ua=19.9"]
+} -returnCodes error -match glob -result "signoff sim did not finish, see *unfinished.log"
+
+test log-missing "a missing log fails" -body {
+    sim_log_failures [file join $work no_such.log]
+} -returnCodes error -match glob -result "*no_such.log is missing"
+
 # CORNER PAIRS
 proc pair_corners {skip {extra {}}} {
     set corners {}
