@@ -9,10 +9,8 @@ source [file join $crossing_root sizing cell.tcl]
 package require csv
 
 # PLAN
-# Every transistor corner must meet every resistor corner exactly once,
-# and both configurations must name the same pairs.
+# Every transistor corner must meet every resistor corner exactly once.
 proc corner_pairs {corners} {
-    set processes {}
     set resistors {}
     set pairs [dict create]
     foreach corner $corners {
@@ -22,9 +20,6 @@ proc corner_pairs {corners} {
             error "corners [dict get $pairs $process,$resistor] and [dict get $corner name] both pair $process with the $resistor resistor"
         }
         dict set pairs $process,$resistor [dict get $corner name]
-        if {$process ni $processes} {
-            lappend processes $process
-        }
         if {$resistor ni $resistors} {
             lappend resistors $resistor
         }
@@ -224,8 +219,9 @@ proc worst_value {values spec} {
 
 # STUDY
 # For each row of the plan, a dict of spec, the worst value at each
-# condition (empty where no run gave one), and the count of values that a
-# nominal-supply row refused because their run was at another supply.
+# condition (empty where no run gave one), and the count and the worst of
+# the values that a nominal-supply row refused because their run was at
+# another supply.
 proc study_rows {plan specs nominal out} {
     set results [dict create]
     foreach set $plan {
