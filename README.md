@@ -1106,21 +1106,22 @@ own supply, so the study takes line regulation from the 1.8 V runs only
 and leaves out the figures that the other runs print.
 
 The note was written on commit 64d4e1f, and no row missed at any of its
-crossings. The worst line regulation, 2.0793 % at sf_rhigh and -40 C, lies
-at a pair that CI does not run, 0.01 points above the worst of the CI run
-named under CI figures. The 1.62 V runs printed up to 3.2476 % around
-their own supply at sf_rlow and -40 C, which is the false miss that the
-nominal runs avoid. The lowest Iout and the least kick current equal those
-of the CI run, and the 1 us settle time stays under CI's worst at sf, which
-the study does not ramp. No crossing was added to the CI configurations,
+crossings. The worst line regulation, 2.0793 % at sf_rhigh and -40 C,
+lies at a pair that CI does not run, 0.01 points above the 2.0686 % at
+sf and -40 C of the CI run named under CI figures. The 1.62 V runs
+printed up to 3.2476 % around their own supply at sf_rlow and -40 C,
+which is the false miss that the nominal runs avoid. The lowest Iout, the
+least kick current and the greatest ratio error equal those of the CI
+run, and the 1 us settle time stays under CI's worst at sf, which the
+study does not ramp. No crossing was added to the CI configurations,
 since none missed. The library cases read the same at each resistor
 corner, since they hold no resistor.
 
 `tests/crossings.test` gives the note's script cases with the worst value
 in either order, values just past each limit, a line regulation off the
 nominal supply, a crossing without a value, and missing or garbled values
-files. It also checks that the committed note holds every crossing of the
-plan, and compares its Iout, line regulation and kick current with the
+files. It also checks that the committed note holds every crossing that
+the study runs, and compares its Iout, line regulation and kick current with the
 last sign-off run at the 112 conditions that both ran, within 0.5 %.
 
 ## Layout of the repository
@@ -1198,29 +1199,37 @@ its start-up block and the resistor strips hold no N+ outside an n-well.
 
 ## CI figures
 
-The latest timed run was `.ci/run` on a clean clone of commit 319718f,
+The latest timed run was `.ci/run` on a clean clone of commit 083a705,
 with an empty HOME and `CI=true`, under `taskset -c 0,1` on two cores of
-the 8-core machine of this session. It passed, and `make test` took
-2106 s, with 529 own tests passed. Both kits ran whole: their benches,
-own rows and six faults each, and their seven library cases.
+the 8-core machine of this session, which ran nothing else meanwhile. It
+passed, and `make test` took 3024 s, with 568 own tests passed. Both kits
+ran whole: their benches, own rows and six faults each, and their seven
+library cases.
 
 The two sign-off jobs shared the two cores, so each time below is that of
 a job running beside the other.
 
 | Configuration | Ending | drc, lvs, pex | spec | faults |
 |---|---|---|---|---|
-| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 14, 16, 24 s | 975 s | 680 s |
-| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 18, 8, 14 s | 533 s | 439 s |
-| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 8, 5, 6 s | 23 s | 58 s |
-| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 19, 4, 6 s | 41 s | none listed |
+| `signoff/bias_sky130.toml` | `SIGNOFF PASS` | 26, 6, 35 s | 1387 s | 977 s |
+| `signoff/bias_sg13g2.toml` | `SIGNOFF PASS` | 38, 5, 16 s | 800 s | 618 s |
+| `signoff/cases_sky130.toml` | `SIGNOFF OPEN`, the listed `rail_narrow` miss only | 11, 6, 9 s | 34 s | 71 s |
+| `signoff/cases_sg13g2.toml` | `SIGNOFF PASS` | 39, 7, 10 s | 84 s | none listed |
 
 The supply-rejection bench is in `signoff/bias_sky130.toml` for the
-datasheet, and the sign-off runs leave it out, since no row uses it. The
-CACE pass took about 10 s after both sign-off jobs, with `signoff extract`
-and the staging. Each copy agreed with the sign-off run within 0.004 %.
+datasheet, and the sign-off runs leave it out, since no row uses it. In
+the CACE pass each copy agreed with the sign-off run within 0.004 %.
 The installation of CACE into `build/cace-venv` came before `make test`.
 The matching check was clean on all thirteen cells of each kit. The top
 cell and the core hold 46 gates in four rings on SKY130 and 68 gates in
 four rings on SG13G2. The kit's KLayout LVS matched all four SG13G2 cells.
-The whole of `.ci/run` took 2122 s, which left 24.6 minutes of the
+The whole of `.ci/run` took 3049 s, which left 9.2 minutes of the
 60-minute budget.
+
+This machine is slower than those of earlier timed runs. A clean clone of
+commit 0a19c9d, run the same way on it after the run above, took 3032 s
+of `make test` and 3057 s in all, against 2106 s of `make test` on
+319718f on an earlier machine. The crossing study adds only
+`tests/crossings.test` to CI, about a second. The next change that adds
+simulations to CI has to find their time elsewhere first, since the
+budget keeps less than 10 minutes on a machine like this one.
