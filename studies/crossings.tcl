@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root studies crossing_tables.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh studies/crossings.tcl KIT -doc FILE ?-out DIR? ?-jobs N? ?-commit TEXT? ?-command TEXT? ?-keep-runs?"
+    puts stderr "usage: tclsh studies/crossings.tcl KIT -doc FILE -commit TEXT -command TEXT ?-out DIR? ?-jobs N? ?-keep-runs?"
     exit 2
 }
 
