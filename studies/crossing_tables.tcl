@@ -1,5 +1,5 @@
 # Procedures of the crossing study.  A plan is a list of run sets, each a
-# dict of name, bench, config, rows (each row mapped to "all" or
+# dict of name, title, bench, config, rows (each row mapped to "all" or
 # "nominal") and groups, which are the signoff sim calls of the set, each
 # a dict of corners, temps and supplies.  An empty supply list runs each
 # corner at its own supply.  An error names what could not be read.
@@ -60,15 +60,15 @@ proc crossing_plan {bias cases corners temps supplies} {
     set ends [list [tcl::mathfunc::min {*}$supplies] [tcl::mathfunc::max {*}$supplies]]
     set names [corner_names $corners]
     return [list \
-        [dict create name dc bench dc config $bias rows {iout_all all line_regulation nominal} \
+        [dict create name dc title "Bias cell, dc bench" bench dc config $bias rows {iout_all all line_regulation nominal} \
             groups [list [dict create corners $names temps $temps supplies $supplies]]] \
-        [dict create name kick bench kick config $bias rows {startup_kick all} \
+        [dict create name kick title "Bias cell, kick bench" bench kick config $bias rows {startup_kick all} \
             groups [list [dict create corners $names temps [list $cold $hot] supplies $ends]]] \
-        [dict create name startup bench startup config $bias rows {startup_1us all} \
+        [dict create name startup title "Bias cell, 1 us supply ramp" bench startup config $bias rows {startup_1us all} \
             groups [list \
                 [dict create corners [corner_names $corners ss] temps [list $cold] supplies $supplies] \
                 [dict create corners [corner_names $corners ff] temps [list $hot] supplies $supplies]]] \
-        [dict create name ratio bench ratio config $cases rows {ratio_error all} \
+        [dict create name ratio title "Library cases, ratio bench" bench ratio config $cases rows {ratio_error all} \
             groups [list [dict create corners $names temps [list $cold $hot] supplies {}]]]]
 }
 
@@ -405,8 +405,7 @@ proc set_words {set} {
     return [join $parts ", and "]
 }
 
-# The whole note.  titles maps each run set to the heading of its table.
-proc crossing_document {kit plan results nominal commit command titles} {
+proc crossing_document {kit plan results nominal commit command} {
     set lines {}
     lappend lines "# [string toupper $kit] crossing study" ""
     lappend lines "We run the shortest bench of each block once at every crossing of transistor corner, resistor corner and temperature that the specification's ranges allow, on the extracted cells with wire resistance." \
@@ -466,7 +465,7 @@ proc crossing_document {kit plan results nominal commit command titles} {
     }
 
     foreach set $plan {
-        lappend lines "## [dict get $titles [dict get $set name]]" ""
+        lappend lines "## [dict get $set title]" ""
         lappend lines [set_table $set $results] ""
     }
     return [join $lines \n]

@@ -65,8 +65,7 @@ if {![dict get $options -keep-runs]} {
 if {[catch {study_rows $plan [dict get $setup specs] [dict get $setup nominal] $out} results]} {
     fail $results
 }
-set titles {dc "Bias cell, dc bench" kick "Bias cell, kick bench" startup "Bias cell, 1 us supply ramp" ratio "Library cases, ratio bench"}
-set text [crossing_document $kit $plan $results [dict get $setup nominal] [dict get $options -commit] [dict get $options -command] $titles]
+set text [crossing_document $kit $plan $results [dict get $setup nominal] [dict get $options -commit] [dict get $options -command]]
 set handle [open [dict get $options -doc] w]
 puts $handle $text
 close $handle
