@@ -4,50 +4,67 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSSSU}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VPD}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VP}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=VN}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=IOUT1}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=IOUT2}
-C {iopin.sym} -400 -60 0 0 {name=p9 lab=IOUT3}
-C {iopin.sym} -400 -30 0 0 {name=p10 lab=IOUT4}
-C {powkeel_pmos_array.sym} 200 -300 0 0 {name=xpmos}
-C {lab_pin.sym} 100 -330 0 0 {name=lxpmosVDD lab=VDD}
-C {lab_pin.sym} 100 -310 0 0 {name=lxpmosVP lab=VP}
-C {lab_pin.sym} 100 -290 0 0 {name=lxpmosVPD lab=VPD}
-C {lab_pin.sym} 100 -270 0 0 {name=lxpmosVN lab=VN}
-C {lab_pin.sym} 300 -330 2 0 {name=lxpmosIOUT1 lab=IOUT1}
-C {lab_pin.sym} 300 -310 2 0 {name=lxpmosIOUT2 lab=IOUT2}
-C {lab_pin.sym} 300 -290 2 0 {name=lxpmosIOUT3 lab=IOUT3}
-C {lab_pin.sym} 300 -270 2 0 {name=lxpmosIOUT4 lab=IOUT4}
-C {powkeel_nmos_array.sym} 200 0 0 0 {name=xnmos}
-C {lab_pin.sym} 100 -40 0 0 {name=lxnmosVN lab=VN}
-C {lab_pin.sym} 100 -20 0 0 {name=lxnmosVPD lab=VPD}
-C {lab_pin.sym} 100 0 0 0 {name=lxnmosVRES lab=VRES}
-C {lab_pin.sym} 100 20 0 0 {name=lxnmosVSENSE lab=VSS}
-C {lab_pin.sym} 100 40 0 0 {name=lxnmosVSS lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 -20 0 0 {name=R1
+C {powkeel_pmos_array.sym} 0 -300 0 0 {name=xpmos}
+C {powkeel_nmos_array.sym} -100 -60 0 0 {name=xnmos}
+N -180 -370 -180 -420 {lab=VDD}
+N -260 -420 560 -420 {lab=VDD}
+N 560 -420 560 -230 {lab=VDD}
+N -260 240 680 240 {lab=VSS}
+N 20 -370 20 -470 {lab=IOUT1}
+N 80 -370 80 -470 {lab=IOUT2}
+N 140 -370 140 -470 {lab=IOUT3}
+N 200 -370 200 -470 {lab=IOUT4}
+N -140 -230 -140 -130 {lab=VPD}
+N -140 -180 -260 -180 {lab=VPD}
+N -60 -230 -60 -130 {lab=VN}
+N -60 -180 120 -180 {lab=VN}
+N 80 -180 80 160 {lab=VN}
+N 80 160 480 160 {lab=VN}
+N 480 160 480 100 {lab=VN}
+N 480 100 520 100 {lab=VN}
+N 240 -300 400 -300 {lab=VP}
+N 340 -300 340 10 {lab=VP}
+N -140 10 -140 30 {lab=VRES}
+N -140 90 -140 130 {lab=RMID}
+N -140 190 -140 240 {lab=VSS}
+N -160 60 -180 60 {lab=VSS}
+N -160 160 -180 160 {lab=VSS}
+N -180 60 -180 240 {lab=VSS}
+N -60 10 -60 240 {lab=VSS}
+N 20 10 20 240 {lab=VSS}
+N 340 40 310 40 {lab=VSS}
+N 310 40 310 240 {lab=VSS}
+N 560 -200 530 -200 {lab=VDD}
+N 560 -100 530 -100 {lab=VDD}
+N 530 -100 530 -250 {lab=VDD}
+N 530 -250 560 -250 {lab=VDD}
+N 560 -170 560 -130 {lab=PU}
+N 600 -200 640 -200 {lab=VSS}
+N 600 -100 640 -100 {lab=VSS}
+N 640 -200 640 240 {lab=VSS}
+N 560 -70 560 70 {lab=SU}
+N 560 -20 400 -20 {lab=SU}
+N 400 -20 400 40 {lab=SU}
+N 400 40 380 40 {lab=SU}
+N 560 100 600 100 {lab=VSS}
+N 600 100 600 240 {lab=VSS}
+N 340 70 340 200 {lab=VSSSU}
+N 560 130 560 200 {lab=VSSSU}
+N 340 200 560 200 {lab=VSSSU}
+N 340 200 260 200 {lab=VSSSU}
+C {sky130_fd_pr/res_high_po_1p41.sym} -140 60 0 0 {name=R1
 L="tcleval($sizes(resistor_l))"
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 500 -50 0 0 {name=lR1P lab=VRES}
-C {lab_pin.sym} 500 10 0 0 {name=lR1M lab=RMID}
-C {lab_pin.sym} 480 -20 0 0 {name=lR1B lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 80 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_1p41.sym} -140 160 0 0 {name=R2
 L="tcleval($sizes(resistor_l))"
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 500 50 0 0 {name=lR2P lab=RMID}
-C {lab_pin.sym} 500 110 0 0 {name=lR2M lab=VSS}
-C {lab_pin.sym} 480 80 0 0 {name=lR2B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -120 0 0 {name=MPU1
+C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 1 {name=MPU1
 L="tcleval($sizes(pullup_l))"
 W="tcleval($sizes(pullup_w))"
 nf=1
@@ -55,12 +72,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -90 2 0 {name=lMPU1D lab=PU}
-C {lab_pin.sym} 680 -120 0 0 {name=lMPU1G lab=VSS}
-C {lab_pin.sym} 720 -150 2 0 {name=lMPU1S lab=VDD}
-N 720 -120 760 -120 {lab=VDD}
-C {lab_pin.sym} 760 -120 2 0 {name=lMPU1B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -20 0 0 {name=MPU2
+C {sky130_fd_pr/pfet_01v8.sym} 580 -100 0 1 {name=MPU2
 L="tcleval($sizes(pullup_l))"
 W="tcleval($sizes(pullup_w))"
 nf=1
@@ -68,12 +80,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 10 2 0 {name=lMPU2D lab=SU}
-C {lab_pin.sym} 680 -20 0 0 {name=lMPU2G lab=VSS}
-C {lab_pin.sym} 720 -50 2 0 {name=lMPU2S lab=PU}
-N 720 -20 760 -20 {lab=VDD}
-C {lab_pin.sym} 760 -20 2 0 {name=lMPU2B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MSENSE
+C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 0 {name=MSENSE
 L="tcleval($sizes(startup_l))"
 W="tcleval($sizes(startup_w))"
 nf=1
@@ -81,12 +88,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 70 2 0 {name=lMSENSED lab=SU}
-C {lab_pin.sym} 680 100 0 0 {name=lMSENSEG lab=VN}
-C {lab_pin.sym} 720 130 2 0 {name=lMSENSES lab=VSSSU}
-N 720 100 760 100 {lab=VSS}
-C {lab_pin.sym} 760 100 2 0 {name=lMSENSEB lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MINJECT
+C {sky130_fd_pr/nfet_01v8.sym} 360 40 0 1 {name=MINJECT
 L="tcleval($sizes(startup_l))"
 W="tcleval($sizes(startup_w))"
 nf=1
@@ -94,8 +96,17 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 70 2 0 {name=lMINJECTD lab=VP}
-C {lab_pin.sym} 880 100 0 0 {name=lMINJECTG lab=SU}
-C {lab_pin.sym} 920 130 2 0 {name=lMINJECTS lab=VSSSU}
-N 920 100 960 100 {lab=VSS}
-C {lab_pin.sym} 960 100 2 0 {name=lMINJECTB lab=VSS}
+C {lab_wire.sym} -140 110 0 0 {name=l1 lab=RMID}
+C {lab_wire.sym} -140 20 0 0 {name=l4 lab=VRES}
+C {lab_wire.sym} 560 -150 0 1 {name=l2 lab=PU}
+C {lab_wire.sym} 480 -20 0 0 {name=l3 lab=SU}
+C {iopin.sym} -260 -420 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -260 240 2 0 {name=p2 lab=VSS}
+C {iopin.sym} 260 200 2 0 {name=p3 lab=VSSSU}
+C {iopin.sym} -260 -180 2 0 {name=p4 lab=VPD}
+C {iopin.sym} 400 -300 0 0 {name=p5 lab=VP}
+C {iopin.sym} 120 -180 0 0 {name=p6 lab=VN}
+C {iopin.sym} 20 -470 3 0 {name=p7 lab=IOUT1}
+C {iopin.sym} 80 -470 3 0 {name=p8 lab=IOUT2}
+C {iopin.sym} 140 -470 3 0 {name=p9 lab=IOUT3}
+C {iopin.sym} 200 -470 3 0 {name=p10 lab=IOUT4}

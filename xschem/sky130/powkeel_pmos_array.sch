@@ -4,15 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -270 0 0 {name=p2 lab=VP}
-C {iopin.sym} -200 -240 0 0 {name=p3 lab=VPD}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=VN}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=IOUT1}
-C {iopin.sym} -200 -150 0 0 {name=p6 lab=IOUT2}
-C {iopin.sym} -200 -120 0 0 {name=p7 lab=IOUT3}
-C {iopin.sym} -200 -90 0 0 {name=p8 lab=IOUT4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1A
+N -120 -80 2260 -80 {lab=VDD}
+N -120 80 2160 80 {lab=VP}
+N -120 130 1220 130 {lab=VPD}
+N -120 170 1420 170 {lab=VN}
+N -120 210 1620 210 {lab=IOUT1}
+N -120 250 1820 250 {lab=IOUT2}
+N -120 290 2020 290 {lab=IOUT3}
+N -120 330 2220 330 {lab=IOUT4}
+C {iopin.sym} -120 -80 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -120 80 2 0 {name=p2 lab=VP}
+C {iopin.sym} -120 130 2 0 {name=p3 lab=VPD}
+C {iopin.sym} -120 170 2 0 {name=p4 lab=VN}
+C {iopin.sym} -120 210 2 0 {name=p5 lab=IOUT1}
+C {iopin.sym} -120 250 2 0 {name=p6 lab=IOUT2}
+C {iopin.sym} -120 290 2 0 {name=p7 lab=IOUT3}
+C {iopin.sym} -120 330 2 0 {name=p8 lab=IOUT4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP6A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -20,12 +28,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 2 0 {name=pMP1AD lab=VPD}
-C {lab_pin.sym} -20 0 0 0 {name=pMP1AG lab=VP}
-C {lab_pin.sym} 20 -30 2 0 {name=pMP1AS lab=VDD}
+N -20 0 -40 0 {lab=VP}
+N -40 0 -40 80 {lab=VP}
+N 20 -30 20 -80 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
-C {lab_pin.sym} 60 0 2 0 {name=pMP1AB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1B
+N 60 0 60 -80 {lab=VDD}
+N 20 30 20 330 {lab=IOUT4}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP5A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -33,12 +42,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 30 2 0 {name=pMP1BD lab=VPD}
-C {lab_pin.sym} 180 0 0 0 {name=pMP1BG lab=VP}
-C {lab_pin.sym} 220 -30 2 0 {name=pMP1BS lab=VDD}
+N 180 0 160 0 {lab=VP}
+N 160 0 160 80 {lab=VP}
+N 220 -30 220 -80 {lab=VDD}
 N 220 0 260 0 {lab=VDD}
-C {lab_pin.sym} 260 0 2 0 {name=pMP1BB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2A
+N 260 0 260 -80 {lab=VDD}
+N 220 30 220 290 {lab=IOUT3}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP4A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -46,12 +56,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 30 2 0 {name=pMP2AD lab=VN}
-C {lab_pin.sym} 380 0 0 0 {name=pMP2AG lab=VP}
-C {lab_pin.sym} 420 -30 2 0 {name=pMP2AS lab=VDD}
+N 380 0 360 0 {lab=VP}
+N 360 0 360 80 {lab=VP}
+N 420 -30 420 -80 {lab=VDD}
 N 420 0 460 0 {lab=VDD}
-C {lab_pin.sym} 460 0 2 0 {name=pMP2AB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2B
+N 460 0 460 -80 {lab=VDD}
+N 420 30 420 250 {lab=IOUT2}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -59,12 +70,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 2 0 {name=pMP2BD lab=VN}
-C {lab_pin.sym} 580 0 0 0 {name=pMP2BG lab=VP}
-C {lab_pin.sym} 620 -30 2 0 {name=pMP2BS lab=VDD}
+N 580 0 560 0 {lab=VP}
+N 560 0 560 80 {lab=VP}
+N 620 -30 620 -80 {lab=VDD}
 N 620 0 660 0 {lab=VDD}
-C {lab_pin.sym} 660 0 2 0 {name=pMP2BB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3A
+N 660 0 660 -80 {lab=VDD}
+N 620 30 620 210 {lab=IOUT1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -72,12 +84,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 2 0 {name=pMP3AD lab=IOUT1}
-C {lab_pin.sym} 780 0 0 0 {name=pMP3AG lab=VP}
-C {lab_pin.sym} 820 -30 2 0 {name=pMP3AS lab=VDD}
+N 780 0 760 0 {lab=VP}
+N 760 0 760 80 {lab=VP}
+N 820 -30 820 -80 {lab=VDD}
 N 820 0 860 0 {lab=VDD}
-C {lab_pin.sym} 860 0 2 0 {name=pMP3AB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP3B
+N 860 0 860 -80 {lab=VDD}
+N 820 30 820 170 {lab=VN}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP1A
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -85,12 +98,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 30 2 0 {name=pMP3BD lab=IOUT1}
-C {lab_pin.sym} 980 0 0 0 {name=pMP3BG lab=VP}
-C {lab_pin.sym} 1020 -30 2 0 {name=pMP3BS lab=VDD}
+N 980 0 960 0 {lab=VP}
+N 960 0 960 80 {lab=VP}
+N 1020 -30 1020 -80 {lab=VDD}
 N 1020 0 1060 0 {lab=VDD}
-C {lab_pin.sym} 1060 0 2 0 {name=pMP3BB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4A
+N 1060 0 1060 -80 {lab=VDD}
+N 1020 30 1020 130 {lab=VPD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP1B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -98,12 +112,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 30 2 0 {name=pMP4AD lab=IOUT2}
-C {lab_pin.sym} 1180 0 0 0 {name=pMP4AG lab=VP}
-C {lab_pin.sym} 1220 -30 2 0 {name=pMP4AS lab=VDD}
+N 1180 0 1160 0 {lab=VP}
+N 1160 0 1160 80 {lab=VP}
+N 1220 -30 1220 -80 {lab=VDD}
 N 1220 0 1260 0 {lab=VDD}
-C {lab_pin.sym} 1260 0 2 0 {name=pMP4AB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP4B
+N 1260 0 1260 -80 {lab=VDD}
+N 1220 30 1220 130 {lab=VPD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP2B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -111,12 +126,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 30 2 0 {name=pMP4BD lab=IOUT2}
-C {lab_pin.sym} 1380 0 0 0 {name=pMP4BG lab=VP}
-C {lab_pin.sym} 1420 -30 2 0 {name=pMP4BS lab=VDD}
+N 1380 0 1360 0 {lab=VP}
+N 1360 0 1360 80 {lab=VP}
+N 1420 -30 1420 -80 {lab=VDD}
 N 1420 0 1460 0 {lab=VDD}
-C {lab_pin.sym} 1460 0 2 0 {name=pMP4BB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP5A
+N 1460 0 1460 -80 {lab=VDD}
+N 1420 30 1420 170 {lab=VN}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP3B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -124,12 +140,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 2 0 {name=pMP5AD lab=IOUT3}
-C {lab_pin.sym} 1580 0 0 0 {name=pMP5AG lab=VP}
-C {lab_pin.sym} 1620 -30 2 0 {name=pMP5AS lab=VDD}
+N 1580 0 1560 0 {lab=VP}
+N 1560 0 1560 80 {lab=VP}
+N 1620 -30 1620 -80 {lab=VDD}
 N 1620 0 1660 0 {lab=VDD}
-C {lab_pin.sym} 1660 0 2 0 {name=pMP5AB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP5B
+N 1660 0 1660 -80 {lab=VDD}
+N 1620 30 1620 210 {lab=IOUT1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP4B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -137,12 +154,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 30 2 0 {name=pMP5BD lab=IOUT3}
-C {lab_pin.sym} 1780 0 0 0 {name=pMP5BG lab=VP}
-C {lab_pin.sym} 1820 -30 2 0 {name=pMP5BS lab=VDD}
+N 1780 0 1760 0 {lab=VP}
+N 1760 0 1760 80 {lab=VP}
+N 1820 -30 1820 -80 {lab=VDD}
 N 1820 0 1860 0 {lab=VDD}
-C {lab_pin.sym} 1860 0 2 0 {name=pMP5BB lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP6A
+N 1860 0 1860 -80 {lab=VDD}
+N 1820 30 1820 250 {lab=IOUT2}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP5B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
 nf=1
@@ -150,11 +168,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 30 2 0 {name=pMP6AD lab=IOUT4}
-C {lab_pin.sym} 1980 0 0 0 {name=pMP6AG lab=VP}
-C {lab_pin.sym} 2020 -30 2 0 {name=pMP6AS lab=VDD}
+N 1980 0 1960 0 {lab=VP}
+N 1960 0 1960 80 {lab=VP}
+N 2020 -30 2020 -80 {lab=VDD}
 N 2020 0 2060 0 {lab=VDD}
-C {lab_pin.sym} 2060 0 2 0 {name=pMP6AB lab=VDD}
+N 2060 0 2060 -80 {lab=VDD}
+N 2020 30 2020 290 {lab=IOUT3}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP6B
 L="tcleval($sizes(pmos_l))"
 W="tcleval($sizes(pmos_w))"
@@ -163,8 +182,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 30 2 0 {name=pMP6BD lab=IOUT4}
-C {lab_pin.sym} 2180 0 0 0 {name=pMP6BG lab=VP}
-C {lab_pin.sym} 2220 -30 2 0 {name=pMP6BS lab=VDD}
+N 2180 0 2160 0 {lab=VP}
+N 2160 0 2160 80 {lab=VP}
+N 2220 -30 2220 -80 {lab=VDD}
 N 2220 0 2260 0 {lab=VDD}
-C {lab_pin.sym} 2260 0 2 0 {name=pMP6BB lab=VDD}
+N 2260 0 2260 -80 {lab=VDD}
+N 2220 30 2220 330 {lab=IOUT4}
