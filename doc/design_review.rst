@@ -13,8 +13,9 @@ come from its second round, whose reviewer simulated the SG13G2 direction
 and the library cases at schematic level. Findings 15 to 25 of the third
 round concern the datasheets, the crossing study, odd ratios in the
 library and the release. Findings 15, 17, 18 and 19 on the datasheets,
-findings 16 and 25 on the crossing study and finding 20 on the odd ratios
-have their rows, and the others have none yet. Finding 26 concerns the
+findings 16 and 25 on the crossing study, finding 20 on the odd ratios
+and finding 22 on the open items have their rows, and the others have
+none yet. Finding 26 concerns the
 leakage resistor on SG13G2. Cases S1 and S2 come from a separate review of
 the plan, which read the plan and ran nothing. Both of its cases held for
 the plan when we worked them by hand, and both are now covered by runs on
@@ -378,6 +379,24 @@ README, from the CI run named there.
      - Built for both kits. Every 1:K up to 1:8 and every M:N with M + N up
        to 12 gives coinciding centroids. The three cases pass DRC, LVS and
        the ratio row on both kits, and the matching check passes on them.
+   * - 22
+     - ``signoff/bias_sg13g2.toml`` held only the two matching faults, and
+       no open item named the other four, so a release run would have
+       passed that kit without ``k_equals_1``, ``resistor_halved`` and
+       ``startup_open``. The refused odd 1:K stood in no list either.
+     - high
+     - Every fault of the specification that is not a confirmed entry on a
+       kit stands in ``signoff/pending`` as ``powkeel:fault:KIT:NAME``, and
+       a refused library capability as ``powkeel:library:NAME``.
+     - ``faults-sky130`` and ``faults-sg13g2`` in ``tests/pending.test``,
+       which fail when a fault has neither an entry with its patch and the
+       item that catches it nor an open item of that kit, and the cases
+       there with an entry dropped, caught by another row or listed for the
+       other kit.
+     - Built for both kits. Both bias configurations hold all six entries
+       and each is caught by its item in the sign-off run, so no
+       ``powkeel:fault:`` row stands. The odd 1:K is drawn (finding 20),
+       so no ``powkeel:library:`` row stands either.
    * - 25
      - Every locked row but iout_typ names its own temperatures, so a
        corner added to hold a miss found at 0 or 85 C would run only at

@@ -37,7 +37,7 @@ proc table_rows {path} {
     return $rows
 }
 
-set expected {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 25 26 S1 S2}
+set expected {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 22 25 26 S1 S2}
 
 # What is wrong with a review table, or ok.
 proc review_problems {path} {
