@@ -155,8 +155,8 @@ README, from the CI run named there.
      - The CI estimate left out a rebuild for each planted fault.
      - low
      - The first CI run is timed and its figure recorded.
-     - The wall time of ``.ci/run`` recorded in the README.
-     - Recorded in the README for both kits with all four benches and six
+     - The wall time of ``.ci/run`` recorded in ``doc/ci.md``.
+     - Recorded in ``doc/ci.md`` for both kits with all four benches and six
        fault entries each, and for the library cases.
    * - 10
      - The SG13G2 loop with N2 cascoded and its gate 2 kOhm above VN read
@@ -251,7 +251,7 @@ README, from the CI run named there.
        runs a kit plus the faults, and each landing records the CI time.
      - The ``ratio_error`` row of ``signoff/cases_sky130.toml`` with
        ``parasitics = "rc"``, the planted ``rail_narrow`` case, the timed CI
-       run in the README, and ``checks/matching.py`` on every case cell with
+       run in ``doc/ci.md``, and ``checks/matching.py`` on every case cell with
        the ``dummy_removed`` and ``guard_ring_removed`` fault entries.
      - Built for SKY130. With wire resistance the first arrays read up to
        0.66 % and the row failed, which led to unshared source columns and
@@ -313,7 +313,8 @@ README, from the CI run named there.
        ``tests/cace.test`` check that each parameter's columns are those of
        its bench and that every corner has models.
      - Built for SKY130. The schematic and extracted columns differ where
-       extraction moves a figure, as the README's datasheet section shows.
+       extraction moves a figure, as the datasheet section of
+       ``doc/design.md`` shows.
    * - 18
      - At tt, 27 C and 1.8 V every condition is at its default, so a
        template that mapped a corner to the wrong sections, set the
