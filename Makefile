@@ -15,21 +15,32 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder of the process kits)
 endif
 
-MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PDK_sky130 := sky130A
+PDK_sg13g2 := ihp-sg13g2
+MAGICRC_sky130 := $(PDK_ROOT)/$(PDK_sky130)/libs.tech/magic/$(PDK_sky130).magicrc
+XSCHEMRC_sky130 := $(PDK_ROOT)/$(PDK_sky130)/libs.tech/xschem/xschemrc
+MAGICRC_sg13g2 := $(PDK_ROOT)/$(PDK_sg13g2)/libs.tech/magic/$(PDK_sg13g2).magicrc
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/$(PDK_sg13g2)/libs.tech/xschem/xschemrc
 ifeq ($(MAGICRC_$(KIT)),)
 $(error KIT=$(KIT) is not a kit of this project, use sky130 or sg13g2)
 endif
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 
 # xschem needs a ~/.xschem folder, and an undo store in memory when several
-# run at once.
+# run at once.  Both kits' xschemrc files read PDK from the environment,
+# and the SG13G2 file stops half-way under PDK=sky130A, so PDK is set to
+# the kit.  Without -r a batch run prints nothing on stderr.
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+XSCHEM_BATCH := HOME=$(XSCHEM_HOME) PDK=$(PDK_$(KIT)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) \
+	xschem -x -q -r --rcfile $(XSCHEMRC_$(KIT))
+
+# The SKY130 kit's xschemrc opens a waveform listener on TCP port 2022, for
+# which two runs at once would contend.  xschem runs --tcl after the
+# rcfile and before it starts the listener, so the port is cleared here.
+XSCHEM_SETUP := set undo_type memory; set bespice_listen_port {}
+
 # Called with 1 for an LVS netlist and 0 for a simulation netlist.
-XSCHEM = HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(KIT)) \
-	--tcl "set undo_type memory; set lvs_netlist $(1); set top_subckt 1; source $(BUILD)/sizes.tcl"
+XSCHEM = $(XSCHEM_BATCH) -n -s --tcl "$(XSCHEM_SETUP); set lvs_netlist $(1); set top_subckt 1; source $(BUILD)/sizes.tcl"
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 

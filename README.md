@@ -135,6 +135,14 @@ with the kit's symbols. The top cell's schematic places the core and joins
 VPD to VP and VSSSU to VSS by net name. `make` netlists all four into
 `build/sky130/netlist/`.
 
+The kit's xschemrc opens a waveform listener on TCP port 2022, for which
+two xschem runs at once would contend. Every xschem run of the Makefile
+clears `bespice_listen_port` in its `--tcl` string, which xschem runs
+after the rcfile and before the listener starts. The same runs set `PDK`
+to the kit, because the SG13G2 xschemrc stops half-way when `PDK` names
+another kit, and pass `-r`, without which a batch run prints nothing on
+stderr.
+
 The start-up branch follows the plan. The pull-up's gates are in series
 because the kit's pfet_01v8 models end at 20 um. The sense and inject
 devices are 2/1 each, and their sources form VSSSU, which has no tap, so
