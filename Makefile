@@ -44,7 +44,7 @@ XSCHEM = $(XSCHEM_BATCH) -n -s --tcl "$(XSCHEM_SETUP); set lvs_netlist $(1); set
 
 LIBRARY := $(wildcard lib/powkeel/*.tcl lib/powkeel/kit/*.tcl)
 
-.PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures clean \
+.PHONY: all build sizes startup report line-study netlists layouts cases matching rules klayout-lvs signoff signoff-cases fit test test-own test-signoff pictures doc-pictures clean \
 	cace-install cace-templates cace-stage cace-netlists cace cace-ci datasheet datasheet-ngspice crossings
 
 all: signoff
@@ -172,10 +172,32 @@ klayout-lvs: layouts netlists
 		$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds:$(BUILD)/netlist/$(cell).spice)
 
 # PICTURES
-pictures: layouts
+# Every layout and schematic is drawn again on each run.  The schematics
+# take xschem's light colours, since they go into documents.
+PICTURES := $(BUILD)/pictures
+
+pictures: $(BUILD)/sizes.tcl layouts
+	@command -v klayout >/dev/null || { echo "pictures: klayout is not on PATH, and it draws the layouts" >&2; exit 1; }
+	@command -v xschem >/dev/null || { echo "pictures: xschem is not on PATH, and it draws the schematics" >&2; exit 1; }
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(PICTURES)
 	for cell in $(CELLS); do \
-		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=$(BUILD)/$$cell.png || exit 1; \
+		rm -f $(PICTURES)/$$cell.png; \
+		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=$(PICTURES)/$$cell.png || exit 1; \
+		test -s $(PICTURES)/$$cell.png || { echo "klayout drew no layout of $$cell" >&2; exit 1; }; \
 	done
+	for schematic in $(SCHEMATICS); do \
+		rm -f $(PICTURES)/$$schematic.svg; \
+		$(XSCHEM_BATCH) --tcl "$(XSCHEM_SETUP); set dark_colorscheme 0; source $(BUILD)/sizes.tcl" \
+			--svg --plotfile $(PICTURES)/$$schematic.svg xschem/$(KIT)/$$schematic.sch || exit 1; \
+		test -s $(PICTURES)/$$schematic.svg || { echo "xschem drew no schematic of $$schematic" >&2; exit 1; }; \
+	done
+
+# The committed views of the kit are the core's schematic and the top
+# cell's layout.
+doc-pictures: pictures
+	@mkdir -p doc/pictures
+	cp $(PICTURES)/powkeel_bias_core.svg doc/pictures/$(KIT)_powkeel_bias_core.svg
+	cp $(PICTURES)/powkeel_bias.png doc/pictures/$(KIT)_powkeel_bias.png
 
 # CACE
 # CACE runs in a virtual environment of its own, with every package pinned.
@@ -306,6 +328,10 @@ test: test-signoff
 
 test-own:
 	bash tests/run_all.sh
+
+# The tests read the lists of cells and schematics from here.
+print-%:
+	@echo '$($*)'
 
 # The two kits build and sign off as two jobs that share the cores.  Each
 # job's output is printed whole when it ends.

@@ -110,13 +110,17 @@ each block. VSS of the two columns meets on a metal2 bar under the cell.
 The ports leave on metal2 stubs at the right edge, where the top cell
 straps VPD to VP and VSSSU to VSS on metal1 and labels its own six ports.
 
-`make pictures` (and `make KIT=sg13g2 pictures`) draws the layouts with
-`klayout -zz` and `scripts/layout_png.py`. The views of the product cell
-are made there and not committed.
+`make pictures` (and `make KIT=sg13g2 pictures`) draws every layout with
+`klayout -zz` and `scripts/layout_png.py` and exports every schematic with
+`xschem --svg`, all into `build/KIT/pictures/`. `make doc-pictures` copies
+the core's schematic and the top cell's layout of the kit into
+`doc/pictures/`, where they are committed, as
+[`doc/pictures/README.md`](doc/pictures/README.md) describes.
 
-| SKY130 | SG13G2 |
-|---|---|
-| ![powkeel_bias on SKY130](build/sky130/powkeel_bias.png) | ![powkeel_bias on SG13G2](build/sg13g2/powkeel_bias.png) |
+| View | SKY130 | SG13G2 |
+|---|---|---|
+| schematic of the core | ![powkeel_bias_core on SKY130](doc/pictures/sky130_powkeel_bias_core.svg) | ![powkeel_bias_core on SG13G2](doc/pictures/sg13g2_powkeel_bias_core.svg) |
+| layout of the top cell | ![powkeel_bias on SKY130](doc/pictures/sky130_powkeel_bias.png) | ![powkeel_bias on SG13G2](doc/pictures/sg13g2_powkeel_bias.png) |
 
 The resistor strips are joined at alternate ends by local interconnect over
 their heads, strapped on metal1 through two contact columns on each head.
@@ -1139,7 +1143,7 @@ last sign-off run at the 112 conditions that both ran, within 0.5 %.
 | `lib/powkeel/` | the Tcl package and one kit table per kit |
 | `checks/` | the matching check and its layer table per kit, and the SG13G2 latch-up reach |
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
-| `scripts/` | the picture script, the EXTBlock step of the SG13G2 build and the wrapper of the SG13G2 kit's KLayout LVS |
+| `scripts/` | the layout picture script, the EXTBlock step of the SG13G2 build and the wrapper of the SG13G2 kit's KLayout LVS |
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
@@ -1148,7 +1152,7 @@ last sign-off run at the 112 conditions that both ran, within 0.5 %.
 | `studies/` | the crossing study, which runs `signoff sim` and writes its note in `doc/` |
 | `signoff/` | the locked limits, the sign-off configurations, the crossing study's configurations and the open items |
 | `tests/` | tcltest suites, in `tests/cases/` the layouts and library cases they draw, and in `tests/faults/` the planted faults |
-| `doc/` | the SKY130 datasheet with its plots, the SKY130 crossing study, the design review table and the SG13G2 line-regulation report |
+| `doc/` | the SKY130 datasheet with its plots, the SKY130 crossing study, the design review table, the SG13G2 line-regulation report, and in `doc/pictures/` the generated views of each kit |
 
 ## Results
 
