@@ -229,10 +229,17 @@ $(TEMPLATES:%=$(CACE_BUILD)/templates/%.sch) &: cace/templates.tcl $(TEMPLATES:%
 	xschem/$(KIT)/powkeel_bias.sym xschem/$(KIT)/powkeel_bias_core.sym
 	tclsh cace/templates.tcl $(KIT) -out $(CACE_BUILD)/templates
 
-cace-stage: $(CACE_BUILD)/spiceinit
+# The stage also writes the kit root that CACE runs with, whose xschemrc
+# opens no waveform listener.
+CACE_KIT := $(CACE_BUILD)/kit
+CACE_XSCHEMRC := $(CACE_KIT)/$(PDK_$(KIT))/libs.tech/xschem/xschemrc
+CACE_RUN := PDK_ROOT=$(CURDIR)/$(CACE_KIT) PDK=$(PDK_$(KIT)) $(CACE)
 
-$(CACE_BUILD)/spiceinit: cace/stage.tcl signoff/bias_$(KIT).limits.toml sizing/spice.tcl sizing/cell.tcl $(LIBRARY)
-	tclsh cace/stage.tcl $(KIT)
+cace-stage: $(CACE_BUILD)/spiceinit $(CACE_XSCHEMRC)
+
+$(CACE_BUILD)/spiceinit $(CACE_XSCHEMRC) &: cace/stage.tcl signoff/bias_$(KIT).limits.toml sizing/spice.tcl sizing/cell.tcl $(LIBRARY) \
+	$(XSCHEMRC_$(KIT))
+	tclsh cace/stage.tcl $(KIT) -pdk $(PDK_$(KIT))
 
 # CACE takes a netlist in its rcx folder that is newer than the layout,
 # so the netlists that signoff extracted are copied there and CACE runs no
@@ -250,7 +257,8 @@ cace-netlists: build
 # run leaves CACE's summary.md in its folder under runs/.  CACE exits 0
 # when it cannot read a datasheet, so a run without a summary fails.
 # gm R is read from the schematic netlist alone, since extraction
-# renumbers the devices.
+# renumbers the devices.  A run fails when any of its xschem runs opened a
+# TCP port.
 cace: $(CACE) cace-stage cace-netlists
 	@test -f cace/powkeel_bias_$(KIT).yaml || { echo "no CACE datasheets for KIT=$(KIT) yet" >&2; exit 2; }
 	for cell in $(CACE_CELLS); do \
@@ -258,25 +266,28 @@ cace: $(CACE) cace-stage cace-netlists
 			runs=$(CACE_BUILD)/runs/$${cell}_$$source; \
 			rm -rf $$runs; \
 			skip=$$(test $$source$$cell != rcxpowkeel_bias || echo "-sp gm_r"); \
-			$(CACE) cace/$${cell}_$(KIT).yaml -s $$source $$skip -j $(CACE_JOBS) --run-path $$runs \
+			$(CACE_RUN) cace/$${cell}_$(KIT).yaml -s $$source $$skip -j $(CACE_JOBS) --run-path $$runs \
 				--no-progress-bar >$$runs.log 2>&1 \
 				|| { tail -n 40 $$runs.log >&2; echo "CACE failed on $$cell, $$source netlist" >&2; exit 1; }; \
 			summary=$$(ls -d $$runs/RUN_*)/summary.md; \
 			test -f "$$summary" || { tail -n 40 $$runs.log >&2; echo "CACE wrote no summary for $$cell, $$source netlist" >&2; exit 1; }; \
+			tclsh cace/listener.tcl $$runs || exit 1; \
 			echo "CACE: $$cell on the $$source netlist, $$summary"; \
 		done; \
 	done
 
-# The CI pass compares CACE with the sign-off run of the same build.
+# The CI pass compares CACE with the sign-off run of the same build, and
+# fails when its xschem run opened a TCP port.
 cace-ci: $(CACE) cace-stage cace-netlists
 	@test -n "$(CACE_POINT_$(KIT))" || { echo "no CACE point for KIT=$(KIT) yet" >&2; exit 2; }
 	rm -rf $(CACE_BUILD)/runs/ci
-	$(CACE) cace/powkeel_bias_$(KIT).yaml -s rcx -p iout_lowest -j 1 --run-path $(CACE_BUILD)/runs/ci \
+	$(CACE_RUN) cace/powkeel_bias_$(KIT).yaml -s rcx -p iout_lowest -j 1 --run-path $(CACE_BUILD)/runs/ci \
 		--no-progress-bar >$(CACE_BUILD)/ci.log 2>&1 \
 		|| { tail -n 40 $(CACE_BUILD)/ci.log >&2; echo "CACE failed in its CI pass" >&2; exit 1; }
 	tclsh cace/compare.tcl -run "$$(ls -d $(CACE_BUILD)/runs/ci/RUN_*)" -parameter iout_lowest \
 		-values build/signoff/bias_$(KIT)/spec/values.csv -row iout_all \
 		-extracted build/extracted/powkeel_bias.spice $(CACE_POINT_$(KIT))
+	tclsh cace/listener.tcl $(CACE_BUILD)/runs/ci
 
 # DATASHEET
 # The document names the commit it was made on, with -dirty where the tree

@@ -458,13 +458,20 @@ test sigma-nan "a sample that is not a number is refused" -body {
 
 # CACE RUN
 # CACE runs the generated dc template on the schematic netlist to four
-# values inside the specification's range.
+# values inside the specification's range, with the staged kit root as
+# make runs it, and its xschem run opens no TCP port.
 test cace-runs-template "CACE runs the dc template to a value for each copy" -body {
     set run [file join $work cace_run]
-    lassign [run $cace [file join $root cace powkeel_bias_sky130.yaml] -s schematic -p iout_lowest -j 1 \
+    set sheet [file join $root cace powkeel_bias_sky130.yaml]
+    set pdk [dict get [::yaml::yaml2dict -file $sheet] PDK]
+    lassign [run env PDK_ROOT=[file join $root build sky130 cace kit] PDK=$pdk $cace $sheet -s schematic -p iout_lowest -j 1 \
         --run-path $run --no-progress-bar] code output
     if {$code != 0} {
         return "CACE exited $code: [string range $output end-2000 end]"
+    }
+    lassign [run tclsh [file join $root cace listener.tcl] $run] code output
+    if {$code != 0} {
+        return $output
     }
     set summary [glob [file join $run RUN_* parameters iout_lowest simulation_summary.csv]]
     lassign [split [string trim [slurp $summary]] \n] names row

@@ -366,6 +366,20 @@ netlist in `netlist/layout/` on every rcx run, which none of our
 parameters uses, so the same copies go there and CACE runs no extraction
 at all.
 
+CACE netlists each template with `$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc`
+and a `--tcl` string of its own, so nothing in a template can turn the
+kit's listener off. `make cace-stage` therefore also writes a kit root
+under `build/sky130/cace/kit/`. Its `sky130A` folder links every entry of
+the real kit except `libs.tech`, that folder links every entry except
+`xschem`, and `xschem` links every entry except `xschemrc`. The staged
+`xschemrc` sources the real one and clears `bespice_listen_port`.
+`make cace` and `make cace-ci` run CACE with `PDK_ROOT` at this root and
+`PDK=sky130A`. The staged models, the ngspice start-up file and the other
+targets read the real `$PDK_ROOT`. Each CACE run is then read by
+`cace/listener.tcl`, which fails when any `xschem_stderr.out` or
+`xschem_stdout.out` under the run folder shows a listening line, or when
+a simulation has no `xschem_stderr.out` to judge.
+
 ### Running it
 
 ```sh
@@ -485,9 +499,12 @@ was the same at all 63.
 - CACE reads a data file's columns by the position of the names in the
   list, and fails on a column past its end, so the dc bench's parameters
   name `gm_r` last and their rcx runs leave it without values.
-- CACE netlists the templates with the kit's xschemrc, so those netlist
-  runs still open the waveform listener on TCP port 2022. A run that
-  finds the port taken reports it and netlists without a listener.
+- CACE netlists the templates with the kit's xschemrc and a `--tcl`
+  string of its own, which would open the waveform listener on TCP port
+  2022. CACE therefore runs with `PDK_ROOT` at the staged kit root, whose
+  xschemrc clears the port.
+- CACE reads the kit's folder name from `PDK` in the environment, not
+  from the datasheet, so the targets set it.
 
 ## Matching check
 
@@ -1147,7 +1164,7 @@ last sign-off run at the 112 conditions that both ran, within 0.5 %.
 | `xschem/KIT/` | schematics with the kit's own device symbols |
 | `sizing/` | sizing code, the start-up and line-regulation studies, design choices and candidate loops, the committed fit and the committed reports |
 | `benches/` | ngspice decks that `signoff` runs, and their figure scripts |
-| `cace/` | the CACE datasheets, their templates in `cace/templates/KIT/` with the script that generates them, the scripts that stage the models, write the columns and compare CACE with the sign-off run, and the pinned packages |
+| `cace/` | the CACE datasheets, their templates in `cace/templates/KIT/` with the script that generates them, the scripts that stage the models and the kit root, write the columns, compare CACE with the sign-off run and check for a listener, and the pinned packages |
 | `datasheet/` | the generator of the datasheet document, its plots and the fallback's runs through `signoff sim` |
 | `studies/` | the crossing study, which runs `signoff sim` and writes its note in `doc/` |
 | `signoff/` | the locked limits, the sign-off configurations, the crossing study's configurations and the open items |
