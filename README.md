@@ -409,6 +409,9 @@ that `signoff extract` wrote, when CACE's log shows an extraction or does
 not show the rcx netlist taken as it was, and when a copy has no value on
 either side. The `compare-*` cases of `tests/cace.test` hold each of
 these, with a copy just over 0.5 % above and below the sign-off figure.
+The pass also fails when its xschem run opened a TCP port, and the
+`gate-*` cases of `tests/pictures.test` hold a run folder with a
+listening line, one without, and one without xschem's output.
 A template that loaded the models of ff_rlow at this point read 46.8 %
 high.
 
