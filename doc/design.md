@@ -520,6 +520,13 @@ For the extracted column, `make cace-netlists` runs `signoff extract signoff/bia
 CACE also refreshes its LVS netlist in `netlist/layout/` on every rcx run, which none of our parameters uses.
 The same copies therefore go there too, and CACE runs no extraction at all.
 
+CACE netlists each template with `$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc` and a `--tcl` string of its own, so nothing in a template can turn the kit's waveform listener off.
+`make cace-stage` therefore also writes a kit root under `build/sky130/cace/kit/`.
+Its `sky130A` folder links every entry of the real kit except `libs.tech`, that folder links every entry except `xschem`, and `xschem` links every entry except `xschemrc`.
+The staged `xschemrc` sources the real one and clears `bespice_listen_port`.
+`make cace` and `make cace-ci` run CACE with `PDK_ROOT` at this root and `PDK=sky130A`, while the staged models, the ngspice start-up file and every other target read the real `$PDK_ROOT`.
+`cace/listener.tcl` then reads each CACE run and fails when any `xschem_stderr.out` or `xschem_stdout.out` under its folder shows a listening line, or when a simulation has no `xschem_stderr.out` to judge.
+
 ### Runs and the CI pass
 
 `make cace-install` installs CACE 2.13.0 and its pinned packages into `build/cace-venv`, and `make cace KIT=sky130` runs both datasheets on the schematic and the extracted netlists.
@@ -541,6 +548,7 @@ It also fails in these cases.
 
 The `compare-*` cases of `tests/cace.test` hold each of these, with a copy just over 0.5 % above and below the sign-off figure.
 A template that loaded the models of ff_rlow at this point read 46.8 % high.
+The pass also fails when its xschem run opened a TCP port, and the `gate-*` cases of `tests/pictures.test` hold a run folder with a listening line, one without, and one without xschem's output.
 
 ### The datasheet document
 
@@ -595,7 +603,8 @@ On the tree of commit 2fea948, over the 63 conditions of the loop bench, the pha
 - CACE appends a script's results to the column list it was given, so each parameter has its own copy of the list.
 - CACE stops when `-sp` names a parameter that the datasheet lacks, so `make cace` skips `gm_r` on the top cell's datasheet alone.
 - CACE reads a data file's columns by the position of the names in the list, and fails on a column past its end. The dc bench's parameters therefore name `gm_r` last, and their rcx runs leave it without values.
-- CACE netlists the templates with the kit's xschemrc, so those netlist runs still open the waveform listener on TCP port 2022. A run that finds the port taken reports it and netlists without a listener.
+- CACE netlists the templates with the kit's xschemrc and a `--tcl` string of its own, which would open the waveform listener on TCP port 2022. CACE therefore runs with `PDK_ROOT` at the staged kit root, whose xschemrc clears the port.
+- CACE reads the kit's folder name from `PDK` in the environment, not from the datasheet, so the targets set it.
 
 ## Checks
 
@@ -839,6 +848,6 @@ These are the traps of the kits and tools that bear on the cell, and how each is
 - The SG13G2 LVS netlist has bare M and R cards that the kit's models do not take. The build writes separate simulation netlists on both kits.
 - The pfet_01v8 models do not reach the pull-up's length, so the SKY130 pull-up is two gates in series (see the start-up branch).
 - `sg13_lv_nmos` has so low a threshold that the weak-inversion fit lifts the drain above the gate (see the SG13G2 fit).
-- The SKY130 kit's xschemrc opens a waveform listener, so parallel netlist runs could contend for its port. Our `xschem/sky130/xschemrc` turns it off, and the CACE traps give the case where the kit's file is still read.
+- The SKY130 kit's xschemrc opens a waveform listener on TCP port 2022, for which two xschem runs at once would contend. Every xschem run of the Makefile clears `bespice_listen_port` in its `--tcl` string, which xschem runs after the rcfile and before the listener starts, and the CACE runs read a staged xschemrc that does the same (see the datasheets). The same runs pass `-r`, without which a batch run prints nothing on stderr, and set `PDK` to the kit, because the SG13G2 xschemrc stops half-way when `PDK` names another kit.
 
 The traps of CACE itself are listed with the datasheets, since they concern CACE alone.
