@@ -4,33 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSSSU}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VPD}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VP}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=VN}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=IOUT1}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=IOUT2}
-C {iopin.sym} -400 -60 0 0 {name=p9 lab=IOUT3}
-C {iopin.sym} -400 -30 0 0 {name=p10 lab=IOUT4}
-C {powkeel_pmos_array.sym} 200 -300 0 0 {name=xpmos}
-C {lab_pin.sym} 100 -330 0 0 {name=lxpmosVDD lab=VDD}
-C {lab_pin.sym} 100 -310 0 0 {name=lxpmosVP lab=VP}
-C {lab_pin.sym} 100 -290 0 0 {name=lxpmosVPD lab=VPD}
-C {lab_pin.sym} 100 -270 0 0 {name=lxpmosVN lab=VNC}
-C {lab_pin.sym} 300 -330 2 0 {name=lxpmosIOUT1 lab=IOUT1}
-C {lab_pin.sym} 300 -310 2 0 {name=lxpmosIOUT2 lab=IOUT2}
-C {lab_pin.sym} 300 -290 2 0 {name=lxpmosIOUT3 lab=IOUT3}
-C {lab_pin.sym} 300 -270 2 0 {name=lxpmosIOUT4 lab=IOUT4}
-C {powkeel_nmos_array.sym} 200 0 0 0 {name=xnmos}
-C {lab_pin.sym} 100 -50 0 0 {name=lxnmosVN lab=VN}
-C {lab_pin.sym} 100 -30 0 0 {name=lxnmosVNC lab=VNC}
-C {lab_pin.sym} 100 -10 0 0 {name=lxnmosVPD lab=VPD}
-C {lab_pin.sym} 100 10 0 0 {name=lxnmosVRES lab=VRES}
-C {lab_pin.sym} 100 30 0 0 {name=lxnmosVSENSE lab=VSS}
-C {lab_pin.sym} 100 50 0 0 {name=lxnmosVSS lab=VSS}
-C {sg13g2_pr/rppd.sym} 500 -20 0 0 {name=R1
+C {powkeel_pmos_array.sym} 0 -300 0 0 {name=xpmos}
+C {powkeel_nmos_array.sym} -100 -20 0 0 {name=xnmos}
+N -180 -370 -180 -420 {lab=VDD}
+N -260 -420 680 -420 {lab=VDD}
+N 680 -420 680 -230 {lab=VDD}
+N -260 280 800 280 {lab=VSS}
+N 20 -370 20 -470 {lab=IOUT1}
+N 80 -370 80 -470 {lab=IOUT2}
+N 140 -370 140 -470 {lab=IOUT3}
+N 200 -370 200 -470 {lab=IOUT4}
+N -140 -230 -140 -100 {lab=VPD}
+N -140 -190 -260 -190 {lab=VPD}
+N -60 -230 -60 -100 {lab=VNC}
+N -60 -190 200 -190 {lab=VNC}
+N 200 -130 200 -90 {lab=BMID}
+N 200 -30 200 0 {lab=VN}
+N 140 0 300 0 {lab=VN}
+N 240 -300 580 -300 {lab=VP}
+N 500 -300 500 10 {lab=VP}
+N -140 60 -140 80 {lab=VRES}
+N -140 140 -140 180 {lab=RMID}
+N -140 240 -140 280 {lab=VSS}
+N 20 60 20 280 {lab=VSS}
+N 100 60 100 280 {lab=VSS}
+C {sg13g2_pr/rppd.sym} -140 110 0 0 {name=R1
 value="tcleval([expr $sizes(r_ohm) / $sizes(resistor_strips)])"
 w="tcleval($sizes(resistor_w_spice))"
 l="tcleval($sizes(resistor_l_spice))"
@@ -40,9 +38,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -50 0 0 {name=lR1P lab=VRES}
-C {lab_pin.sym} 500 10 0 0 {name=lR1M lab=RMID}
-C {sg13g2_pr/rppd.sym} 500 80 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} -140 210 0 0 {name=R2
 value="tcleval([expr $sizes(r_ohm) / $sizes(resistor_strips)])"
 w="tcleval($sizes(resistor_w_spice))"
 l="tcleval($sizes(resistor_l_spice))"
@@ -52,9 +48,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 50 0 0 {name=lR2P lab=RMID}
-C {lab_pin.sym} 500 110 0 0 {name=lR2M lab=VSS}
-C {sg13g2_pr/rppd.sym} 500 -220 0 0 {name=RB1
+C {sg13g2_pr/rppd.sym} 200 -160 0 0 {name=RB1
 value="tcleval([expr $sizes(bias_ohm) / $sizes(bias_strips)])"
 w="tcleval($sizes(bias_w_spice))"
 l="tcleval($sizes(bias_l_spice))"
@@ -64,9 +58,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -250 0 0 {name=lRB1P lab=VNC}
-C {lab_pin.sym} 500 -190 0 0 {name=lRB1M lab=BMID}
-C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=RB2
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RB2
 value="tcleval([expr $sizes(bias_ohm) / $sizes(bias_strips)])"
 w="tcleval($sizes(bias_w_spice))"
 l="tcleval($sizes(bias_l_spice))"
@@ -76,9 +68,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -150 0 0 {name=lRB2P lab=BMID}
-C {lab_pin.sym} 500 -90 0 0 {name=lRB2M lab=VN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MPU1
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 1 {name=MPU1
 l="tcleval($sizes(pullup_l_spice))"
 w="tcleval($sizes(pullup_w_spice))"
 ng=1
@@ -86,12 +76,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -90 2 0 {name=lMPU1D lab=PU}
-C {lab_pin.sym} 680 -120 0 0 {name=lMPU1G lab=VSS}
-C {lab_pin.sym} 720 -150 2 0 {name=lMPU1S lab=VDD}
-N 720 -120 760 -120 {lab=VDD}
-C {lab_pin.sym} 760 -120 2 0 {name=lMPU1B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -20 0 0 {name=MPU2
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 1 {name=MPU2
 l="tcleval($sizes(pullup_l_spice))"
 w="tcleval($sizes(pullup_w_spice))"
 ng=1
@@ -99,12 +84,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 10 2 0 {name=lMPU2D lab=SU}
-C {lab_pin.sym} 680 -20 0 0 {name=lMPU2G lab=VSS}
-C {lab_pin.sym} 720 -50 2 0 {name=lMPU2S lab=PU}
-N 720 -20 760 -20 {lab=VDD}
-C {lab_pin.sym} 760 -20 2 0 {name=lMPU2B lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MSENSE
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 100 0 0 {name=MSENSE
 l="tcleval($sizes(startup_l_spice))"
 w="tcleval($sizes(startup_w_spice))"
 ng=1
@@ -112,12 +92,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 70 2 0 {name=lMSENSED lab=SU}
-C {lab_pin.sym} 680 100 0 0 {name=lMSENSEG lab=VN}
-C {lab_pin.sym} 720 130 2 0 {name=lMSENSES lab=VSSSU}
-N 720 100 760 100 {lab=VSS}
-C {lab_pin.sym} 760 100 2 0 {name=lMSENSEB lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MINJECT
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 1 {name=MINJECT
 l="tcleval($sizes(startup_l_spice))"
 w="tcleval($sizes(startup_w_spice))"
 ng=1
@@ -125,8 +100,39 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 70 2 0 {name=lMINJECTD lab=VP}
-C {lab_pin.sym} 880 100 0 0 {name=lMINJECTG lab=SU}
-C {lab_pin.sym} 920 130 2 0 {name=lMINJECTS lab=VSSSU}
-N 920 100 960 100 {lab=VSS}
-C {lab_pin.sym} 960 100 2 0 {name=lMINJECTB lab=VSS}
+N 680 -170 680 -130 {lab=PU}
+N 680 -200 560 -200 {lab=VDD}
+N 680 -100 560 -100 {lab=VDD}
+N 560 -100 560 -250 {lab=VDD}
+N 560 -250 680 -250 {lab=VDD}
+N 720 -200 800 -200 {lab=VSS}
+N 800 -200 800 280 {lab=VSS}
+N 720 -100 800 -100 {lab=VSS}
+N 680 100 800 100 {lab=VSS}
+N 680 -70 680 70 {lab=SU}
+N 680 40 540 40 {lab=SU}
+N 500 40 360 40 {lab=VSS}
+N 360 40 360 280 {lab=VSS}
+N 500 70 500 200 {lab=VSSSU}
+N 680 130 680 200 {lab=VSSSU}
+N 680 200 460 200 {lab=VSSSU}
+N 260 0 260 160 {lab=VN}
+N 260 160 620 160 {lab=VN}
+N 620 160 620 100 {lab=VN}
+N 620 100 640 100 {lab=VN}
+C {lab_wire.sym} 100 -190 0 0 {name=l1 lab=VNC}
+C {lab_wire.sym} 200 -110 0 0 {name=l2 lab=BMID}
+C {lab_wire.sym} -140 70 0 0 {name=l3 lab=VRES}
+C {lab_wire.sym} -140 160 0 0 {name=l4 lab=RMID}
+C {lab_wire.sym} 680 -150 0 1 {name=l5 lab=PU}
+C {lab_wire.sym} 620 40 0 0 {name=l6 lab=SU}
+C {iopin.sym} -260 -420 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -260 280 2 0 {name=p2 lab=VSS}
+C {iopin.sym} 460 200 2 0 {name=p3 lab=VSSSU}
+C {iopin.sym} -260 -190 2 0 {name=p4 lab=VPD}
+C {iopin.sym} 580 -300 0 0 {name=p5 lab=VP}
+C {iopin.sym} 300 0 0 0 {name=p6 lab=VN}
+C {iopin.sym} 20 -470 3 0 {name=p7 lab=IOUT1}
+C {iopin.sym} 80 -470 3 0 {name=p8 lab=IOUT2}
+C {iopin.sym} 140 -470 3 0 {name=p9 lab=IOUT3}
+C {iopin.sym} 200 -470 3 0 {name=p10 lab=IOUT4}

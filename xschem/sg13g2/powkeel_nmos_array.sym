@@ -7,27 +7,34 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=VN dir=inout}
-L 4 -100 -50 -80 -50 {}
-T {VN} -75 -56 0 0 0.2 0.2 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=VNC dir=inout}
-L 4 -100 -30 -80 -30 {}
-T {VNC} -75 -36 0 0 0.2 0.2 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=VPD dir=inout}
-L 4 -100 -10 -80 -10 {}
-T {VPD} -75 -16 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VRES dir=inout}
-L 4 -100 10 -80 10 {}
-T {VRES} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=VSENSE dir=inout}
-L 4 -100 30 -80 30 {}
-T {VSENSE} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=VSS dir=inout}
-L 4 -100 50 -80 50 {}
-T {VSS} -75 44 0 0 0.2 0.2 {}
-T {@symname} -80 -90 0 0 0.25 0.25 {}
-T {@name} -80 65 0 0 0.25 0.25 {}
+L 4 -100 -60 220 -60 {}
+L 4 220 -60 220 60 {}
+L 4 220 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
+L 4 -90 -10 210 -10 {dash=4}
+L 4 40 -60 40 -10 {dash=4}
+L 4 -90 20 220 20 {dash=4}
+B 5 237.5 17.5 242.5 22.5 {name=VN dir=inout}
+L 4 220 20 240 20 {}
+T {VN} 215 4 0 1 0.2 0.2 {}
+B 5 37.5 -82.5 42.5 -77.5 {name=VNC dir=inout}
+L 4 40 -80 40 -60 {}
+T {VNC} 45 -55 0 0 0.2 0.2 {}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=VPD dir=inout}
+L 4 -40 -80 -40 -60 {}
+T {VPD} -35 -55 0 0 0.2 0.2 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=VRES dir=inout}
+L 4 -40 60 -40 80 {}
+T {VRES} -35 43 0 0 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=VSENSE dir=inout}
+L 4 120 60 120 80 {}
+T {VSENSE} 125 43 0 0 0.2 0.2 {}
+B 5 197.5 77.5 202.5 82.5 {name=VSS dir=inout}
+L 4 200 60 200 80 {}
+T {VSS} 195 43 0 1 0.2 0.2 {}
+T {NC2, 4 units} -90 -26 0 0 0.2 0.2 {}
+T {NC1} 125 -26 0 0 0.2 0.2 {}
+T {N2, 4 units} -90 4 0 0 0.2 0.2 {}
+T {N1} 125 4 0 0 0.2 0.2 {}
+T {@symname} 60 -100 0 0 0.25 0.25 {}
+T {@name} 225 -60 0 0 0.25 0.25 {}

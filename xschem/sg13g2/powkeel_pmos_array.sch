@@ -4,15 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -270 0 0 {name=p2 lab=VP}
-C {iopin.sym} -200 -240 0 0 {name=p3 lab=VPD}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=VN}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=IOUT1}
-C {iopin.sym} -200 -150 0 0 {name=p6 lab=IOUT2}
-C {iopin.sym} -200 -120 0 0 {name=p7 lab=IOUT3}
-C {iopin.sym} -200 -90 0 0 {name=p8 lab=IOUT4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1A
+N -120 -80 2280 -80 {lab=VDD}
+N -120 80 2160 80 {lab=VP}
+N -120 130 1220 130 {lab=VPD}
+N -120 170 1420 170 {lab=VN}
+N -120 210 1620 210 {lab=IOUT1}
+N -120 250 1820 250 {lab=IOUT2}
+N -120 290 2020 290 {lab=IOUT3}
+N -120 330 2220 330 {lab=IOUT4}
+C {iopin.sym} -120 -80 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -120 80 2 0 {name=p2 lab=VP}
+C {iopin.sym} -120 130 2 0 {name=p3 lab=VPD}
+C {iopin.sym} -120 170 2 0 {name=p4 lab=VN}
+C {iopin.sym} -120 210 2 0 {name=p5 lab=IOUT1}
+C {iopin.sym} -120 250 2 0 {name=p6 lab=IOUT2}
+C {iopin.sym} -120 290 2 0 {name=p7 lab=IOUT3}
+C {iopin.sym} -120 330 2 0 {name=p8 lab=IOUT4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP6A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -20,12 +28,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 2 0 {name=pMP1AD lab=VPD}
-C {lab_pin.sym} -20 0 0 0 {name=pMP1AG lab=VP}
-C {lab_pin.sym} 20 -30 2 0 {name=pMP1AS lab=VDD}
-N 20 0 60 0 {lab=VDD}
-C {lab_pin.sym} 60 0 2 0 {name=pMP1AB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1B
+N -20 0 -40 0 {lab=VP}
+N -40 0 -40 80 {lab=VP}
+N 20 -30 20 -80 {lab=VDD}
+N 20 0 80 0 {lab=VDD}
+N 80 0 80 -80 {lab=VDD}
+N 20 30 20 330 {lab=IOUT4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP5A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -33,12 +42,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 30 2 0 {name=pMP1BD lab=VPD}
-C {lab_pin.sym} 180 0 0 0 {name=pMP1BG lab=VP}
-C {lab_pin.sym} 220 -30 2 0 {name=pMP1BS lab=VDD}
-N 220 0 260 0 {lab=VDD}
-C {lab_pin.sym} 260 0 2 0 {name=pMP1BB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2A
+N 180 0 160 0 {lab=VP}
+N 160 0 160 80 {lab=VP}
+N 220 -30 220 -80 {lab=VDD}
+N 220 0 280 0 {lab=VDD}
+N 280 0 280 -80 {lab=VDD}
+N 220 30 220 290 {lab=IOUT3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP4A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -46,12 +56,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 30 2 0 {name=pMP2AD lab=VN}
-C {lab_pin.sym} 380 0 0 0 {name=pMP2AG lab=VP}
-C {lab_pin.sym} 420 -30 2 0 {name=pMP2AS lab=VDD}
-N 420 0 460 0 {lab=VDD}
-C {lab_pin.sym} 460 0 2 0 {name=pMP2AB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2B
+N 380 0 360 0 {lab=VP}
+N 360 0 360 80 {lab=VP}
+N 420 -30 420 -80 {lab=VDD}
+N 420 0 480 0 {lab=VDD}
+N 480 0 480 -80 {lab=VDD}
+N 420 30 420 250 {lab=IOUT2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -59,12 +70,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 2 0 {name=pMP2BD lab=VN}
-C {lab_pin.sym} 580 0 0 0 {name=pMP2BG lab=VP}
-C {lab_pin.sym} 620 -30 2 0 {name=pMP2BS lab=VDD}
-N 620 0 660 0 {lab=VDD}
-C {lab_pin.sym} 660 0 2 0 {name=pMP2BB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3A
+N 580 0 560 0 {lab=VP}
+N 560 0 560 80 {lab=VP}
+N 620 -30 620 -80 {lab=VDD}
+N 620 0 680 0 {lab=VDD}
+N 680 0 680 -80 {lab=VDD}
+N 620 30 620 210 {lab=IOUT1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -72,12 +84,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 2 0 {name=pMP3AD lab=IOUT1}
-C {lab_pin.sym} 780 0 0 0 {name=pMP3AG lab=VP}
-C {lab_pin.sym} 820 -30 2 0 {name=pMP3AS lab=VDD}
-N 820 0 860 0 {lab=VDD}
-C {lab_pin.sym} 860 0 2 0 {name=pMP3AB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP3B
+N 780 0 760 0 {lab=VP}
+N 760 0 760 80 {lab=VP}
+N 820 -30 820 -80 {lab=VDD}
+N 820 0 880 0 {lab=VDD}
+N 880 0 880 -80 {lab=VDD}
+N 820 30 820 170 {lab=VN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP1A
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -85,12 +98,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 30 2 0 {name=pMP3BD lab=IOUT1}
-C {lab_pin.sym} 980 0 0 0 {name=pMP3BG lab=VP}
-C {lab_pin.sym} 1020 -30 2 0 {name=pMP3BS lab=VDD}
-N 1020 0 1060 0 {lab=VDD}
-C {lab_pin.sym} 1060 0 2 0 {name=pMP3BB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4A
+N 980 0 960 0 {lab=VP}
+N 960 0 960 80 {lab=VP}
+N 1020 -30 1020 -80 {lab=VDD}
+N 1020 0 1080 0 {lab=VDD}
+N 1080 0 1080 -80 {lab=VDD}
+N 1020 30 1020 130 {lab=VPD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -98,12 +112,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 30 2 0 {name=pMP4AD lab=IOUT2}
-C {lab_pin.sym} 1180 0 0 0 {name=pMP4AG lab=VP}
-C {lab_pin.sym} 1220 -30 2 0 {name=pMP4AS lab=VDD}
-N 1220 0 1260 0 {lab=VDD}
-C {lab_pin.sym} 1260 0 2 0 {name=pMP4AB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4B
+N 1180 0 1160 0 {lab=VP}
+N 1160 0 1160 80 {lab=VP}
+N 1220 -30 1220 -80 {lab=VDD}
+N 1220 0 1280 0 {lab=VDD}
+N 1280 0 1280 -80 {lab=VDD}
+N 1220 30 1220 130 {lab=VPD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP2B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -111,12 +126,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 30 2 0 {name=pMP4BD lab=IOUT2}
-C {lab_pin.sym} 1380 0 0 0 {name=pMP4BG lab=VP}
-C {lab_pin.sym} 1420 -30 2 0 {name=pMP4BS lab=VDD}
-N 1420 0 1460 0 {lab=VDD}
-C {lab_pin.sym} 1460 0 2 0 {name=pMP4BB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP5A
+N 1380 0 1360 0 {lab=VP}
+N 1360 0 1360 80 {lab=VP}
+N 1420 -30 1420 -80 {lab=VDD}
+N 1420 0 1480 0 {lab=VDD}
+N 1480 0 1480 -80 {lab=VDD}
+N 1420 30 1420 170 {lab=VN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -124,12 +140,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 2 0 {name=pMP5AD lab=IOUT3}
-C {lab_pin.sym} 1580 0 0 0 {name=pMP5AG lab=VP}
-C {lab_pin.sym} 1620 -30 2 0 {name=pMP5AS lab=VDD}
-N 1620 0 1660 0 {lab=VDD}
-C {lab_pin.sym} 1660 0 2 0 {name=pMP5AB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP5B
+N 1580 0 1560 0 {lab=VP}
+N 1560 0 1560 80 {lab=VP}
+N 1620 -30 1620 -80 {lab=VDD}
+N 1620 0 1680 0 {lab=VDD}
+N 1680 0 1680 -80 {lab=VDD}
+N 1620 30 1620 210 {lab=IOUT1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP4B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -137,12 +154,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 30 2 0 {name=pMP5BD lab=IOUT3}
-C {lab_pin.sym} 1780 0 0 0 {name=pMP5BG lab=VP}
-C {lab_pin.sym} 1820 -30 2 0 {name=pMP5BS lab=VDD}
-N 1820 0 1860 0 {lab=VDD}
-C {lab_pin.sym} 1860 0 2 0 {name=pMP5BB lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP6A
+N 1780 0 1760 0 {lab=VP}
+N 1760 0 1760 80 {lab=VP}
+N 1820 -30 1820 -80 {lab=VDD}
+N 1820 0 1880 0 {lab=VDD}
+N 1880 0 1880 -80 {lab=VDD}
+N 1820 30 1820 250 {lab=IOUT2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP5B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
 ng=1
@@ -150,11 +168,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 30 2 0 {name=pMP6AD lab=IOUT4}
-C {lab_pin.sym} 1980 0 0 0 {name=pMP6AG lab=VP}
-C {lab_pin.sym} 2020 -30 2 0 {name=pMP6AS lab=VDD}
-N 2020 0 2060 0 {lab=VDD}
-C {lab_pin.sym} 2060 0 2 0 {name=pMP6AB lab=VDD}
+N 1980 0 1960 0 {lab=VP}
+N 1960 0 1960 80 {lab=VP}
+N 2020 -30 2020 -80 {lab=VDD}
+N 2020 0 2080 0 {lab=VDD}
+N 2080 0 2080 -80 {lab=VDD}
+N 2020 30 2020 290 {lab=IOUT3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MP6B
 l="tcleval($sizes(pmos_l_spice))"
 w="tcleval($sizes(pmos_w_spice))"
@@ -163,8 +182,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 30 2 0 {name=pMP6BD lab=IOUT4}
-C {lab_pin.sym} 2180 0 0 0 {name=pMP6BG lab=VP}
-C {lab_pin.sym} 2220 -30 2 0 {name=pMP6BS lab=VDD}
-N 2220 0 2260 0 {lab=VDD}
-C {lab_pin.sym} 2260 0 2 0 {name=pMP6BB lab=VDD}
+N 2180 0 2160 0 {lab=VP}
+N 2160 0 2160 80 {lab=VP}
+N 2220 -30 2220 -80 {lab=VDD}
+N 2220 0 2280 0 {lab=VDD}
+N 2280 0 2280 -80 {lab=VDD}
+N 2220 30 2220 330 {lab=IOUT4}
