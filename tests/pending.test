@@ -85,6 +85,37 @@ foreach kit {sky130 sg13g2} {
     } -result covered
 }
 
+# A patch that no longer applies fails its fault rerun, so every patch of
+# every configuration is tried on the tree here first.
+proc patches_refused {configs} {
+    global root
+    set refused {}
+    foreach config $configs {
+        foreach entry [fault_entries $config] {
+            set patch [dict get $entry patch]
+            if {[catch {exec git -C $root apply --check [file join $root $patch] 2>@1} message]} {
+                lappend refused "[file tail $config] [dict get $entry name]: $message"
+            }
+        }
+    }
+    return [expr {[llength $refused] ? $refused : "all apply"}]
+}
+
+test patches-apply "every fault patch of the four configurations applies to the tree" -body {
+    patches_refused [lmap name {bias_sky130 bias_sg13g2 cases_sky130 cases_sg13g2} {file join $root signoff $name.toml}]
+} -result "all apply"
+
+test patches-stale "a patch written against other lines is refused" -body {
+    set handle [open [file join $work stale.patch] w]
+    puts $handle "diff --git a/README.md b/README.md\n--- a/README.md\n+++ b/README.md\n@@ -1,1 +1,1 @@\n-# No such title\n+# Another title"
+    close $handle
+    set config [file join $work stale.toml]
+    set handle [open $config w]
+    puts $handle "\[\[fault\]\]\nname = \"stale\"\npatch = \"build/tests/pending/stale.patch\"\nfails = \"spec:iout_typ\""
+    close $handle
+    string match "stale.toml stale: *" [lindex [patches_refused [list $config]] 0]
+} -result 1
+
 # CASES
 # A configuration with the faults given, as name, patch, key and value.
 proc case_config {name entries} {
