@@ -18,5 +18,6 @@ device shows its values.
 | `sg13g2_powkeel_bias_core.svg` | schematic of the SG13G2 core | `make KIT=sg13g2 doc-pictures` |
 | `sg13g2_powkeel_bias.png` | layout of the SG13G2 top cell | `make KIT=sg13g2 doc-pictures` |
 
-We regenerate the views of a kit after any change of its schematics or
-layouts, and commit them with that change.
+The views committed here were written on commit b280e15. We regenerate the
+views of a kit after any change of its schematics or layouts, and commit
+them with that change.
