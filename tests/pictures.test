@@ -253,7 +253,7 @@ proc gate {name args} {
     return [run tclsh [file join $root cace listener.tcl] $run]
 }
 
-set kit_lines "Sourcing /opt/pdk/sky130A/libs.tech/xschem/xschemrc init file\nopen_pdks installation: using /opt/pdk\n"
+set kit_lines "Sourcing $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc init file\nopen_pdks installation: using $::env(PDK_ROOT)\n"
 
 test gate-quiet "a run whose xschem opened no port passes" -body {
     lindex [gate quiet xschem_stderr.out $kit_lines] 0
