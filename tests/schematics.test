@@ -143,7 +143,6 @@ proc expand {cells cell names path} {
     set devices {}
     foreach words [dict get $cells $cell cards] {
         set name [lindex $words 0]
-        set nets {}
         set rest [lrange $words 1 end]
         set subcell [lindex $words end]
         if {[string match -nocase x* $name] && [dict exists $cells $subcell] && ![string match *=* $subcell]} {
