@@ -59,7 +59,7 @@ The ports leave on metal2 stubs at the right edge.
 There the top cell straps VPD to VP and VSSSU to VSS on metal1 and labels its own six ports, VDD, VSS and IOUT1 to IOUT4.
 
 The area of the top cell is in the README's results tables, and it misses the 2500 um2 stretch row.
-In the CI run of commit 083a705 (`.ci/run` on a clean clone) the two arrays alone took 1985.2 and 1327.7 um2, so no floorplan meets the row at these sizes.
+In the timed CI run of commit 5e353f0 (`doc/ci.md`) the two SKY130 arrays alone took 1985.2 and 1327.7 um2, so no floorplan meets the row at these sizes.
 The NMOS units are 4 um long for line regulation (see the section on sizing), and with them the NMOS array grew from 504 um2.
 
 ### Resistor strips
@@ -733,7 +733,7 @@ The first four rebuild with `make KIT=... build` and simulate the row on the ext
 The last two rebuild the layouts and run `make KIT=... matching`, which must pass on a clean copy and fail on the patched one with the line that the entry's `says` names.
 In the table below the exit code of these two is that of `make`.
 
-Every fault was caught on both kits by the row or check it names in the CI run of commit 083a705 (`.ci/run` on a clean clone).
+Every fault was caught on both kits by the row or check it names in the timed CI run of commit 5e353f0 (`doc/ci.md`), with the figures below.
 
 | Fault | Row or check | SKY130 | SG13G2 |
 |---|---|---|---|
