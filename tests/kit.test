@@ -142,14 +142,22 @@ proc reached {kit name openers} {
     return 1
 }
 
-# Rules of layout.tcl that the kit is asked for and lacks, and those it
+proc package_rules {} {
+    global root
+    set asked {}
+    foreach path [lsort [glob -directory [file join $root lib powkeel] *.tcl]] {
+        lappend asked {*}[rules_asked $path]
+    }
+    return $asked
+}
+
+# Rules of the package that the kit is asked for and lacks, and those it
 # lacks where no drawing on it asks for them.
 proc rule_check {name} {
-    global root
     set kit [kit_table $name]
     set missing {}
     set skipped {}
-    foreach place [rules_asked [file join $root lib powkeel layout.tcl]] {
+    foreach place [package_rules] {
         lassign $place rule openers
         if {[dict exists $kit rule $rule]} {
             continue
@@ -170,12 +178,12 @@ proc rule_check {name} {
     return [list $missing $unreached]
 }
 
-test rules-found "the scan of layout.tcl finds the rules it asks for" -body {
-    set names [lsort -unique [lmap place [rules_asked [file join $root lib powkeel layout.tcl]] {lindex $place 0}]]
+test rules-found "the scan of the package finds the rules it asks for" -body {
+    set names [lsort -unique [lmap place [package_rules] {lindex $place 0}]]
     list [expr {[llength $names] > 20}] [expr {"contact" in $names}] [expr {"tap_reach" in $names}]
 } -result {1 1 1}
 
-test rules-both-kits "every rule that layout.tcl asks a kit for is in its table" -body {
+test rules-both-kits "every rule that the package asks a kit for is in its table" -body {
     list sky130 [lindex [rule_check sky130] 0] sg13g2 [lindex [rule_check sg13g2] 0]
 } -result {sky130 {} sg13g2 {}}
 

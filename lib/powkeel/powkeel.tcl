@@ -61,8 +61,13 @@ proc ::powkeel::nm {um {what length}} {
     return $value
 }
 
+# DRAWING PRIMITIVES
 if {[info commands ::magic::paint] ne "" || [info commands paint] ne ""} {
-    source [file join $::powkeel::here layout.tcl]
+    apply {{here} {
+        foreach part {paint contacts units rings rows arrays strips} {
+            source [file join $here $part.tcl]
+        }
+    }} $::powkeel::here
 }
 
 package provide powkeel 0.1

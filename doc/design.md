@@ -16,6 +16,7 @@ The core keeps these nodes as ports because the extracted netlist is flat, and a
 The layout library is the Tcl package `powkeel` in `lib/powkeel/`, which Magic loads.
 It paints every shape from layers with the rules of the current kit, taken from one table per kit (`lib/powkeel/kit/sky130.tcl` and `lib/powkeel/kit/sg13g2.tcl`), so one placer serves both kits.
 It uses none of Magic's device generators and no cell of the kit.
+Each primitive has a file of its own (`units.tcl`, `rings.tcl`, `arrays.tcl`, `strips.tcl` and `centroid.tcl`), and the helpers that several of them share are in `paint.tcl`, `contacts.tcl` and `rows.tcl`.
 Each block and cell has one file in `layout/`, and Magic runs `layout/build.tcl`.
 
 ### Blocks of the core
