@@ -172,7 +172,8 @@ the next release.
 
 | Folder or file | Contents |
 |---|---|
-| `lib/powkeel/powkeel.tcl` | the layout library's package, which loads a kit table and, inside Magic, the files below in this order |
+| `lib/powkeel/powkeel.tcl` | the layout library's package, which loads `centroid.tcl` and a kit table, and inside Magic the drawing files from `paint.tcl` to `strips.tcl` in the order below |
+| `lib/powkeel/centroid.tcl` | `centroid_pattern` and `centroid_of`, which run without Magic too |
 | `lib/powkeel/paint.tcl` | painting in nm, Magic's box, labels and ports |
 | `lib/powkeel/contacts.tcl` | contact columns and the via1 and via2 landings |
 | `lib/powkeel/units.tcl` | `mos_unit`, with its shape, its checks and its gate pads |
@@ -180,7 +181,6 @@ the next release.
 | `lib/powkeel/rows.tcl` | the array options and the row pieces that both arrays draw |
 | `lib/powkeel/arrays.tcl` | `mos_array` and `cascode_array` |
 | `lib/powkeel/strips.tcl` | `res_strips` |
-| `lib/powkeel/centroid.tcl` | `centroid_pattern` and `centroid_of`, which also run without Magic |
 | `lib/powkeel/kit/` | one kit table per kit |
 | `layout/` | one Tcl file per cell, and `build.tcl`, which Magic runs |
 | `xschem/KIT/` | the schematics and symbols, with the kit's own device symbols |
