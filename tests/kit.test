@@ -189,7 +189,7 @@ test rules-both-kits "every rule that the package asks a kit for is in its table
 
 test rules-skipped "the rules a kit lacks are asked for only where that kit draws nothing" -body {
     list sky130 [lindex [rule_check sky130] 1] sg13g2 [lindex [rule_check sg13g2] 1]
-} -result {sky130 {metal1_area_min resistor_contact_offset tap_reach} sg13g2 local_enclose_contact}
+} -result {sky130 {metal1_area_min metal1_wide_space metal1_wide_width resistor_contact_offset tap_reach} sg13g2 local_enclose_contact}
 
 # SECOND SIMULATION
 # sizing/fit.tcl takes un Cox from the slope of sqrt(I) against VGS with

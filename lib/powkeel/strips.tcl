@@ -74,9 +74,16 @@ proc ::powkeel::res_strips {args} {
     set end [rule metal1_end_enclose_cut]
     if {$rows} {
         # Each tap row keeps the metal1 space to its neighbour in the
-        # middle of the strip.
-        set tap_half [expr {($width / 2 - [rule metal1_space]) / 2 - $end}]
-        set tap_half [expr {$tap_half - $tap_half % 5}]
+        # middle of the strip.  Where that leaves the two risers wider than
+        # the wide-line width, they are narrowed to keep the wide-line space
+        # instead, whatever their run.
+        foreach space [list [rule metal1_space] [rule metal1_wide_space]] {
+            set tap_half [expr {($width / 2 - $space) / 2 - $end}]
+            set tap_half [expr {$tap_half - $tap_half % 5}]
+            if {2 * ($tap_half + $end) <= [rule metal1_wide_width]} {
+                break
+            }
+        }
         set room [expr {$tap_half >= [rule contact] / 2 && $width / 4 - $tap_half >= [rule poly_enclose_poly_contact]}]
     } else {
         set room [expr {$width >= 4 * $metal_half + [rule metal1_space]}]

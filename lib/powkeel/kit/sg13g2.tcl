@@ -84,6 +84,11 @@ namespace eval ::powkeel::kit {
     dict set sg13g2 rule metal3_enclose_via2 45
     dict set sg13g2 rule metal3_space 210
 
+    # 5.16 M1.e, the space beside a Metal1 line wider than 0.3 um over a
+    # run of more than 1.0 um
+    dict set sg13g2 rule metal1_wide_width 300
+    dict set sg13g2 rule metal1_wide_space 220
+
     # RESISTOR RULES
     # Rppd.c places the contact row, and the head ends at the GatPoly
     # enclosure of Cnt.d.  Strips keep the 0.48 um that the kit's own rppd
