@@ -156,13 +156,16 @@ MATCHED := $(CELLS) powkeel_startup_nmos powkeel_startup_pmos
 matching: layouts cases
 	$(PYTHON_EXE) checks/matching.py --kit $(KIT) $(MATCHED:%=$(BUILD)/gds/%.gds) $(CASES:%=$(CASE_BUILD)/gds/%.gds)
 
-# LATCH-UP REACH
+# LATCH-UP REACH AND WIDE METAL
 # The kit's own LU.b passes an N+ area when any part of it reaches a tie,
-# so every built SG13G2 cell and case is also measured point by point.
+# and its wide-metal spaces pass two wide lines side by side, so every
+# built SG13G2 cell and case is also measured by our own checks.
+RULES_GDS = $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds) $(CASES:%=$(CASE_BUILD)/gds/%.gds)
+
 rules: layouts cases $(BLOCKS:%=$(BUILD)/mag/%.mag)
-	@test "$(KIT)" = sg13g2 || { echo "rules measures the SG13G2 kit's LU.b, use KIT=sg13g2" >&2; exit 2; }
-	$(PYTHON_EXE) checks/sg13g2_rules.py $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds) \
-		$(CASES:%=$(CASE_BUILD)/gds/%.gds)
+	@test "$(KIT)" = sg13g2 || { echo "rules measures the SG13G2 kit's LU.b and wide-metal spaces, use KIT=sg13g2" >&2; exit 2; }
+	$(PYTHON_EXE) checks/sg13g2_rules.py $(RULES_GDS)
+	$(PYTHON_EXE) checks/sg13g2_wide_metal.py $(RULES_GDS)
 
 # KLAYOUT LVS
 # The kit's own LVS runs on the SG13G2 cells only.

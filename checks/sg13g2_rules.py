@@ -22,7 +22,7 @@ class Unusable(Exception):
 
 # LAYER TABLE
 
-def read_table(path):
+def read_table(path, names=LAYERS):
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -31,7 +31,7 @@ def read_table(path):
     if not isinstance(layers, dict):
         raise Unusable(f"{path}: the table has no [layers]")
     pairs = {}
-    for name in LAYERS:
+    for name in names:
         if name not in layers:
             raise Unusable(f"{path}: the table has no layer {name}")
         pair = layers[name]

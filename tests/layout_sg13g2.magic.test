@@ -344,4 +344,30 @@ test strips-narrowest "the narrowest strip that takes two tap rows is drawn" -bo
     lindex [written_strips case_strips_narrowest {draw_case_strips 0.88 6 2}] 1
 } -result 2
 
+# The two tap risers of a head keep M1.b between them while they are at
+# most 0.3 um wide, and M1.e once they would be wider.  A 2 um strip has
+# its riser centres 1 um apart and risers 0.78 um wide.
+proc wide_metal_verdict {cell script} {
+    global work python root
+    load $cell -silent
+    uplevel #0 $script
+    set gds [file join $work $cell.gds]
+    gds write $gds
+    set status [catch {exec $python [file join $root checks sg13g2_wide_metal.py] $gds 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $status [lindex [split $output \n] end]]
+}
+
+test strips-risers-at-width "the risers of a 0.97 um strip, 0.3 um wide, pass the wide-metal check" -body {
+    wide_metal_verdict case_strips_risers_at {draw_case_strips 0.97 6 2}
+} -match glob -result {0 {*: clean}}
+
+test strips-risers-over-width "a 0.98 um strip, whose risers would be 0.31 um wide at the M1.b space, passes the wide-metal check" -body {
+    wide_metal_verdict case_strips_risers_over {draw_case_strips 0.98 6 2}
+} -match glob -result {0 {*: clean}}
+
+test strips-risers-wide "the risers of a 2 um strip keep exactly the 0.22 um of M1.e" -body {
+    wide_metal_verdict case_strips_risers_wide {draw_case_strips 2 6 2}
+} -match glob -result {0 {sg13g2_wide_metal: case_strips_risers_wide: M1.e 0.220 um at *: clean}}
+
 cleanupTests

@@ -55,6 +55,7 @@ run_suite netlist tclsh tests/netlist.test
 run_suite schematics tclsh tests/schematics.test
 run_suite pending tclsh tests/pending.test
 run_suite sg13g2_rules tclsh tests/sg13g2_rules.test
+run_suite sg13g2_wide_metal tclsh tests/sg13g2_wide_metal.test
 run_suite cace tclsh tests/cace.test
 run_suite pictures tclsh tests/pictures.test
 run_suite datasheet tclsh tests/datasheet.test

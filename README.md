@@ -153,9 +153,9 @@ analysis of `rail_narrow` are in the design notes.
 
 `signoff/pending` is the one list of what is unmet or not built yet, with
 each item's reason, and `.ci/run` prints it. Today it holds the SG13G2
-crossing study and datasheets, the gap in the SG13G2 kit's LU.b rule that
-our own check stands in for, the listed `rail_narrow` miss and the rows of
-the next release.
+crossing study and datasheets, the gaps in the SG13G2 kit's LU.b rule and
+its wide-metal space rules that our own checks stand in for, the listed
+`rail_narrow` miss and the rows of the next release.
 
 ## Documents
 
@@ -186,7 +186,7 @@ the next release.
 | `xschem/KIT/` | the schematics and symbols, with the kit's own device symbols |
 | `sizing/` | the sizing, the start-up and line-regulation studies and their committed reports |
 | `benches/` | the ngspice decks that `signoff` runs, and their figure scripts |
-| `checks/` | the matching check and the SG13G2 latch-up reach, with a layer table per kit |
+| `checks/` | the matching check and the SG13G2 latch-up reach and wide-metal spaces, with a layer table per kit |
 | `scripts/` | the layout pictures, the EXTBlock step and the wrapper of the SG13G2 kit's LVS |
 | `cace/`, `datasheet/` | the CACE datasheets and their templates, and the datasheet generator |
 | `studies/` | the crossing study |

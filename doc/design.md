@@ -349,7 +349,8 @@ The area of the top cell is in the README's results tables.
 The rppd strips come from `res_strips`, as on SKY130, with two changes that the kit's rules ask for.
 
 - The heads are plain GatPoly 0.43 um long. Magic writes the SalBlock flush with the body, and Rppd.c holds every contact at exactly 0.20 um from it, so each head carries one row of contacts across the strip.
-- A force or sense tap is half a row, 0.72 um of contacts on a 2 um strip. A joint is a full row on each of its two heads under one metal1 bar, and a dummy's heads reach the ring on metal1. A strip narrower than 0.88 um has no room for two tap rows and is refused.
+- A force or sense tap is part of the row under a metal1 riser of its own. The two risers of a head keep the 0.18 um of M1.b between them, or the 0.22 um of M1.e where M1.b would leave them wider than 0.3 um, whatever their run. On a 2 um strip each tap is 0.68 um of contacts under a riser 0.78 um wide.
+- A joint is a full row on each of its two heads under one metal1 bar, and a dummy's heads reach the ring on metal1. A strip narrower than 0.88 um has no room for two tap rows and is refused.
 
 Magic writes rppd without EXTBlock (111/0).
 Without it neither Magic's GDS reader nor the kit's LVS finds the resistor, while the kit's DRC deck passes.
@@ -364,6 +365,7 @@ The netlist's `b=0` gives each strip no bend.
 `tests/layout_sg13g2.magic.test` draws rppd strips of two and three strips and reads them back from the extraction, with their dummies and the four taps.
 It runs the EXTBlock step on a written GDS and checks with KLayout that every body and its heads lie 0.18 um inside EXTBlock.
 It refuses a strip under the kit's 0.5 um, a strip one grid step narrower than the two tap rows allow, a second pass of the step and a missing GDS.
+It runs the wide-metal check below on strips of 0.97 um, whose risers are 0.3 um wide, of 0.98 um, whose risers would be 0.31 um wide at the M1.b space, and of 2 um, whose risers keep exactly 0.22 um.
 
 ### The kit's KLayout LVS
 
@@ -711,9 +713,43 @@ The PMOS array, its start-up block and the resistor strips hold no N+ outside an
 | case_nmos_1_1, case_nmos_1_4, case_nmos_1_8 | 3.420, 4.420 and 2.540 um |
 | case_nmos_1_3, case_cascode_1_3 | 3.420 and 7.260 um, from `make KIT=sg13g2 rules` in the CI run of c4b9a2b |
 
-The wide-metal spacing rules are the kit deck's M1.e, M1.f, M2.e to M5.f and TM2.bR.
-Their widths, runs and spaces in the deck's rule table are those of the kit's rules, and signoff's drc runs them on every cell and library case.
-The project has no measurement of its own for them.
+### Wide-metal spaces on SG13G2
+
+M1.e asks for 0.22 um beside a Metal1 line wider than 0.3 um where the two run side by side over more than 1 um.
+Mn.e asks for 0.24 um beside a line of Metal2 to Metal5 wider than 0.39 um, and M1.f and Mn.f for 0.6 um beside a line wider than 10 um over more than 10 um.
+The kit's deck, which signoff runs, pairs the wide part of each layer with the whole layer under KLayout's default shielding (`5_16_metal1.drc` and `5_17_metaln.drc`).
+The edges of a wide line lie on those of its wide part, so where the line beside it is wide too, the pair is hidden and passes down to M1.b or Mn.b.
+In probe layouts run through the kit's `run_drc.py` with its Metal1 and Metal(n) tables, two Metal1 lines 0.82 um wide and 0.18 um apart over 1.8 um passed M1.e, two such lines of Metal2 and of Metal3 0.22 um apart passed M2.e and M3.e, and two 11 um lines 0.4 um apart passed M1.f and M2.f. A narrow line in the place of one of them failed M1.e, M2.e, M3.e and M1.f.
+The probes are not part of the project.
+`checks/sg13g2_wide_metal.py` therefore measures every pair beside a wide line, and the gap in the kit's rules stays open as `powkeel:sg13g2:kit_wide_metal` in `signoff/pending`.
+
+- The wide part of a layer is what is left after shrinking it by half the rule's width and growing it back, so a line exactly as wide as that is not wide.
+- Each wide part is paired with the whole layer by projection and without shielding, over a run of more than the rule's. The two wide arms of one polygon form such a pair too.
+- The cell is flattened from the top cell of the file, or from the cell named as `FILE.gds:CELL`, and the layers are those of `checks/kit/sg13g2.toml`.
+- For every rule whose layer holds a wide line, the summary line gives the least space found over more than the rule's run, up to 1 um beyond the rule's space.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | every cell passed, with a summary line for each |
+| 1 | a pair lies closer than its rule's space, with one line a pair giving its place, space and run |
+| 2 | a missing or unreadable GDS, an unknown cell, a layer table that is garbled or lacks a metal, or a crash |
+
+`make KIT=sg13g2 rules` runs it after the LU.b check on every built cell and block and the seven library cases, and `make test` fails when it fails.
+`tests/sg13g2_wide_metal.test` draws its cases with KLayout from `tests/cases/wide_metal.py`.
+
+| Case | Verdict |
+|---|---|
+| two Metal1 lines 0.82 um wide over 1.8 um, 0.215 um apart, and a 0.2 um line 0.215 um from one | M1.e at 0.215 um |
+| the two lines 0.22 um apart | pass at 0.220 um |
+| lines exactly 0.3 um wide, 0.2 um apart | no wide line |
+| lines 0.31 um wide, 0.2 um apart | M1.e at 0.200 um |
+| wide lines 0.2 um apart over exactly 1 um, and over 1.01 um | pass, and M1.e with a run of 1.010 um |
+| the two arms of a U, and a line of a placed subcell, 0.2 um apart | M1.e at 0.200 um |
+| Metal2 lines 0.4 um wide, 0.235 um apart | M2.e at 0.235 um |
+| Metal3 lines exactly 0.39 um wide, 0.22 um apart | no wide line |
+| lines 10.01 um wide over 10.01 um, 0.595 um apart, and 0.6 um apart | M1.f only, and pass |
+| pairs 0.25 um and 0.3 um apart, the nearer on either side | pass at 0.250 um, at the nearer |
+| a missing or garbled GDS, an unknown cell, a table without Metal2 or not in TOML | exit code 2 |
 
 ### Faults
 
@@ -843,6 +879,7 @@ These are the traps of the kits and tools that bear on the cell, and how each is
 - Every port is labelled on metal. The blocks label their ports on the metal2 tracks at their left edges, and the top cell labels its own ports on the metal2 stubs at the core's right edge.
 - A run folder that `signoff` leaves reruns by hand only with the kit's own ngspice setup. On SG13G2 the command logged beside it does not load the kit's OSDI models, and the deck stops at the first device unless the kit's `.spiceinit` (under `libs.tech/ngspice`, with PDK set) is in the folder. The sizing's own runs write a `.spiceinit` that loads those models into each of their run folders.
 - The kit's deck for LU.b fails an N+ area only when no part of it reaches a tie. `checks/sg13g2_rules.py` measures every point, and the gap stays open in `signoff/pending`.
+- The kit's deck for M1.e, M1.f, Mn.e and Mn.f passes two wide lines side by side at any space that M1.b and Mn.b allow. `checks/sg13g2_wide_metal.py` measures them, the tap risers of the rppd strips keep M1.e, and the gap stays open in `signoff/pending`.
 - `run_lvs.py` exits 0 on a mismatch, and its reader cannot parse the rppd symbol's resistance expression. `scripts/klayout_lvs.py` reads the verdict from the log and the `.lvsdb`, and the strips carry their resistance as plain numbers.
 - Both LVS tools join parallel devices before they compare. `tests/netlist.test` counts the devices of each array's netlist instead.
 - The SG13G2 Magic start-up file sets the units to microns. The library gives the box in internal units with `box_nm`.
