@@ -22,7 +22,7 @@ class Unusable(Exception):
 
 # LAYER TABLE
 
-def read_table(path, names=LAYERS):
+def read_table(path, names):
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -186,29 +186,36 @@ def check_cell(argument, pairs):
     return not violations
 
 
-def main():
-    parser = argparse.ArgumentParser(prog="sg13g2_rules.py")
+# COMMAND LINE
+# Shared with the wide-metal check, which names itself and its layers.
+
+def run_cells(name, check, names):
+    parser = argparse.ArgumentParser(prog=f"{name}.py")
     parser.add_argument("--table", type=Path, default=TABLE, help="the layer table, by default the kit's")
     parser.add_argument("gds", nargs="+", help="FILE.gds, or FILE.gds:CELL for a cell other than the only top cell")
     arguments = parser.parse_args()
     try:
-        pairs = read_table(arguments.table)
+        pairs = read_table(arguments.table, names)
     except Unusable as error:
-        print(f"sg13g2_rules: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
     status = 0
     for argument in arguments.gds:
         try:
-            if not check_cell(argument, pairs):
+            if not check(argument, pairs):
                 status = max(status, 1)
         except Unusable as error:
-            print(f"sg13g2_rules: {error}", file=sys.stderr)
+            print(f"{name}: {error}", file=sys.stderr)
             status = 2
         except Exception:
-            print(f"sg13g2_rules: {argument}: the check crashed", file=sys.stderr)
+            print(f"{name}: {argument}: the check crashed", file=sys.stderr)
             traceback.print_exc()
             status = 2
     return status
+
+
+def main():
+    return run_cells("sg13g2_rules", check_cell, LAYERS)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-import traceback
-from pathlib import Path
 
 import klayout.db as db
 
-from sg13g2_rules import TABLE, Unusable, read_layout, read_table, region
+from sg13g2_rules import read_layout, region, run_cells
 
 # Rule, layer, the width that a line must exceed, the run that the two
 # lines must exceed side by side, and the least space, all in um, from the
@@ -101,28 +98,7 @@ def check_cell(argument, pairs):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="sg13g2_wide_metal.py")
-    parser.add_argument("--table", type=Path, default=TABLE, help="the layer table, by default the kit's")
-    parser.add_argument("gds", nargs="+", help="FILE.gds, or FILE.gds:CELL for a cell other than the only top cell")
-    arguments = parser.parse_args()
-    try:
-        pairs = read_table(arguments.table, LAYERS)
-    except Unusable as error:
-        print(f"sg13g2_wide_metal: {error}", file=sys.stderr)
-        return 2
-    status = 0
-    for argument in arguments.gds:
-        try:
-            if not check_cell(argument, pairs):
-                status = max(status, 1)
-        except Unusable as error:
-            print(f"sg13g2_wide_metal: {error}", file=sys.stderr)
-            status = 2
-        except Exception:
-            print(f"sg13g2_wide_metal: {argument}: the check crashed", file=sys.stderr)
-            traceback.print_exc()
-            status = 2
-    return status
+    return run_cells("sg13g2_wide_metal", check_cell, LAYERS)
 
 
 if __name__ == "__main__":

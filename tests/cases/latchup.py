@@ -1,27 +1,11 @@
 #!/usr/bin/env python3
-import sys
-import tomllib
-from pathlib import Path
-
 import klayout.db as db
 
-root = Path(__file__).resolve().parents[2]
-layers = tomllib.loads((root / "checks" / "kit" / "sg13g2.toml").read_text())["layers"]
-out = Path(sys.argv[1])
-out.mkdir(parents=True, exist_ok=True)
+import sg13g2_case
+from sg13g2_case import layers
 
 
-class Case:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.name = name
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2, cell=None):
-        cell = cell or self.top
-        cell.shapes(self.layout.layer(*layers[layer])).insert(db.DBox(x1, y1, x2, y2))
-
+class Case(sg13g2_case.Case):
     def n_plus(self, x1, y1, x2, y2):
         self.box("diffusion", x1, y1, x2, y2)
 
@@ -32,9 +16,6 @@ class Case:
             x, y = (x1 + x2) / 2, (y1 + y2) / 2
             self.box("contact", x - 0.08, y - 0.08, x + 0.08, y + 0.08, cell)
             self.box("metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15, cell)
-
-    def write(self):
-        self.layout.write(str(out / f"{self.name}.gds"))
 
 
 # DISTANCE TO ONE TIE
