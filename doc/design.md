@@ -720,6 +720,7 @@ Mn.e asks for 0.24 um beside a line of Metal2 to Metal5 wider than 0.39 um, and 
 The kit's deck, which signoff runs, pairs the wide part of each layer with the whole layer under KLayout's default shielding (`5_16_metal1.drc` and `5_17_metaln.drc`).
 The edges of a wide line lie on those of its wide part, so where the line beside it is wide too, the pair is hidden and passes down to M1.b or Mn.b.
 In probe layouts run through the kit's `run_drc.py` with its Metal1 and Metal(n) tables, two Metal1 lines 0.82 um wide and 0.18 um apart over 1.8 um passed M1.e, two such lines of Metal2 and of Metal3 0.22 um apart passed M2.e and M3.e, and two 11 um lines 0.4 um apart passed M1.f and M2.f. A narrow line in the place of one of them failed M1.e, M2.e, M3.e and M1.f.
+The same pairing in KLayout's Python module missed the wide pairs with shielding on and found them with it off.
 The probes are not part of the project.
 `checks/sg13g2_wide_metal.py` therefore measures every pair beside a wide line, and the gap in the kit's rules stays open as `powkeel:sg13g2:kit_wide_metal` in `signoff/pending`.
 

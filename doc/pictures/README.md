@@ -18,6 +18,7 @@ device shows its values.
 | `sg13g2_powkeel_bias_core.svg` | schematic of the SG13G2 core | `make KIT=sg13g2 doc-pictures` |
 | `sg13g2_powkeel_bias.png` | layout of the SG13G2 top cell | `make KIT=sg13g2 doc-pictures` |
 
-The views committed here were written on commit b280e15. We regenerate the
+The SKY130 views and the SG13G2 schematic committed here were written on
+commit b280e15, and the SG13G2 layout on commit d1823f6. We regenerate the
 views of a kit after any change of its schematics or layouts, and commit
 them with that change.
