@@ -83,9 +83,10 @@ as `doc/pictures/README.md` describes.
 Every row is judged on the extracted cells with wire resistance, at the
 seven corners of each kit's locked limits. The figures below come from
 `signoff run signoff/bias_KIT.toml`, which `make test` ran for each kit in
-`taskset -c 0,1 .ci/run` on a clean clone of commit 5e353f0, the timed run
-of `doc/ci.md`. They are read from `build/signoff/bias_KIT/spec/table.md`
-of that run.
+`taskset -c 0,1 .ci/run` on a clean clone of commit 5e353f0, an earlier
+timed run of `doc/ci.md`. They are read from
+`build/signoff/bias_KIT/spec/table.md` of that run. The latest timed run
+there, of commit 395a833, gave the same figures to the digits shown.
 
 ### SKY130
 
@@ -166,7 +167,7 @@ its wide-metal space rules that our own checks stand in for, the listed
 | [`doc/crossings_sky130.md`](doc/crossings_sky130.md) | the SKY130 crossing study |
 | [`doc/sg13g2_line_regulation.md`](doc/sg13g2_line_regulation.md) | the study that chose the cascoded SG13G2 loop |
 | [`doc/design_review.rst`](doc/design_review.rst) | each finding of the design review and the test or run that covers it |
-| [`doc/ci.md`](doc/ci.md) | the latest timed CI run on two cores |
+| [`doc/ci.md`](doc/ci.md) | the timed CI runs on two cores, the latest first |
 
 ## Layout of the repository
 
