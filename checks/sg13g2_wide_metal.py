@@ -39,21 +39,21 @@ def run_of(pair):
 
 
 def edge_key(edge):
-    ends = sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)))
-    return tuple(ends)
+    return tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
 
 
+# Returns None where the layer holds no wide line.
 def pairs_beside_wide(metal, width, run, window):
     half = width // 2
     wide = (metal.sized(-half).sized(half) & metal).merged()
     if wide.is_empty():
-        return wide, []
+        return None
     found = wide.separation_check(metal, window, False, db.Metrics.Projection, None, run + 1, None, False)
     # Two wide lines give each pair twice, once from each side.
     pairs = {}
     for pair in found.each():
         pairs.setdefault(tuple(sorted((edge_key(pair.first), edge_key(pair.second)))), pair)
-    return wide, list(pairs.values())
+    return list(pairs.values())
 
 
 def check_cell(argument, pairs):
@@ -71,8 +71,8 @@ def check_cell(argument, pairs):
     figures = []
     for rule, layer, width, run, space in RULES:
         metal = region(layout, top, pairs[layer])
-        wide, near = pairs_beside_wide(metal, nm(width), nm(run), nm(space + SEARCH_UM))
-        if wide.is_empty():
+        near = pairs_beside_wide(metal, nm(width), nm(run), nm(space + SEARCH_UM))
+        if near is None:
             continue
         least = None
         for pair in sorted(near, key=lambda pair: (pair.distance(), pair.bbox().center().x, pair.bbox().center().y)):
@@ -80,7 +80,7 @@ def check_cell(argument, pairs):
             centre = pair.bbox().center()
             if least is None:
                 least = (distance, centre)
-            if nm(distance) < nm(space):
+            if pair.distance() < nm(space):
                 violations.append(
                     f"{rule}: {cell}: {layer} at {where(centre)} is {distance:.3f} um from a line wider than "
                     f"{width:g} um over a run of {run_of(pair) * dbu:.3f} um, under {space:g} um")
